@@ -1,0 +1,74 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export TMPDIR := /tmp
+
+BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/ripple_stimulus.sp build/power_stimulus.sp
+
+.PHONY: all build test pytest signoff pending column sweep ripple-phases switches clean
+
+all: build column
+
+build: $(BUILT)
+
+# LOGIC
+build/sar_logic.vvp: rtl/sar_logic.sv bench/sar_logic_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s sar_logic_cosim $^
+
+build/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
+	@mkdir -p build
+	yosys -q -c flow/synth.tcl -- $< $@ > build/synth.log
+
+build/sar_logic_cells.sp: build/sar_logic.json luzsum/cells_netlist.py
+	$(PYTHON) -m luzsum.cells_netlist $< $@
+
+# STIMULUS
+build/directed_stimulus.sp: tests/cases/directed.csv luzsum/directed.py
+	$(PYTHON) -m luzsum.directed $< $@
+
+build/power_stimulus.sp: tests/cases/power.csv luzsum/directed.py
+	$(PYTHON) -m luzsum.directed $< $@
+
+build/ripple_stimulus.sp: luzsum/ripple.py luzsum/directed.py
+	$(PYTHON) -m luzsum.ripple --stimulus $@
+
+# RUNS
+column: build
+	$(SIGNOFF) sim signoff/luzsum.toml column --corner tt
+	@cat build/signoff/luzsum.sim.column/spec/column/tt/post.log
+
+test: build
+	@start=$$(date +%s); \
+	status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	echo "make test took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+switches: build
+	$(SIGNOFF) sim signoff/luzsum.toml switches --corner tt,ss_cold,ff_hot
+
+sweep: build
+	$(SIGNOFF) sim signoff/luzsum.toml sweep --corner tt
+
+ripple-phases: build
+	$(PYTHON) -m luzsum.ripple_phases --output doc/ripple_phases.csv
+
+clean:
+	rm -rf build

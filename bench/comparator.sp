@@ -1,0 +1,124 @@
+luzsum comparator block bench
+
+.include $ROOT/spice/comparator.sp
+
+* SUPPLIES AND REFERENCE
+vsupply supply 0 {vdd}
+rsupply supply vdda 1
+vwell well 0 {vdd}
+vreference reference 0 1.0
+rreference reference vcm 100
+
+* CLOCK, ENABLE AND TRACK
+vclock clocksource 0 pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)
+rclock clocksource clk 50
+venable enablesource 0 pulse(0 {vdd} 59.375n 1n 1n 36.5n 100n)
+renable enablesource en 1k
+vtrack tracksource 0 pulse(0 {vdd} 6.25n 100p 100p 49.9n 100n)
+rtrack tracksource track 50
+vtrackb trackbsource 0 pulse({vdd} 0 6.25n 100p 100p 49.9n 100n)
+rtrackb trackbsource trackb 50
+
+* TEST INPUT
+vsearch searched vcm dc 0
+vstep stepped searched pwl(0 0 100n 0 101n 4m 200n 4m 201n 0)
+
+* TOP PLATE AND REPLICA
+xtrackpn stepped track inp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrackpp stepped trackb inp well sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtop inp 0 sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+xtracknn vcm track inn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtracknp vcm trackb inn well sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica inn 0 sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+
+* COMPARATOR AND LOGIC INPUT
+xcomparator inp inn clk en dec vdda 0 comparator
+cbridge dec 0 5f
+
+.control
+set num_threads=1
+save v(clk) v(inp) v(inn) v(dec) v(vdda) vsupply#branch
+
+* OFFSET SEARCH
+* Each step is a short run up to the first decision, with the input held by vsearch.
+* The offset is taken from the inputs measured just before the edge, so the switch
+* pedestal is included.
+set low = -0.02
+set high = 0.02
+set inputlow = 0
+set inputhigh = 0
+repeat 10
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter vsearch dc = $middle
+  tran 5p 65.6n 0 20p
+  let index = vector(length(time))
+  let before = vecmax(index*(time le 62.4e-9))
+  let input = v(inp)[before] - v(inn)[before]
+  let final = v(dec)[length(time) - 1]
+  let supply = v(vdda)[0]
+  if final > supply/2
+    set high = "$middle"
+    set inputhigh = "$&input"
+  else
+    set low = "$middle"
+    set inputlow = "$&input"
+  end
+  destroy all
+end
+
+* FRAMES AT -2, +2 AND -2 MV
+* The frames are centred on the trip point found above, so that under mismatch
+* the delay is still that of a 2 mV overdrive.
+let trip = ($low + $high)/2 - 2e-3
+set trip = "$&trip"
+alter vsearch dc = $trip
+tran 5p 300n 0 20p
+let supply = v(vdda)[0]
+let index = vector(length(time))
+let differential = v(inp) - v(inn)
+
+* DECISION DELAY
+let delay = 0
+foreach edge 162.5e-9 262.5e-9
+  let window = (time ge $edge) & (time le $edge + 3.1e-9)
+  let after = vecmin(index + length(time)*(1 - (window & (v(clk) ge supply/2))))
+  let clockcross = time[after-1] + (supply/2 - v(clk)[after-1])*(time[after] - time[after-1])/(v(clk)[after] - v(clk)[after-1])
+  let target = supply*($edge lt 200e-9)
+  let level = target + 0.1*supply*(1 - 2*(target gt 0))
+  let last = vecmax(index*(window & (abs(v(dec) - target) gt 0.1*supply)))
+  let settle = time[last] + (level - v(dec)[last])*(time[last+1] - time[last])/(v(dec)[last+1] - v(dec)[last])
+  if settle - clockcross > delay
+    let delay = settle - clockcross
+  end
+end
+
+* KICKBACK
+let kick = 0
+foreach edge 162.5e-9 168.75e-9 175e-9 181.25e-9 187.5e-9 193.75e-9 262.5e-9 268.75e-9 275e-9 281.25e-9 287.5e-9 293.75e-9
+  let before = vecmax(index*(time le $edge - 0.1e-9))
+  let window = (time ge time[before]) & (time le $edge + 6.15e-9)
+  let step = vecmax(window*abs(differential - differential[before]))
+  if step > kick
+    let kick = step
+  end
+end
+
+* POWER OVER ONE FRAME
+let energy = integ(-v(vdda)*vsupply#branch)
+let start = vecmax(index*(time le 100e-9))
+let stop = vecmax(index*(time le 200e-9))
+let power = (energy[stop] - energy[start])/(time[stop] - time[start])
+
+* FIGURES
+let offset_mv = 500*($inputlow + $inputhigh)
+let delay_ns = 1e9*delay
+let kick_mv = 1e3*kick
+let power_uw = 1e6*power
+echo "offset_mv = $&offset_mv"
+echo "delay_ns = $&delay_ns"
+echo "kick_mv = $&kick_mv"
+echo "power_uw = $&power_uw"
+.endc
+
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked concrete cases by hand. A second review of the plan followed, and its cases are entered below it as S1 and S2. Every fix is in the circuits, logic or benches named here, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Standard-threshold transmission gates at ss, 1.62 V, -20 C barely conduct near 0.9 V (about 390 kOhm), so the reset cannot return the summing node from 0.78 V within a frame.
+     - blocking
+     - Every switch that passes 0.75 to 1.25 V is a pair of nfet_01v8_lvt and pfet_01v8_lvt. The reset has a wide coarse gate closed from the sample instant and a narrower fine gate that opens with phi1.
+     - ``make switches`` (bench ``switches``: charge and transfer switch resistance from 0.5 to 1.5 V at every corner); the directed set's jumps between codes 60 and 3 in the column bench.
+   * - R2
+     - A pfet_01v8 mirror at ss_cold pushes the buffer's input pair into triode above about 0.95 V, so a 1.22 V summing node reads near code 32.
+     - blocking
+     - The mirror is pfet_01v8_lvt at low overdrive; the loop gain must be at least 46 dB at each input level.
+     - Bench ``buffer`` at 0.78, 1.0 and 1.22 V at every corner and at -20 C and 100 C (row buffer_phase_margin, gain printed).
+   * - R3
+     - The comparator's input pair draws charge when clocked, and the CDAC top plate floats while vcm is stiff, so the top plate alone sags during each decision (about 2.7 LSB of offset).
+     - blocking
+     - A replica capacitance on the comparator's reference input, sampled to vcm and opened with the top plate.
+     - Bench ``comparator`` (floating 600 fF on one input, the replica on the other, offset and kickback printed); the offset row.
+   * - R4
+     - The channel charge of a minimum gate varies with the signal; at ff_hot the transfer switches alone leave about 0.5% of full scale, and the charge switches add more.
+     - blocking
+     - Switch resistance set by settling only, minimum LVT switches, half-size dummies on the summing side, parasitics of the row and summing nodes kept in ratio. See S1 for the bottom-plate sampling that this fix first carried.
+     - ``make sweep`` (MAC error against each switch width, recorded in doc/sweep.csv); the mac_error row at every corner.
+   * - R5
+     - Rerunning a transient in one ngspice process reinitialises the Icarus library, which holds unique symbols and is never unloaded.
+     - blocking
+     - Every deck with the logic in d_cosim runs one transient. The offset search is a command bench with one process for each bisection step and one model header for all its steps.
+     - Benches ``column``, ``ripple`` and ``offset`` as built; the repeat test of the offset search is listed in signoff/pending.
+   * - R6
+     - A falling-edge flip-flop's clock-to-output at the slow Liberty leaves the CDAC 1.7 to 2.2 ns of the low clock half, not 3 ns.
+     - blocking
+     - The CDAC settles to 0.15 LSB in 1.7 ns, and the d_cosim bridges carry 0.9 ns of clock-to-output at every corner.
+     - bench/sar_logic_cosim.sv (0.9 ns on every output); the column bench at ss_cold. The flow's slack rows are listed in signoff/pending.
+   * - R7
+     - A 10 MHz square wave locked to the frame has two edges 50 ns apart, so one phase cannot stress every sensitive instant, and integer codes hide shifts under 1 LSB.
+     - serious
+     - Four input positions 0.25 LSB apart, straddling a threshold, at a low, a middle and a high code, without and with the wave at two phases.
+     - Bench ``ripple`` (row supply_ripple); ``make ripple-phases`` for the phase sweep.
+   * - R8
+     - The CDAC truncates, but the budget assumed rounding, so one weight at 1.5 V (x = 35.05) read as code 33 was 2.05 LSB from x.
+     - serious
+     - One ideal transfer for every bench and the model (luzsum/transfer.py). Code k covers x from k to k + 1, and the code error is measured from the bin centre.
+     - tests/test_column_measure.py (both transfer edges, codes 33, 34 and 36 on x = 35.05); the code_error row.
+   * - R9
+     - If the CDAC rejoins the buffer as phi1 ends, the buffer's kick moves the summing node while the reset opens, by 0.05 to 0.12% with a sign set by the previous code.
+     - serious
+     - Tracking starts in cycle 1, while the coarse reset (closed until the end of cycle 1) and the fine reset hold the node. The first frame after reset is discarded.
+     - The directed set's mixed vector after code 60 and after code 3, at every corner (column bench).
+   * - R10
+     - With the kit's matching constants, a 16 um2 LVT pair alone exceeds the buffer's offset share, and the column's three sigma nears 2 LSB.
+     - serious
+     - Buffer input pair at least 40 um2, LVT mirror at least 64 um2, comparator pair at least 24 um2.
+     - The offset row (30 fixed-seed samples).
+   * - R11
+     - The plan's ceilings add to about 131 CPU-minutes, half of it in the offset bisection.
+     - serious
+     - Each offset step stops after the MSB decision of the second frame, which alone places the 31/32 transition.
+     - The CI log's time, recorded in the README.
+   * - S1
+     - All 16 weights set at ff_hot: the bottom-plate switch opens while the input still drives the top plate, so the charge it freezes on the bottom plate reappears on the top plate, which alone is shared. About 0.4% of full scale was unbudgeted.
+     - serious
+     - The row capacitors' bottom plates are tied to vss and phi1e is gone. The charge switch's injection stays on the row node and is budgeted in full.
+     - The mac_error row at every corner; ``make sweep`` for the charge switch's share.
+   * - S2
+     - The input timing allowed a step 3 ns before phi1 ends; with 21 ns of (1 kOhm + Ron) x 100 fF the capacitors stay 0.24 V short, an error of 24% of full scale.
+     - serious
+     - Inputs must be settled by the start of cycle 0 and held until cycle 9.
+     - The column bench moves every input 1.5 ns before its frame starts, the latest time the port table allows.

@@ -1,0 +1,80 @@
+"""Offset of the whole column under mismatch: a bisection for the 31/32 transition, one ngspice process a step."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import deck, directed, transfer, waves
+
+ROW = 0                      # the one row whose weight is set
+SPAN_LSB = 2.5               # search from -SPAN to +SPAN around the ideal transition
+STEPS = 5
+MSB_READ_NS = directed.frame_start_ns(1) + 10.5 * 6.25 + 2.5   # after the MSB decision of frame 1
+
+
+def vector(volts):
+    weights = [1 if row == ROW else 0 for row in range(directed.ROWS)]
+    return ("offset_step", weights, [volts if row == ROW else 1.0 for row in range(directed.ROWS)])
+
+
+def input_for(offset_lsb, units=transfer.SUM_UNITS):
+    """Row input whose ideal summing-node voltage lies offset_lsb from the 31/32 threshold."""
+    target = transfer.VCM + offset_lsb * transfer.LSB
+    return target * (units + 1) - units * transfer.VCM
+
+
+def offset_of(volts, units=transfer.SUM_UNITS):
+    """Ideal summing-node distance of an input from the 31/32 threshold, in LSB."""
+    ideal = (units * transfer.VCM + volts) / (units + 1)
+    return (ideal - transfer.VCM) / transfer.LSB
+
+
+def run_step(folder, header, netlist, volts):
+    """Whether the MSB trial was kept (summing node read at or above the threshold) for this row input."""
+    stimulus = directed.stimulus([vector(volts), vector(volts)])
+    path = deck.run(folder, "luzsum column offset step", header, netlist, stimulus, ["d5", "sum"], MSB_READ_NS + 0.5)
+    wave = waves.read(path, ["d5", "sum"], until=MSB_READ_NS * 1e-9)
+    return waves.at(wave["time"], wave["d5"], MSB_READ_NS * 1e-9) > waves.threshold(wave["d5"])
+
+
+def search(step, span=SPAN_LSB, steps=STEPS):
+    """Bisection on the offset in LSB; step(offset) tells whether the MSB was kept there."""
+    low, high = -span, span
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if step(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="find the column's 31/32 transition for one mismatch sample")
+    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "offset_run")))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER", ""))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist:
+        print("offset search needs a model header and a netlist", file=sys.stderr)
+        return 1
+    counter = iter(range(1000))
+
+    def step(offset_lsb):
+        kept = run_step(args.folder / f"step{next(counter)}", args.header, args.netlist, input_for(offset_lsb))
+        print(f"step at {offset_lsb:+.4f} LSB: MSB {'kept' if kept else 'cleared'}")
+        return kept
+
+    try:
+        transition = search(step)
+    except (RuntimeError, waves.WaveformError) as error:
+        print(f"offset search failed: {error}", file=sys.stderr)
+        return 1
+    # The transition lies where the MSB starts to be kept; an ideal column keeps it from 0 LSB up.
+    print(f"offset_lsb = {transition:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+// Frame sequencer and successive-approximation register of the luzsum column.
+`timescale 1ns / 1ps
+
+module sar_logic (
+    input  logic       clk,      // 160 MHz, 16 cycles a frame
+    input  logic       rst_n,    // asynchronous, active low
+    input  logic       dec,      // comparator: top plate above replica
+    output logic       win1,     // cycles 0-3
+    output logic       win2,     // cycles 4-7
+    output logic       track,    // cycles 1-8
+    output logic       rstw,     // coarse reset, cycles 9-15 and 0-2
+    output logic       en,       // comparator clock enable
+    output logic [5:0] d,        // CDAC trial code
+    output logic [5:0] code,     // result of the previous frame
+    output logic       valid
+);
+
+    logic [3:0] cycle;
+    logic [3:0] next;
+
+    assign next = cycle + 4'd1;
+
+    // FRAME COUNTER AND WINDOWS
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle <= 4'd15;
+            win1  <= 1'b0;
+            win2  <= 1'b0;
+            track <= 1'b0;
+            rstw  <= 1'b1;
+        end else begin
+            cycle <= next;
+            win1  <= next <= 4'd3;
+            win2  <= next >= 4'd4 && next <= 4'd7;
+            track <= next >= 4'd1 && next <= 4'd8;
+            rstw  <= next >= 4'd9 || next <= 4'd2;
+        end
+    end
+
+    // SAR REGISTER
+    // Decisions are taken on the falling edge, while the comparator holds its
+    // latched result, so the CDAC settles in the low half before the next firing.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en <= 1'b0;
+            d  <= 6'd0;
+        end else begin
+            en <= cycle >= 4'd9 && cycle <= 4'd14;
+            if (cycle == 4'd9)
+                d <= 6'b100000;
+            else if (cycle >= 4'd10) begin
+                for (int bit_index = 0; bit_index < 6; bit_index++) begin
+                    if (bit_index == 15 - cycle)
+                        d[bit_index] <= !dec;
+                    else if (bit_index == 14 - cycle)
+                        d[bit_index] <= 1'b1;
+                end
+            end else if (cycle == 4'd2)
+                d <= 6'd0;
+        end
+    end
+
+    // RESULT
+    logic converted;  // a whole conversion since reset
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            converted <= 1'b0;
+            code      <= 6'd0;
+            valid     <= 1'b0;
+        end else if (next == 4'd0) begin
+            code  <= d;
+            valid <= converted;
+        end else if (next == 4'd10)
+            converted <= 1'b1;
+    end
+
+endmodule

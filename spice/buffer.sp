@@ -1,0 +1,17 @@
+.subckt buffer inp inn out ibias vdda vss
+
+* BIAS
+xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ low Vdsat, so the tail stays saturated on 0.14 V (0.78 V input, ss)
+xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=7   $ 65 uA tail, sets the unity-gain frequency near 45 MHz
+
+* INPUT PAIR
+xm1 mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ 48 um2 for offset, L=2 keeps its fT well above the loop crossing
+xm2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ matched to xm1
+
+* MIRROR
+* Short and wide at the minimum area, so the mirror pole stays near twice the
+* crossing. A longer mirror buys gain only by pushing that pole below it.
+xm3 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=1.5 ad=12.47 as=12.47 pd=86.58 ps=86.58   $ 64 um2 for offset, low Vsg keeps xm1 saturated at 1.22 V
+xm4 out mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=1.5 ad=12.47 as=12.47 pd=86.58 ps=86.58   $ matched to xm3
+
+.ends buffer

@@ -1,0 +1,87 @@
+.subckt cdac vin vcm vrefp vrefn track d0 d1 d2 d3 d4 d5 top rep vdda vss
+
+* BIT SLICE
+* One binary weight of k unit capacitors with its three-way bottom-plate
+* switch. Switches scale with k so every bit has the same time constant, and
+* the gate drivers scale with s.
+.subckt cdac_bit top vin vrefp vrefn bot_on bot_on_b d vdda vss k=1 s=1
+
+* select logic
+xmdn d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ small, only drives the select gates
+xmdp d_b d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet for balanced edges
+
+xmpn1 selp bot_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ parallel pulldown, as the inverter
+xmpn2 selp d_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ parallel pulldown, as the inverter
+xmpp1 selp_mid bot_on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
+xmpp2 selp d_b selp_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
+
+xmnn1 seln bot_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ parallel pulldown, as the inverter
+xmnn2 seln d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ parallel pulldown, as the inverter
+xmnp1 seln_mid bot_on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
+xmnp2 seln d seln_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
+
+xmpbn selp_b selp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ drives k switch pfet gates
+xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet
+xmnbn seln_b seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ drives k switch pfet gates
+xmnbp seln_b seln vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet
+
+* bottom-plate switches
+xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ unit TG about 13k at 0.75 V at ss, 0.1 ns on 8 fF
+xmip bot bot_on_b vin vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ carries the upper half of the range
+xmpn bot selp vrefp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ same unit as the vin switch
+xmpp bot selp_b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ conducts vrefp where the nfet is off at ss
+xmnn bot seln vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ same unit as the vin switch
+xmnp bot seln_b vrefn vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ same unit as the vin switch
+
+* unit capacitors
+* mult divides the kit's mismatch term as for k independent units.
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m={k} mult={k}   $ 8 fF unit at typical
+.ends cdac_bit
+
+* TRACK TIMING
+* The top and replica switches open first, the pfet one stage ahead of the
+* nfet so the smaller nfet sets the residual charge. The bottom plates leave
+* vin four stages later, after the charge on top is frozen.
+xmt1n track_b track vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives both top switch pfet gates
+xmt1p track_b track vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ twice the nfet
+xmt2n track_d1 track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
+xmt2p track_d1 track_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
+xmt3n track_d2 track_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
+xmt3p track_d2 track_d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
+xmt4n track_t track_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives both top switch nfet gates
+xmt4p track_t track_d2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the nfet
+
+xmd1n delay1 track_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
+xmd1p delay1 track_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
+xmd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
+xmd2p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
+xmd3n bot_on_b delay2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drives 64 unit pfet gates, about 0.35 pF
+xmd3p bot_on_b delay2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ twice the nfet
+xmd4n bot_on bot_on_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ drives 64 unit nfet gates and the select gates
+xmd4p bot_on bot_on_b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ twice the nfet
+
+* TOP AND REPLICA SWITCHES
+* The pfet holds vcm at ss, where body effect turns the nfet nearly off.
+* Both are kept small because their released charge does not divide alike on
+* top and on rep, and the difference becomes offset.
+xmtn top track_t vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ carries the reset at tt and ff
+xmtp top track_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 2.3k at ss, tau 1.4 ns on the array
+xmrn rep track_t vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of the top switch
+xmrp rep track_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ copy of the top switch
+
+* ARRAY
+xb5 top vin vrefp vrefn bot_on bot_on_b d5 vdda vss cdac_bit k=32 s=8   $ MSB, drivers scaled to a quarter of its units
+xb4 top vin vrefp vrefn bot_on bot_on_b d4 vdda vss cdac_bit k=16 s=4   $ drivers scaled to a quarter of its units
+xb3 top vin vrefp vrefn bot_on bot_on_b d3 vdda vss cdac_bit k=8 s=2   $ drivers scaled to a quarter of its units
+xb2 top vin vrefp vrefn bot_on bot_on_b d2 vdda vss cdac_bit k=4 s=1   $ unit drivers from here down
+xb1 top vin vrefp vrefn bot_on bot_on_b d1 vdda vss cdac_bit k=2 s=1
+xb0 top vin vrefp vrefn bot_on bot_on_b d0 vdda vss cdac_bit k=1 s=1
+xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy unit, parked on vrefn
+
+* REPLICA
+* A second array parked on vrefn through the same switches, so the replica input
+* has the top plate's impedance as well as its capacitance. A plain capacitor to
+* vss took the comparator's kick faster than the top plate and left 6 mV of offset.
+xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=64 s=1
+
+.ends cdac
