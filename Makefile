@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/ripple_stimulus.sp build/power_stimulus.sp
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases switches clean
+.PHONY: all build test pytest signoff pending column sweep ripple-phases blocks summary clean
 
 all: build column
 
@@ -61,14 +61,17 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-switches: build
-	$(SIGNOFF) sim signoff/luzsum.toml switches --corner tt,ss_cold,ff_hot
+blocks: build
+	$(SIGNOFF) sim signoff/luzsum.toml switches comparator phase_generator --corner tt,ss_cold,ff_hot
 
 sweep: build
 	$(SIGNOFF) sim signoff/luzsum.toml sweep --corner tt
 
 ripple-phases: build
-	$(PYTHON) -m luzsum.ripple_phases --output doc/ripple_phases.csv
+	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot
+
+summary:
+	$(PYTHON) -m luzsum.summary
 
 clean:
 	rm -rf build

@@ -41,17 +41,23 @@ cvalid valid 0 5f
 
 * POWER
 * Frames 1 and 2 are averaged, because frame 0 starts from reset.
-.meas tran analog_amps avg i(vdda) from=110.05n to=310.05n
-.meas tran digital_amps avg i(vddd) from=110.05n to=310.05n
-.meas tran reference_amps avg par('abs(i(vcm)) + abs(i(vrefp)) + abs(i(vrefn))') from=110.05n to=310.05n
-.meas tran power_mw param='-(analog_amps * vdd + digital_amps * vddd) * 1000'
-.meas tran analog_mw param='-analog_amps * vdd * 1000'
-.meas tran digital_mw param='-digital_amps * vddd * 1000'
+.csparam analog_volts={vdd}
+.csparam digital_volts={vddd}
 
 .control
 set num_threads=1
 option klu
 save vdda#branch vddd#branch vcm#branch vrefp#branch vrefn#branch
 tran 0.1n 312n
+meas tran analog_amps avg i(vdda) from=110.05n to=310.05n
+meas tran digital_amps avg i(vddd) from=110.05n to=310.05n
+meas tran vcm_amps avg i(vcm) from=110.05n to=310.05n
+meas tran vrefp_amps avg i(vrefp) from=110.05n to=310.05n
+meas tran vrefn_amps avg i(vrefn) from=110.05n to=310.05n
+let analog_mw = -analog_amps * analog_volts * 1000
+let digital_mw = -digital_amps * digital_volts * 1000
+let power_mw = analog_mw + digital_mw
+let reference_uw = (abs(vcm_amps) * 1.0 + abs(vrefp_amps) * 1.25 + abs(vrefn_amps) * 0.75) * 1e6
+print power_mw analog_mw digital_mw reference_uw
 .endc
 .end

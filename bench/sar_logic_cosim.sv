@@ -1,4 +1,4 @@
-// Single-vector wrapper of sar_logic for ngspice's d_cosim, with the slow corner's clock-to-output.
+// Single-vector wrapper of sar_logic for ngspice's d_cosim.
 `timescale 1ns / 1ps
 
 // d_cosim maps its port lists onto the vectors most significant bit first.
@@ -6,8 +6,6 @@ module sar_logic_cosim (
     input  logic [2:0]  inputs,   // clk, rst_n, dec
     output logic [17:0] outputs   // win1, win2, track, rstw, en, d0..d5, code0..code5, valid
 );
-
-    localparam real CLOCK_TO_OUTPUT = 0.9;  // ns, falling-edge flip-flop at the kit's slow Liberty
 
     logic       win1, win2, track, rstw, en, valid;
     logic [5:0] d, code;
@@ -17,8 +15,7 @@ module sar_logic_cosim (
         .win1, .win2, .track, .rstw, .en, .d, .code, .valid
     );
 
-    always @* outputs <= #(CLOCK_TO_OUTPUT) {win1, win2, track, rstw, en,
-                                             d[0], d[1], d[2], d[3], d[4], d[5],
-                                             code[0], code[1], code[2], code[3], code[4], code[5], valid};
+    assign outputs = {win1, win2, track, rstw, en, d[0], d[1], d[2], d[3], d[4], d[5],
+                      code[0], code[1], code[2], code[3], code[4], code[5], valid};
 
 endmodule

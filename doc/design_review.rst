@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Standard-threshold transmission gates at ss, 1.62 V, -20 C barely conduct near 0.9 V (about 390 kOhm), so the reset cannot return the summing node from 0.78 V within a frame.
      - blocking
      - Every switch that passes 0.75 to 1.25 V is a pair of nfet_01v8_lvt and pfet_01v8_lvt. The reset has a wide coarse gate closed from the sample instant and a narrower fine gate that opens with phi1.
-     - ``make switches`` (bench ``switches``: charge and transfer switch resistance from 0.5 to 1.5 V at every corner); the directed set's jumps between codes 60 and 3 in the column bench.
+     - ``make blocks`` (bench ``switches``: charge and transfer switch resistance from 0.5 to 1.5 V at every corner); the directed set's jumps between codes 60 and 3 in the column bench.
    * - R2
      - A pfet_01v8 mirror at ss_cold pushes the buffer's input pair into triode above about 0.95 V, so a 1.22 V summing node reads near code 32.
      - blocking
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The comparator's input pair draws charge when clocked, and the CDAC top plate floats while vcm is stiff, so the top plate alone sags during each decision (about 2.7 LSB of offset).
      - blocking
      - A replica capacitance on the comparator's reference input, sampled to vcm and opened with the top plate.
-     - Bench ``comparator`` (floating 600 fF on one input, the replica on the other, offset and kickback printed); the offset row.
+     - Bench ``comparator`` in ``make blocks`` (floating 600 fF on one input, the replica on the other, offset and kickback printed at every corner); the offset row.
    * - R4
      - The channel charge of a minimum gate varies with the signal; at ff_hot the transfer switches alone leave about 0.5% of full scale, and the charge switches add more.
      - blocking
@@ -36,12 +36,12 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Rerunning a transient in one ngspice process reinitialises the Icarus library, which holds unique symbols and is never unloaded.
      - blocking
      - Every deck with the logic in d_cosim runs one transient. The offset search is a command bench with one process for each bisection step and one model header for all its steps.
-     - Benches ``column``, ``ripple`` and ``offset`` as built; the repeat test of the offset search is listed in signoff/pending.
+     - Benches ``column``, ``ripple`` and ``offset`` as built. The first mismatch sample of the offset bench repeats its last step and fails unless the decision is the same.
    * - R6
      - A falling-edge flip-flop's clock-to-output at the slow Liberty leaves the CDAC 1.7 to 2.2 ns of the low clock half, not 3 ns.
      - blocking
-     - The CDAC settles to 0.15 LSB in 1.7 ns, and the d_cosim bridges carry 0.9 ns of clock-to-output at every corner.
-     - bench/sar_logic_cosim.sv (0.9 ns on every output); the column bench at ss_cold. The flow's slack rows are listed in signoff/pending.
+     - The CDAC settles to 0.15 LSB in 1.7 ns, and the logic in d_cosim carries 0.9 ns of clock-to-output at every corner.
+     - spice/sar_logic_cosim.sp (d_cosim delay of 0.45 ns each way); the column bench at ss_cold. The flow's slack rows are listed in signoff/pending.
    * - R7
      - A 10 MHz square wave locked to the frame has two edges 50 ns apart, so one phase cannot stress every sensitive instant, and integer codes hide shifts under 1 LSB.
      - serious
@@ -55,7 +55,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R9
      - If the CDAC rejoins the buffer as phi1 ends, the buffer's kick moves the summing node while the reset opens, by 0.05 to 0.12% with a sign set by the previous code.
      - serious
-     - Tracking starts in cycle 1, while the coarse reset (closed until the end of cycle 1) and the fine reset hold the node. The first frame after reset is discarded.
+     - Tracking starts in cycle 1, while the coarse reset (closed until the end of cycle 2) and the fine reset hold the node. The first frame after reset is discarded.
      - The directed set's mixed vector after code 60 and after code 3, at every corner (column bench).
    * - R10
      - With the kit's matching constants, a 16 um2 LVT pair alone exceeds the buffer's offset share, and the column's three sigma nears 2 LSB.
@@ -65,15 +65,15 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R11
      - The plan's ceilings add to about 131 CPU-minutes, half of it in the offset bisection.
      - serious
-     - Each offset step stops after the MSB decision of the second frame, which alone places the 31/32 transition.
+     - Each offset step runs from reset to the MSB decision of the first frame (78 ns), which alone places the 31/32 transition. Reset leaves the array in the state that ends every frame, with the CDAC's previous code at 0.
      - The CI log's time, recorded in the README.
    * - S1
      - All 16 weights set at ff_hot: the bottom-plate switch opens while the input still drives the top plate, so the charge it freezes on the bottom plate reappears on the top plate, which alone is shared. About 0.4% of full scale was unbudgeted.
      - serious
      - The row capacitors' bottom plates are tied to vss and phi1e is gone. The charge switch's injection stays on the row node and is budgeted in full.
-     - The mac_error row at every corner; ``make sweep`` for the charge switch's share.
+     - The project's row all_weights_mac_error (column bench, the frames with all 16 weights set) at every corner; ``make sweep`` for the charge switch's share.
    * - S2
      - The input timing allowed a step 3 ns before phi1 ends; with 21 ns of (1 kOhm + Ron) x 100 fF the capacitors stay 0.24 V short, an error of 24% of full scale.
      - serious
      - Inputs must be settled by the start of cycle 0 and held until cycle 9.
-     - The column bench moves every input 1.5 ns before its frame starts, the latest time the port table allows.
+     - The column bench moves every input 1.5 ns before its frame starts, the latest time the port table allows, so the mac_error row at every corner holds this case.

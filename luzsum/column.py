@@ -57,7 +57,7 @@ def measure(wave, vectors, unit_farads, sum_farads):
         ideal = transfer.ideal_sum(weights, inputs, unit_farads, sum_farads)
         phi1, phi2, dead = frame_timing(wave, sample)
         records.append({
-            "frame": frame, "name": name, "sum": volts, "ideal": ideal, "code": code,
+            "frame": frame, "name": name, "all_weights": all(weights), "sum": volts, "ideal": ideal, "code": code,
             "x": transfer.analog_code(ideal), "mac_error_pct": abs(volts - ideal) / scale * 100,
             "code_error_lsb": transfer.code_error(code, ideal), "phi1": phi1, "phi2": phi2, "dead": dead,
         })
@@ -71,6 +71,7 @@ def figures(records, discard=1):
         raise ValueError("no frame is left after the discarded ones")
     return {
         "mac_error_pct": max(record["mac_error_pct"] for record in kept),
+        "all_weights_mac_error_pct": max((record["mac_error_pct"] for record in kept if record["all_weights"]), default=0.0),
         "code_error_lsb": max(record["code_error_lsb"] for record in kept),
         "phi1_ns": min(record["phi1"] for record in kept) * 1e9,
         "phi2_ns": min(record["phi2"] for record in kept) * 1e9,

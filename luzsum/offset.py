@@ -10,7 +10,11 @@ from . import deck, directed, transfer, waves
 ROW = 0                      # the one row whose weight is set
 SPAN_LSB = 2.5               # search from -SPAN to +SPAN around the ideal transition
 STEPS = 5
-MSB_READ_NS = directed.frame_start_ns(1) + 10.5 * 6.25 + 2.5   # after the MSB decision of frame 1
+MSB_DELAY_NS = 10.5 * 6.25 + 2.5   # from the frame start to the MSB decision, with its clock-to-output
+
+
+def msb_read_ns(frame):
+    return directed.frame_start_ns(frame) + MSB_DELAY_NS
 
 
 def vector(volts):
@@ -30,12 +34,13 @@ def offset_of(volts, units=transfer.SUM_UNITS):
     return (ideal - transfer.VCM) / transfer.LSB
 
 
-def run_step(folder, header, netlist, volts):
-    """Whether the MSB trial was kept (summing node read at or above the threshold) for this row input."""
-    stimulus = directed.stimulus([vector(volts), vector(volts)])
-    path = deck.run(folder, "luzsum column offset step", header, netlist, stimulus, ["d5", "sum"], MSB_READ_NS + 0.5)
-    wave = waves.read(path, ["d5", "sum"], until=MSB_READ_NS * 1e-9)
-    return waves.at(wave["time"], wave["d5"], MSB_READ_NS * 1e-9) > waves.threshold(wave["d5"])
+def run_step(folder, header, netlist, volts, frame=0):
+    """Whether the MSB trial of the frame was kept (summing node read at or above the threshold) for this row input."""
+    stimulus = directed.stimulus([vector(volts)] * (frame + 1))
+    read = msb_read_ns(frame)
+    path = deck.run(folder, "luzsum column offset step", header, netlist, stimulus, ["d5", "sum"], read + 0.5)
+    wave = waves.read(path, ["d5", "sum"], until=read * 1e-9)
+    return waves.at(wave["time"], wave["d5"], read * 1e-9) > waves.threshold(wave["d5"])
 
 
 def search(step, span=SPAN_LSB, steps=STEPS):
@@ -55,19 +60,31 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "offset_run")))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER", ""))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
+    parser.add_argument("--frame", type=int, default=0, help="frame whose MSB decision is read")
+    parser.add_argument("--repeat", action="store_true", default=os.environ.get("SIGNOFF_SEED") == "1",
+                        help="repeat the last step, as the first mismatch sample does")
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:
         print("offset search needs a model header and a netlist", file=sys.stderr)
         return 1
     counter = iter(range(1000))
+    decisions = []
 
     def step(offset_lsb):
-        kept = run_step(args.folder / f"step{next(counter)}", args.header, args.netlist, input_for(offset_lsb))
+        kept = run_step(args.folder / f"step{next(counter)}", args.header, args.netlist, input_for(offset_lsb), args.frame)
         print(f"step at {offset_lsb:+.4f} LSB: MSB {'kept' if kept else 'cleared'}")
+        decisions.append((offset_lsb, kept))
         return kept
 
     try:
         transition = search(step)
+        if args.repeat:
+            # Each step is its own ngspice process, so a repeat must see the same mismatch draw.
+            offset_lsb, kept = decisions[-1]
+            if step(offset_lsb) != kept:
+                print(f"offset search failed: the step at {offset_lsb:+.4f} LSB decided otherwise when repeated", file=sys.stderr)
+                return 1
+            print("repeated step: same decision")
     except (RuntimeError, waves.WaveformError) as error:
         print(f"offset search failed: {error}", file=sys.stderr)
         return 1

@@ -10,9 +10,9 @@ from pathlib import Path
 
 from . import column, deck, directed, waves
 
-CHARGE_WIDTHS = (0.42, 0.84, 1.1, 2.2, 4.4)
+CHARGE_WIDTHS = (0.42, 0.84, 1.1, 1.5, 2.2, 4.4)
 TRANSFER_WIDTHS = (0.84, 1.68, 3.36, 6.72)
-NOMINAL = {"wcharge": 1.1, "wtransfer": 0.84}
+NOMINAL = {"wcharge": 1.5, "wtransfer": 0.84}
 FRAMES = ("discarded_first_frame", "full_scale_high", "full_scale_low", "mixed_after_low", "one_weight_high", "distinct_inputs")
 WORKERS = 4
 
@@ -24,11 +24,15 @@ def settings():
 
 def sized(netlist_text, widths):
     """The netlist with mac_core's default switch widths replaced."""
+    found = re.search(r"(?ims)^\.subckt\s+mac_core\b.*?(?=^[^+])", netlist_text)
+    if not found:
+        raise ValueError("the netlist has no mac_core")
+    statement = found[0]
     for name, width in widths.items():
-        netlist_text, count = re.subn(rf"(?m)^(\+ .*\b{name}=)[\d.]+", rf"\g<1>{width}", netlist_text, count=1)
+        statement, count = re.subn(rf"\b{name}=[\d.]+", f"{name}={width}", statement)
         if count != 1:
             raise ValueError(f"mac_core has no default for {name}")
-    return netlist_text
+    return netlist_text[:found.start()] + statement + netlist_text[found.end():]
 
 
 def one(folder, header, netlist_text, vectors, widths):

@@ -55,14 +55,21 @@ def test_discarded_frame_does_not_count(tmp_path):
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.9), (0.9, 0.3)])
 def test_worst_frame_is_picked_in_either_order(first, second):
-    records = [{"mac_error_pct": 0, "code_error_lsb": 0, "phi1": 1, "phi2": 1, "dead": 1}]
-    records += [{"mac_error_pct": value, "code_error_lsb": value, "phi1": 23e-9 - value * 1e-9, "phi2": 23e-9, "dead": 2e-9 - value * 1e-9}
-                for value in (first, second)]
+    records = [{"mac_error_pct": 0, "code_error_lsb": 0, "phi1": 1, "phi2": 1, "dead": 1, "all_weights": True}]
+    records += [{"mac_error_pct": value, "code_error_lsb": value, "phi1": 23e-9 - value * 1e-9, "phi2": 23e-9, "dead": 2e-9 - value * 1e-9,
+                 "all_weights": True} for value in (first, second)]
     found = column.figures(records)
     assert found["mac_error_pct"] == 0.9
     assert found["code_error_lsb"] == 0.9
     assert found["phi1_ns"] == pytest.approx(22.1)
     assert found["dead_time_ns"] == pytest.approx(1.1)
+    assert found["all_weights_mac_error_pct"] == 0.9
+
+
+def test_all_weights_error_leaves_out_partly_weighted_frames(tmp_path):
+    records, found = measured(tmp_path / "wave.txt", offset=1e-3)
+    assert found["all_weights_mac_error_pct"] == pytest.approx(found["mac_error_pct"], rel=1e-3)
+    assert sum(record["all_weights"] for record in records[1:]) == 6
 
 
 def test_swapped_phases_fail(tmp_path):

@@ -1,0 +1,45 @@
+import pytest
+
+from luzsum import summary
+
+LIMITS = """kind = "models"
+[[spec]]
+name = "gain"
+figure = "b.gain"
+min = 60.0
+unit = "deg"
+about = "phase margin"
+[[spec]]
+name = "error"
+figure = "b.error"
+max = 1.0
+unit = "%"
+about = "error"
+[[spec]]
+name = "later"
+figure = "c.x"
+max = 1.0
+"""
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_value_is_taken_in_either_order(tmp_path, order):
+    values = [("gain", "tt", "70", "deg"), ("gain", "ss_cold", "62", "deg"), ("error", "tt", "0.3", "%"), ("error", "ff_hot", "0.8", "%")]
+    lines = ["row,where,value,unit,netlist"]
+    for pair in (values[0:2], values[2:4]):
+        for index in order:
+            lines.append(",".join(pair[index]) + ",configured")
+    (tmp_path / "values.csv").write_text("\n".join(lines) + "\n")
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    rows = {row[0]: row for row in summary.worst_rows(tmp_path / "values.csv", tmp_path / "limits.toml")}
+    assert rows["gain"][3] == "62" and rows["gain"][5] == "ss_cold"
+    assert rows["error"][3] == "0.8" and rows["error"][5] == "ff_hot"
+    assert rows["later"][3] == "not measured"
+
+
+def test_readme_without_markers_fails(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "README.md").write_text("no markers\n")
+    assert summary.main(["--values", str(tmp_path / "values.csv"), "--limits", str(tmp_path / "limits.toml"),
+                         "--readme", str(tmp_path / "README.md")]) == 1

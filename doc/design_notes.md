@@ -7,12 +7,52 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Cause: d_cosim maps its port lists onto the module's vectors most significant bit first, so the clock drove the vector's lowest bit, which the wrapper read as `dec`.
 - Fix: the wrapper bench/sar_logic_cosim.sv reads `inputs[2]` as the clock and packs its outputs in the order of the subcircuit's port list.
 
-## Logic outputs one nanosecond late
-- Symptom: windows moved 1.9 ns after the clock edge, not 0.9 ns.
-- Cause: d_cosim adds its own default output delay of 1 ns on top of the wrapper's clock-to-output.
-- Fix: `delay=1e-12` on the d_cosim model, so the wrapper alone sets the 0.9 ns.
+## Time reversal in the Icarus shim
+- Symptom: column runs stopped printing codes and their logs filled with `time reversal ... in Icarus Shim VPI`.
+- Cause: the slow corner's clock-to-output was written as a delay in the Verilog wrapper while d_cosim's own delay was set near zero. Icarus then ran ahead of ngspice, which stepped back after a rejected time point.
+- Fix: the wrapper has no delay, and d_cosim's `delay=0.45n`, which it applies on the way in and on the way out, gives 0.9 ns from a clock edge to an output. A three-frame column run at tt showed no reversal.
 
 ## Bottom-plate sampling added charge to the shared plate
 - Symptom: the plan's row had a bottom-plate switch opened early by phi1e, which a second review showed to add about 0.4% of full scale at ff_hot with all weights set.
 - Cause: the top plate, not the bottom plate, is shared in phi2. The charge frozen on the floating bottom plate is mirrored onto the top plate while the input still drives it, and is then shared when the bottom plate returns to vss.
 - Fix: each row capacitor's bottom plate is tied to vss, and phi1e is not generated.
+
+## Summing-node parasitic four times the matched value
+- Symptom: the first column run at tt read every full-scale vector about 4% of the span short (MAC error 2.1% of full scale), with almost no offset.
+- Cause: the summing node carried about 260 fF of parasitic (60 fF of estimated bus wire, reset switches 20 um wide, the buffer's input) against 20 times a row node's 5.6 fF. The effective ratio was 21.4, not 20.
+- Fix: bus estimate 30 fF, coarse reset 10 um, fine reset 6 um, and a matching plate on each row node (4 fF with the row wire). The ratio measured by a 1 MHz AC probe is 20.00 at tt, 20.05 at ss_cold and 19.97 at ff_hot.
+
+## Comparator decided 6 mV inputs the wrong way in the column
+- Symptom: decisions late in each conversion were wrong with the top plate up to 6 mV above the replica, although the comparator bench found no offset.
+- Cause: the replica was a plain capacitor to vss, while the top plate reaches its references through the bottom-plate switches and 100 Ohm. The comparator's 60 fC kick moved the top plate faster than the replica in the first 100 ps of each decision.
+- Fix: the replica is a second unit array parked on vrefn through the same switches, so both inputs present the same impedance.
+
+## Signal-dependent switch charge
+- Symptom: with the parasitics matched, a full-scale vector still read about 1% of the span short at tt.
+- Cause: the transfer switches hold channel charge that grows with the summing-node voltage (the PMOS slope dominates at L = 0.35 um) and is taken from the shared charge. The charge switch works the other way, since its injection at the end of phi1 spreads each row node by about 10 mV per 0.5 V of input.
+- Fix: none yet beyond minimum transfer switches; `make sweep` records how the two switch widths trade, and the error is inside the limit at tt.
+
+## Buffer gain short of 46 dB
+- Symptom: the five-transistor buffer reaches 32 to 37 dB of loop gain against the 46 dB planned, so the follower error is +5 mV at 0.78 V and -1.3 mV at 1.22 V at tt.
+- Cause: the LVT devices' output resistance at L = 1.5 to 2 um. Longer input devices cost phase margin, and a longer mirror pulls its pole under the unity-gain frequency.
+- Fix: none in this cut. The error is carried by the code-error budget; the buffer bench prints the gain at every corner.
+
+## Comparator drains above the supply
+- Symptom: the StrongARM's input-pair drains rise to about 2.6 V at tt for a few hundred picoseconds when evaluation starts.
+- Cause: the kit model's charge partition in the large input pair. It costs about 0.2 ns of decision time.
+- Fix: none in this cut; decisions meet 2 ns at ss_cold.
+
+## Comparator latch loaded unequally
+- Symptom: 2 mV inputs repeated the previous decision in the comparator bench.
+- Cause: a NAND SR latch on the latch nodes loaded them according to its own state.
+- Fix: inverters between the latch nodes and a NOR SR latch.
+
+## CDAC top and replica switch charge
+- Symptom: a 16 um top and replica switch left 3.6 to 4.7 mV of offset at ff.
+- Cause: the released charge divides differently on the top plate and on the replica.
+- Fix: nfet 2 um and pfet 6 um, which leaves at most 0.14 LSB.
+
+## Slow release of the CDAC bottom plates
+- Symptom: the bottom plates left the buffer 815 ps after the top switch opened at tt.
+- Cause: slow delay inverters and weak drivers on the 0.35 pF switch-gate net.
+- Fix: minimum delay stages and stronger drivers, 245 to 395 ps over the corners.

@@ -1,0 +1,75 @@
+luzsum
+======
+
+luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR readout, in SKY130 (sky130A, `sky130_fd_pr` devices), for an edge inference accelerator. Each row samples an input from 0.5 to 1.5 V on a 100 fF MIM capacitor when its 1-bit weight is set, and the weighted capacitors share their charge with a 2 pF summing capacitor reset to 1.0 V. A five-transistor buffer drives a 6-bit binary CDAC, and a StrongARM comparator with SystemVerilog SAR logic converts the summing node to a code, one result every 100 ns from a 160 MHz clock.
+
+```
+ in[i] --1k--+                          vcm   vrefp  vrefn
+ w[i] -------|---------------+           |      |      |
+             v               v           v      v      v
+ +------------------ mac_core ---------------+  sum  +--------+ buffered +------+ top, replica +------------+
+ | 16 rows: LVT charge switch (phi1 & w),    |------>| buffer |--------->| cdac |------------->| comparator |--dec--+
+ | Cu to vss, LVT transfer switch (phi2 & w),|       +--------+          +------+              +------------+       |
+ | half-size dummies; Csum = 20 Cu;          |              ^ ibias         ^ track, d[5:0]     ^ clock, en         |
+ | coarse and fine reset to vcm              |                              |                   |                   |
+ +-------------------------------------------+                              |                   |                   |
+        ^ phi1 phi2 rstc rstf (and complements)                             |                   |                   v
+ +-----------------+   win1 win2 rstw                                       |                   |
+ | phase_generator |<------------------------------------- sar_logic (SystemVerilog) <----------+---------------- dec
+ +-----------------+ --clock-->                              code[5:0], valid
+        ^ clk (160 MHz)
+```
+
+Results
+-------
+
+Every figure is from the schematic (no block is drawn yet), simulated by `signoff` with the kit's models at the corner named. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low).
+
+<!-- results: written by make summary from build/signoff/luzsum/spec/values.csv -->
+<!-- end of results -->
+
+Rows that are not met, and parts not built yet, are listed in signoff/pending.
+
+Use
+---
+
+`make` builds the logic and the stimulus, simulates the whole column at tt on the directed set and prints each frame's code against the ideal one. `make test` is what CI runs: it builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the time it took.
+
+| Target | What it does |
+|---|---|
+| `make` | column bench at tt, codes against ideal |
+| `make test` | build, pytest, `signoff run` on every configuration, pending list |
+| `make blocks` | block benches at every corner: switch resistance from 0.5 to 1.5 V, comparator offset and kickback with the replica, phase widths and dead time |
+| `make sweep` | MAC error against each switch width at tt, written to doc/sweep.csv and doc/plots/sweep.png (needs matplotlib) |
+| `make ripple-phases` | code shift against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
+
+The project needs ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with its flow scripts, Magic, netgen, KLayout, Python 3 with numpy and pytest, the sky130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Where things are
+----------------
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block: mac_core, phase_generator, buffer, cdac, comparator; column.sp (luzsum_column); sar_logic_cosim.sp (logic in Icarus) |
+| rtl/ | sar_logic.sv |
+| bench/ | ngspice testbenches; sar_logic_cosim.sv wraps the logic for d_cosim |
+| luzsum/ | Python measurement code run by the benches, and the command benches |
+| flow/ | Yosys script that maps the logic to sky130_fd_sc_hd for the power bench |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
+| doc/ | design review table, design notes, sweep record and plots |
+
+Ports
+-----
+
+| Port | Kind | Level | Notes |
+|---|---|---|---|
+| in0..in15 | analog in | 0.5 to 1.5 V | settled by the start of cycle 0, held until cycle 9 |
+| w0..w15 | digital in | vddd | stable from cycle 0 until the sample instant |
+| clk | digital in | vddd, 160 MHz | the only clock |
+| rst_n | digital in | vddd | asynchronous, active low; the first frame after release is discarded |
+| vcm | reference | 1.0 V | reset level of the summing node, CDAC top plate and replica |
+| vrefp, vrefn | reference | 1.25 V, 0.75 V | CDAC references |
+| ibias | bias | 10 uA into the pin | buffer tail reference |
+| code[5:0], valid | digital out | vddd | code of the previous frame, loaded at the frame boundary |
+| vdda, vddd, vss | supplies | 1.62 to 1.98 V, 0 V | vddd feeds the SAR logic alone |
