@@ -51,19 +51,32 @@ def plot(rows, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for name, label in (("wcharge", "charge switch"), ("wtransfer", "transfer switch")):
         other = "wtransfer" if name == "wcharge" else "wcharge"
         points = sorted((row[name], row["mac_error_pct"]) for row in rows if row[other] == NOMINAL[other])
-        axis.plot(*zip(*points), "o-", label=label)
+        axis.plot(*zip(*points), "o-", label=f"{label} ({other[1:]} at {NOMINAL[other]} um)")
+    axis.axhline(1.0, color="grey", linestyle="--", linewidth=1)
     axis.set_xscale("log")
+    axis.set_xticks([0.42, 0.84, 1.5, 3.36, 6.72])
+    axis.xaxis.set_major_formatter(ScalarFormatter())
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.tick_params(axis="x", labelsize=7)
     axis.set_xlabel("switch width, NMOS and PMOS (um)")
     axis.set_ylabel("worst MAC error (% of full scale)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
+
+
+def read_record(path):
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    return [{"wcharge": float(record["wcharge_um"]), "wtransfer": float(record["wtransfer_um"]),
+             "mac_error_pct": float(record["mac_error_pct"])} for record in csv.DictReader(lines)]
 
 
 def main(argv=None):
@@ -71,7 +84,11 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--plot", type=Path)
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/sweep")))
+    parser.add_argument("--replot", action="store_true", help="draw the plot from the record in --output and stop")
     args = parser.parse_args(argv)
+    if args.replot:
+        plot(read_record(args.output), args.plot)
+        return 0
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         print("the sweep runs as a signoff command bench, which gives it a model header and a netlist", file=sys.stderr)

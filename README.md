@@ -30,6 +30,22 @@ Every figure is from the schematic (no block is drawn yet), simulated by `signof
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
+Switch sizes
+------------
+
+The transfer switch sets the error more strongly than the charge switch, because its channel charge is taken from the summing node while it is closed and lands there when it opens. It is kept at 0.84 um (NMOS and PMOS, L = 0.15 and 0.35 um), the least that meets 35 kOhm at ss_cold and still takes a half-size dummy. The charge switch is 1.5 um: its injection at the end of phi1 spreads each row voltage and cancels the transfer switch's loss of gain. The sweep at tt (`make sweep`, schematic, doc/sweep.csv) gives these worst MAC errors over five directed frames:
+
+![MAC error against switch width](doc/plots/sweep.png)
+
+| Charge switch (um) | Transfer switch (um) | MAC error (% of full scale) |
+|---|---|---|
+| 0.84 | 0.84 | 0.82 |
+| 1.1 | 0.84 | 0.59 |
+| 1.5 | 0.84 | 0.14 |
+| 2.2 | 0.84 | 1.03 |
+| 1.5 | 1.68 | 0.86 |
+| 1.5 | 3.36 | 2.11 |
+
 Use
 ---
 

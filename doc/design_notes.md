@@ -28,9 +28,9 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Fix: the replica is a second unit array parked on vrefn through the same switches, so both inputs present the same impedance.
 
 ## Signal-dependent switch charge
-- Symptom: with the parasitics matched, a full-scale vector still read about 1% of the span short at tt.
-- Cause: the transfer switches hold channel charge that grows with the summing-node voltage (the PMOS slope dominates at L = 0.35 um) and is taken from the shared charge. The charge switch works the other way, since its injection at the end of phi1 spreads each row node by about 10 mV per 0.5 V of input.
-- Fix: none yet beyond minimum transfer switches; `make sweep` records how the two switch widths trade, and the error is inside the limit at tt.
+- Symptom: with the parasitics matched, a full-scale vector still read about 1% of the span short at tt (0.59% of full scale with the charge switch at 1.1 um).
+- Cause: each closed transfer switch holds channel charge that grows with the summing-node voltage (the PMOS at L = 0.35 um dominates), and that charge is taken from the shared charge. The charge switch works the other way: its injection at the end of phi1 spreads each row node by about 10 mV per 0.5 V of input.
+- Fix: the transfer switch stays at 0.84 um, the least that meets 35 kOhm at ss_cold with a half-size dummy, and the charge switch is widened to 1.5 um, where its spread cancels the transfer switch's loss. `make sweep` at tt (doc/sweep.csv) gives 0.14% of full scale there, against 0.59% at 1.1 um and 1.03% at 2.2 um.
 
 ## Buffer gain short of 46 dB
 - Symptom: the five-transistor buffer reaches 32 to 37 dB of loop gain against the 46 dB planned, so the follower error is +5 mV at 0.78 V and -1.3 mV at 1.22 V at tt.
