@@ -46,7 +46,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - A 10 MHz square wave locked to the frame has two edges 50 ns apart, so one phase cannot stress every sensitive instant, and integer codes hide shifts under 1 LSB.
      - serious
      - Four input positions 0.25 LSB apart, straddling a threshold, at a low, a middle and a high code, without and with the wave at two phases.
-     - Bench ``ripple`` (row supply_ripple); ``make ripple-phases`` for the phase sweep.
+     - Bench ``ripple`` (row supply_ripple) at the two worst phases of ``make ripple-phases`` (doc/ripple_phases/, every corner): the square wave's edges at 56.25 ns and 6.25 ns after the frame start, both of which put an edge on the sample instant.
    * - R8
      - The CDAC truncates, but the budget assumed rounding, so one weight at 1.5 V (x = 35.05) read as code 33 was 2.05 LSB from x.
      - serious

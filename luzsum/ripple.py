@@ -9,7 +9,7 @@ from . import directed, transfer, waves
 
 LEVELS = (8, 32, 56)                       # codes whose lower threshold the positions straddle
 POSITIONS = (-0.375, -0.125, 0.125, 0.375)  # LSB from that threshold
-PHASES_NS = (57.0, 63.0)                    # square-wave rising edge after the frame start
+PHASES_NS = (56.25, 6.25)                  # rising edge after the frame start, the worst two of make ripple-phases
 RIPPLE_VOLTS = 0.05
 RIPPLE_EDGE_NS = 1.0
 BITS = [f"code{bit}" for bit in range(transfer.BITS)]

@@ -46,11 +46,18 @@ def inputs_at_decisions(path):
 
 
 def disturbance(quiet, shaken, attenuation):
-    """Worst change, in LSB at the summing node, of the sampled buffer and of any decision input."""
+    """Worst change, in LSB at the summing node, of the sampled buffer and of the decision inputs.
+
+    Decisions are compared up to the first one that went the other way, since every later trial differs.
+    A decision is read from the next trial, which rises after a kept bit and falls after a cleared one.
+    """
     worst = 0.0
     for (quiet_inputs, quiet_sample), (inputs, sample) in zip(quiet, shaken):
         worst = max(worst, abs(sample - quiet_sample) / transfer.LSB)
-        worst = max(worst, max(abs(a - b) for a, b in zip(inputs, quiet_inputs)) / (attenuation * transfer.LSB))
+        for cycle, (calm, moved) in enumerate(zip(quiet_inputs, inputs)):
+            worst = max(worst, abs(moved - calm) / (attenuation * transfer.LSB))
+            if cycle + 1 < len(inputs) and (quiet_inputs[cycle + 1] > calm) != (inputs[cycle + 1] > moved):
+                break
     return worst
 
 
@@ -65,15 +72,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="sweep the phase of the supply square wave")
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/ripple_phases")))
+    parser.add_argument("--reanalyse", action="store_true", help="read the waveforms already in --folder, simulate nothing")
     args = parser.parse_args(argv)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
+    if not args.reanalyse and (not header or not netlist):
         print("the phase sweep runs as a signoff command bench, which gives it a model header and a netlist", file=sys.stderr)
         return 1
     stop = directed.frame_start_ns(len(vectors())) + 2.0
     base = directed.stimulus(vectors())
 
     def run(name, source):
+        if args.reanalyse:
+            return inputs_at_decisions(args.folder / name / "wave.txt")
         return inputs_at_decisions(deck.run(args.folder / name, "luzsum column ripple phase", header, netlist,
                                             base + source, SIGNALS, stop, ripple=True))
 

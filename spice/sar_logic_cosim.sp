@@ -1,6 +1,6 @@
 * SAR LOGIC IN ICARUS
 * d_cosim applies its delay once on the way in and once on the way out, so 0.45 ns
-* gives the slow corner's 0.9 ns clock-to-output at every corner. A delay written
+* gives at least the slow corner's 0.9 ns clock-to-output at every corner. A delay written
 * in the Verilog instead ran Icarus ahead of ngspice, which then stepped back and
 * stopped with time reversal errors.
 .subckt sar_logic clk rst_n dec win1 win2 track rstw en d0 d1 d2 d3 d4 d5

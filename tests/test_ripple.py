@@ -51,8 +51,18 @@ def test_square_wave_is_fifty_millivolts_for_half_a_frame():
 
 
 def test_disturbance_takes_the_worst_decision_in_lsb():
-    quiet = [([0.0] * 6, 1.0)]
-    shaken = [([0.0, 0.0, 0.5 * 0.8 * transfer.LSB, 0.0, 0.0, 0.0], 1.0 + 0.2 * transfer.LSB)]
+    lsb = 0.8 * transfer.LSB
+    trail = [-4 * lsb, 2 * lsb, -1 * lsb, 0.5 * lsb, -0.25 * lsb, 0.1 * lsb]
+    quiet = [(trail, 1.0)]
+    shaken = [([value + (0.5 * lsb if cycle == 2 else 0.0) for cycle, value in enumerate(trail)], 1.0 + 0.2 * transfer.LSB)]
     assert ripple_phases.disturbance(quiet, shaken, 0.8) == pytest.approx(0.5)
-    shaken = [([0.0] * 6, 1.0 - 0.7 * transfer.LSB)]
+    shaken = [(trail, 1.0 - 0.7 * transfer.LSB)]
     assert ripple_phases.disturbance(quiet, shaken, 0.8) == pytest.approx(0.7)
+
+
+def test_disturbance_stops_at_the_first_decision_that_went_the_other_way():
+    lsb = 0.8 * transfer.LSB
+    quiet = [([-0.2 * lsb, 16 * lsb, 8 * lsb, 4 * lsb, 2 * lsb, 1 * lsb], 1.0)]
+    # the first decision went the other way, so the next trial falls instead of rising
+    shaken = [([-0.1 * lsb, -16 * lsb, -8 * lsb, -4 * lsb, -2 * lsb, -1 * lsb], 1.0)]
+    assert ripple_phases.disturbance(quiet, shaken, 0.8) == pytest.approx(0.1)

@@ -30,6 +30,18 @@ Every figure is from the schematic (no block is drawn yet), simulated by `signof
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
 
+The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge switch resistance, worst over 0.5 to 1.5 V (kOhm) | 4.5 | 11.5 | 1.4 |
+| transfer switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.4 | 24.1 | 4.3 |
+| comparator offset with the replica, no mismatch (mV) | -0.02 | -0.02 | -0.02 |
+| comparator decision time at 2 mV (ns) | 1.11 | 1.49 | 0.92 |
+| comparator kickback difference between its inputs (mV) | 8.8 | 6.1 | 11.9 |
+| phase generator dead time (ns) | 2.07 | 3.13 | 1.56 |
+| phi1 width (ns) | 22.9 | 21.8 | 23.4 |
+
 Switch sizes
 ------------
 

@@ -10,7 +10,7 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## Time reversal in the Icarus shim
 - Symptom: column runs stopped printing codes and their logs filled with `time reversal ... in Icarus Shim VPI`.
 - Cause: the slow corner's clock-to-output was written as a delay in the Verilog wrapper while d_cosim's own delay was set near zero. Icarus then ran ahead of ngspice, which stepped back after a rejected time point.
-- Fix: the wrapper has no delay, and d_cosim's `delay=0.45n`, which it applies on the way in and on the way out, gives 0.9 ns from a clock edge to an output. A three-frame column run at tt showed no reversal.
+- Fix: the wrapper has no delay, and d_cosim carries `delay=0.45n`. In three-frame column runs at tt a setting of 0.9 ns gave 1.85 ns from the clock edge to an output and a near-zero setting gave 0.06 ns, so d_cosim applies its delay on the way in and on the way out, and 0.45 ns gives about 0.95 ns. The column bench runs at all three corners then showed no reversal.
 
 ## Bottom-plate sampling added charge to the shared plate
 - Symptom: the plan's row had a bottom-plate switch opened early by phi1e, which a second review showed to add about 0.4% of full scale at ff_hot with all weights set.
@@ -18,12 +18,12 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Fix: each row capacitor's bottom plate is tied to vss, and phi1e is not generated.
 
 ## Summing-node parasitic four times the matched value
-- Symptom: the first column run at tt read every full-scale vector about 4% of the span short (MAC error 2.1% of full scale), with almost no offset.
+- Symptom: the first column bench run at tt (schematic) read every full-scale vector about 4% of the span short (MAC error 2.1% of full scale), with almost no offset.
 - Cause: the summing node carried about 260 fF of parasitic (60 fF of estimated bus wire, reset switches 20 um wide, the buffer's input) against 20 times a row node's 5.6 fF. The effective ratio was 21.4, not 20.
-- Fix: bus estimate 30 fF, coarse reset 10 um, fine reset 6 um, and a matching plate on each row node (4 fF with the row wire). The ratio measured by a 1 MHz AC probe is 20.00 at tt, 20.05 at ss_cold and 19.97 at ff_hot.
+- Fix: bus estimate 30 fF, coarse reset 10 um, fine reset 6 um, and a matching plate on each row node (4 fF with the row wire). A one-off AC probe of both nodes at 1 MHz (schematic, buffer and CDAC attached, deck not kept) gave an effective ratio of 20.00 at tt, 20.05 at ss_cold and 19.97 at ff_hot.
 
 ## Comparator decided 6 mV inputs the wrong way in the column
-- Symptom: decisions late in each conversion were wrong with the top plate up to 6 mV above the replica, although the comparator bench found no offset.
+- Symptom: in a three-frame column run at tt (schematic), decisions late in each conversion were wrong with the top plate up to 6 mV above the replica, although the comparator bench found no offset.
 - Cause: the replica was a plain capacitor to vss, while the top plate reaches its references through the bottom-plate switches and 100 Ohm. The comparator's 60 fC kick moved the top plate faster than the replica in the first 100 ps of each decision.
 - Fix: the replica is a second unit array parked on vrefn through the same switches, so both inputs present the same impedance.
 
@@ -33,12 +33,12 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Fix: the transfer switch stays at 0.84 um, the least that meets 35 kOhm at ss_cold with a half-size dummy, and the charge switch is widened to 1.5 um, where its spread cancels the transfer switch's loss. `make sweep` at tt (doc/sweep.csv) gives 0.14% of full scale there, against 0.59% at 1.1 um and 1.03% at 2.2 um.
 
 ## Buffer gain short of 46 dB
-- Symptom: the five-transistor buffer reaches 32 to 37 dB of loop gain against the 46 dB planned, so the follower error is +5 mV at 0.78 V and -1.3 mV at 1.22 V at tt.
+- Symptom: the buffer bench (schematic) gives 32 to 37 dB of loop gain over the corners and temperatures against the 46 dB planned. A three-frame column run at tt showed a follower error of +5 mV at 0.78 V and -1.3 mV at 1.22 V.
 - Cause: the LVT devices' output resistance at L = 1.5 to 2 um. Longer input devices cost phase margin, and a longer mirror pulls its pole under the unity-gain frequency.
 - Fix: none in this cut. The error is carried by the code-error budget; the buffer bench prints the gain at every corner.
 
 ## Comparator drains above the supply
-- Symptom: the StrongARM's input-pair drains rise to about 2.6 V at tt for a few hundred picoseconds when evaluation starts.
+- Symptom: in the comparator bench at tt the StrongARM's input-pair drains rise to about 2.6 V for a few hundred picoseconds when evaluation starts.
 - Cause: the kit model's charge partition in the large input pair. It costs about 0.2 ns of decision time.
 - Fix: none in this cut; decisions meet 2 ns at ss_cold.
 
@@ -50,9 +50,14 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## CDAC top and replica switch charge
 - Symptom: a 16 um top and replica switch left 3.6 to 4.7 mV of offset at ff.
 - Cause: the released charge divides differently on the top plate and on the replica.
-- Fix: nfet 2 um and pfet 6 um, which leaves at most 0.14 LSB.
+- Fix: nfet 2 um and pfet 6 um, which left at most 0.14 LSB in a one-off CDAC transient (deck not kept).
 
 ## Slow release of the CDAC bottom plates
 - Symptom: the bottom plates left the buffer 815 ps after the top switch opened at tt.
 - Cause: slow delay inverters and weak drivers on the 0.35 pF switch-gate net.
-- Fix: minimum delay stages and stronger drivers, 245 to 395 ps over the corners.
+- Fix: minimum delay stages and stronger drivers, 245 to 395 ps over the corners in the same one-off transient.
+
+## Ripple phase sweep read whole conversions as disturbed
+- Symptom: the first record of `make ripple-phases` at tt gave about 30 LSB of disturbance at ten of the sixteen phases.
+- Cause: the decision inputs were compared cycle by cycle with the quiet run even after one decision had gone the other way, so every later trial differed by whole bits.
+- Fix: each conversion is compared up to the first decision that went the other way, read from the direction of the next trial. The record was analysed again from the same waveforms (`--reanalyse`), and the worst phases are 56.25 ns and 6.25 ns at every corner.
