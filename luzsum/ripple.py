@@ -42,7 +42,7 @@ def ripple_source():
         fall = rise + directed.FRAME_NS / 2
         points += [(rise, 0.0), (rise + RIPPLE_EDGE_NS, RIPPLE_VOLTS), (fall, RIPPLE_VOLTS), (fall + RIPPLE_EDGE_NS, 0.0)]
     points.sort()
-    return "vripple vdda_source vdda_ripple pwl(" + " ".join(f"{time:.4f}n {volts:g}" for time, volts in points) + ")\n"
+    return "vripple vdda_source vdda_supply pwl(" + " ".join(f"{time:.4f}n {volts:g}" for time, volts in points) + ")\n"
 
 
 def run_ns():

@@ -27,7 +27,7 @@ def square_wave(phase):
         rise = directed.frame_start_ns(frame) + phase
         points += [(rise, 0.0), (rise + ripple.RIPPLE_EDGE_NS, ripple.RIPPLE_VOLTS),
                    (rise + 50.0, ripple.RIPPLE_VOLTS), (rise + 50.0 + ripple.RIPPLE_EDGE_NS, 0.0)]
-    return "vripple vdda_source vdda_ripple pwl(" + " ".join(f"{time:.4f}n {volts:g}" for time, volts in points) + ")\n"
+    return "vripple vdda_source vdda_supply pwl(" + " ".join(f"{time:.4f}n {volts:g}" for time, volts in points) + ")\n"
 
 
 def inputs_at_decisions(path):
@@ -89,7 +89,7 @@ def main(argv=None):
 
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
-            quiet_job = pool.submit(run, "quiet", "vripple vdda_source vdda_ripple 0\n")
+            quiet_job = pool.submit(run, "quiet", "vripple vdda_source vdda_supply 0\n")
             jobs = [pool.submit(run, f"phase{index}", square_wave(phase)) for index, phase in enumerate(PHASES_NS)]
             quiet = quiet_job.result()
             shaken = [job.result() for job in jobs]
