@@ -23,9 +23,27 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
 Results
 -------
 
-Every figure is from the schematic (no block is drawn yet), simulated by `signoff` with the kit's models at the corner named. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low).
+The table is the worst value of each locked row in `make test` run in a clean clone on 2026-12-20 (`signoff run signoff/luzsum.toml`). Every figure comes from the schematic (the SPICE netlists of spice/), since no block is drawn yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
 <!-- results: written by make summary from build/signoff/luzsum/spec/values.csv -->
+| Row | About | Limit | Worst | Unit | Where | Netlist |
+|---|---|---|---|---|---|---|
+| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.3234 | % | ff_hot | schematic |
+| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.1382 | % | tt | schematic |
+| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.62 | LSB | ss_cold | schematic |
+| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.9444 | LSB | tt | schematic |
+| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 0.949 | LSB | tt, 3sigma of 30 samples | schematic |
+| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.75 | LSB | ss_cold | schematic |
+| power | power from both supplies at 10 MS/s | at most 0.8 | 0.3693 | mW | tt | schematic |
+| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.3693 | mW | tt | schematic |
+| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 72.08 | deg | ff_hot temp=-20 | schematic |
+| model_agreement | real-number model code against transistors, directed set | at most 1.0 | not measured | LSB |  |  |
+| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.1382 | % | tt | schematic |
+| logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | not measured |  |  |  |
+| logic_reset | outputs left unknown after reset in Icarus | at most 0 | not measured |  |  |  |
+| logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | not measured | ns |  |  |
+| logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | not measured | ns |  |  |
+| logic_routing | violations left after detailed routing | at most 0 | not measured |  |  |  |
 <!-- end of results -->
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending.
@@ -70,6 +88,8 @@ Use
 | `make blocks` | block benches at every corner: switch resistance from 0.5 to 1.5 V, comparator offset and kickback with the replica, phase widths and dead time |
 | `make sweep` | MAC error against each switch width at tt, written to doc/sweep.csv and doc/plots/sweep.png (needs matplotlib) |
 | `make ripple-phases` | code shift against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
+
+`make test` in a clean clone with an empty HOME took 2398 s (40 minutes, 186 CPU-minutes) on 8 cores on 2026-12-20. The three ripple transients (37 frames each) and the 30 offset samples take most of it.
 
 The project needs ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with its flow scripts, Magic, netgen, KLayout, Python 3 with numpy and pytest, the sky130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
