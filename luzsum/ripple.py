@@ -31,18 +31,20 @@ def vectors():
     return [vector(*frames[0][1:])] + [vector(level, position) for _, level, position in frames]
 
 
-def ripple_source():
-    """PWL of the square wave: quiet for the first frames, then locked to the frame at each phase."""
+def square_wave(rises):
+    """PWL source of the square wave on the analog supply, high for half a frame after each rising edge (ns)."""
     points = [(0.0, 0.0)]
-    for frame, (phase, _, _) in enumerate(settings(), start=1):
-        if phase is None:
-            continue
-        start = directed.frame_start_ns(frame)
-        rise = start + phase
+    for rise in rises:
         fall = rise + directed.FRAME_NS / 2
         points += [(rise, 0.0), (rise + RIPPLE_EDGE_NS, RIPPLE_VOLTS), (fall, RIPPLE_VOLTS), (fall + RIPPLE_EDGE_NS, 0.0)]
     points.sort()
     return "vripple vdda_source vdda_supply pwl(" + " ".join(f"{time:.4f}n {volts:g}" for time, volts in points) + ")\n"
+
+
+def ripple_source():
+    """Quiet for the first frames, then locked to the frame at each phase."""
+    return square_wave(directed.frame_start_ns(frame) + phase
+                       for frame, (phase, _, _) in enumerate(settings(), start=1) if phase is not None)
 
 
 def run_ns():

@@ -21,13 +21,8 @@ def vectors():
 
 
 def square_wave(phase):
-    """PWL of the square wave from frame 1 on, rising phase ns after each frame start."""
-    points = [(0.0, 0.0)]
-    for frame in range(1, len(vectors())):
-        rise = directed.frame_start_ns(frame) + phase
-        points += [(rise, 0.0), (rise + ripple.RIPPLE_EDGE_NS, ripple.RIPPLE_VOLTS),
-                   (rise + 50.0, ripple.RIPPLE_VOLTS), (rise + 50.0 + ripple.RIPPLE_EDGE_NS, 0.0)]
-    return "vripple vdda_source vdda_supply pwl(" + " ".join(f"{time:.4f}n {volts:g}" for time, volts in points) + ")\n"
+    """The square wave from frame 1 on, rising phase ns after each frame start."""
+    return ripple.square_wave(directed.frame_start_ns(frame) + phase for frame in range(1, len(vectors())))
 
 
 def inputs_at_decisions(path):

@@ -16,23 +16,24 @@ def worst_rows(values_path, limits_path):
     text = Path(limits_path).read_text()
     for block in re.split(r"(?m)^\[\[spec\]\]\s*$", text)[1:]:
         fields = dict(re.findall(r'(?m)^(\w+)\s*=\s*"?([^"\n]*)"?\s*$', block))
+        low, high = (float(fields[key]) if key in fields else None for key in ("min", "max"))
         bound = " ".join(f"{word} {fields[key]}" for key, word in (("min", "at least"), ("max", "at most")) if key in fields)
-        limits[fields["name"]] = (fields.get("about", ""), bound, fields.get("unit", ""), fields.get("stretch") == "true")
+        limits[fields["name"]] = (fields.get("about", ""), bound, low, high, fields.get("unit", ""), fields.get("stretch") == "true")
     found = {}
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
             found.setdefault(record["row"], []).append(record)
     rows = []
-    for name, (about, bound, unit, stretch) in limits.items():
+    for name, (about, bound, low, high, unit, stretch) in limits.items():
         records = found.get(name, [])
         if not records:
             rows.append((name, about, bound, "not measured", unit, "", ""))
             continue
-        low, high = re.search(r"at least ([-\d.]+)", bound), re.search(r"at most ([-\d.]+)", bound)
+
         def margin(record):
             value = float(record["value"])
-            margins = ([value - float(low[1])] if low else []) + ([float(high[1]) - value] if high else [])
-            return min(margins, default=0)
+            return min(([value - low] if low is not None else []) + ([high - value] if high is not None else []), default=0)
+
         worst = min(records, key=margin)
         rows.append((name + " (stretch)" * stretch, about, bound, f"{float(worst['value']):.4g}", unit, worst["where"], worst["netlist"]))
     return rows
