@@ -63,7 +63,7 @@ The block benches have no row of their own. These figures are from `make blocks`
 Switch sizes
 ------------
 
-The transfer switch sets the error more strongly than the charge switch, because its channel charge is taken from the summing node while it is closed and lands there when it opens. It is kept at 0.84 um (NMOS and PMOS, L = 0.15 and 0.35 um), the least that meets 35 kOhm at ss_cold and still takes a half-size dummy. The charge switch is 1.5 um: its injection at the end of phi1 spreads each row voltage and cancels the transfer switch's loss of gain. The sweep at tt (`make sweep`, schematic, doc/sweep.csv) gives these worst MAC errors over five directed frames:
+The transfer switch sets the error more strongly than the charge switch, because its channel charge is taken from the summing node while it is closed and lands there when it opens. It is kept at 0.84 um (NMOS and PMOS, L = 0.15 and 0.35 um), the least that meets 35 kOhm at ss_cold and still takes a half-size dummy. The charge switch is 1.5 um: its injection at the end of phi1 spreads each row voltage and cancels the transfer switch's loss of gain. The sweep at tt (`make sweep` on 2026-12-20, schematic, doc/sweep.csv) gives these worst MAC errors over five directed frames:
 
 ![MAC error against switch width](doc/plots/sweep.png)
 
