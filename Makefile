@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/ripple_stimulus.sp build/power_stimulus.sp
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases blocks summary clean
+.PHONY: all build test pytest signoff pending column sweep ripple-phases blocks crossed summary clean
 
 all: build column
 
@@ -65,10 +65,17 @@ blocks: build
 	$(SIGNOFF) sim signoff/luzsum.toml switches comparator phase_generator --corner tt,ss_cold,ff_hot
 
 sweep: build
-	$(SIGNOFF) sim signoff/luzsum.toml sweep --corner tt
+	$(SIGNOFF) sim signoff/luzsum.toml sweep --corner tt,ss_cold,ff_hot -j 1
+	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/ss_cold.csv doc/sweep/ff_hot.csv
 
 ripple-phases: build
 	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot
+
+CROSSED_BENCHES := switches phase_generator buffer comparator
+
+crossed: build
+	-$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) -j 4 --out build/crossed
+	$(PYTHON) -m luzsum.crossed --values build/crossed/spec/values.csv --config bench/crossed.toml --record doc/crossed_corners.md
 
 summary:
 	$(PYTHON) -m luzsum.summary
