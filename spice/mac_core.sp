@@ -56,15 +56,6 @@ xmrfp sum rstfb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 
 xmrfdn sum rstfb sum vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ half-size dummy
 xmrfdp sum rstf sum vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ESTIMATED WIRE LOADS
-* Removed once the core is drawn and extracted.
-cwsum sum vss 30f
-cwphi1 phi1 vss 150f
-cwphi2 phi2 vss 150f
-cwrstc rstc vss 40f
-cwrstcb rstcb vss 40f
-cwrstf rstf vss 40f
-cwrstfb rstfb vss 40f
 .ends mac_core
 
 .subckt mac_row in w phi1 phi2 sum vdda vss wcharge=1.5 wtransfer=0.84
@@ -82,7 +73,6 @@ xmcp in charge_b x vdda sky130_fd_pr__pfet_01v8_lvt w={wcharge} l=0.35 ad={0.29*
 * ROW CAPACITOR
 * Bottom plate tied to vss. Sampling on the bottom plate would freeze its switch charge onto the shared top plate.
 xcu x vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9   $ 100 fF
-cwx x vss 4f   $ estimated wire load with its matching plate, so 20 Cx equals Cp
 
 * TRANSFER SWITCH
 xmtn x transfer sum vss sky130_fd_pr__nfet_01v8_lvt w={wtransfer} l=0.15 ad={0.29*wtransfer} as={0.29*wtransfer} pd={2*wtransfer+0.58} ps={2*wtransfer+0.58}   $ near minimum: its charge lands on the summing node

@@ -1,0 +1,525 @@
+"""Draws mac_core (16 rows, 6 x 6 MIM array with its dummy ring, reset switches) into a GDS file."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+# DEVICE GEOMETRY
+PITCH = 0.5           # contact to gate along a diffusion, and met1 stub pitch
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.3
+LINE_WIDTH = 0.4      # met3 lines shared by the stacked rows
+GATE_HEAD = 0.33      # poly contact centre above the diffusion, 0.235 um clear of pdiff
+
+# ARRAY GEOMETRY
+UNIT = 6.9            # cap_mim_m3_1 w = l = 6.9 um, 100 fF
+UNIT_GAP_X = 1.5      # wider than the 0.84 um rule, for less edge coupling between units
+PAD = 2.4             # met4 pad over each via3 array
+LEAD = 0.4
+LEAD_GAP = 0.45
+EDGE_GAP = 0.5
+FAN_PITCH = 1.6
+TRIM_HEIGHT = 6.0     # matching plate on each row node, in the fan, over the vss plate
+TRIM_BASE = 4.0       # length of the plate on the row with the most lead metal
+
+# COMMON CENTROID PATTERN, C = row capacitor, S = summing unit
+PATTERN = [
+    "SCCSSS",
+    "SSSCCS",
+    "CCSSCC",
+    "CCSSCC",
+    "SCCSSS",
+    "SSSCCS",
+]
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cuts(cell, layer, size, space, x1, y1, x2, y2):
+    """Fills a box with as many cuts as fit, centred."""
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, layer, x0 + column * pitch, y0 + row * pitch, size)
+
+
+def label(cell, layer, text, x, y, size=0.3):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    rect(cell, PIN[layer], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+# MOSFETS
+def stripe(cell, x0, top, width, length, terms, kind, lvt):
+    """One diffusion with gates along x: terms alternate contact net, gate net, contact net ...
+
+    A contact net of None leaves the diffusion uncontacted (a series node).
+    Returns the met1 stubs as (x, net, y_bottom) and the diffusion's right edge.
+    """
+    stubs = []
+    positions = [x0 + 0.145 + index * PITCH for index in range(len(terms))]
+    bottom = top - width
+    right = positions[-1] + 0.145
+    rect(cell, DIFF, x0, bottom, right, top)
+    rect(cell, NSDM if kind == "n" else PSDM, x0 - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+    if lvt:
+        rect(cell, LVTN, x0 - 0.25, bottom - 0.25, right + 0.25, top + 0.25)
+
+    count = max(1, int((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    span = (count - 1) * 0.34
+    first = top - width / 2 - span / 2
+    gates = []
+    for index, (x, net) in enumerate(zip(positions, terms)):
+        if index % 2:
+            gates.append(x)
+            head = max(0.33, length)
+            rect(cell, POLY, x - length / 2, bottom - 0.13, x + length / 2, top + GATE_HEAD)
+            rect(cell, POLY, x - head / 2, top + GATE_HEAD - 0.165, x + head / 2, top + GATE_HEAD + 0.165)
+            square(cell, LICON, x, top + GATE_HEAD, 0.17)
+            rect(cell, LI, x - 0.165, top + GATE_HEAD - 0.165, x + 0.165, top + GATE_HEAD + 0.165)
+            square(cell, MCON, x, top + GATE_HEAD, 0.17)
+            stubs.append((x, net, top + GATE_HEAD - 0.145))
+        elif net is not None:
+            for step in range(count):
+                square(cell, LICON, x, first + step * 0.34, 0.17)
+            rect(cell, LI, x - 0.165, first - 0.165, x + 0.165, first + span + 0.165)
+            for step in range(0, count, 2):
+                square(cell, MCON, x, first + span - step * 0.34, 0.17)
+            low = first + span - (count - 1) // 2 * 2 * 0.34
+            stubs.append((x, net, low - 0.145))
+    rect(cell, NPC, gates[0] - 0.185, top + GATE_HEAD - 0.185, gates[-1] + 0.185, top + GATE_HEAD + 0.185)
+    return stubs, right
+
+
+def tap(cell, x0, top, kind):
+    """Substrate (kind "p") or n-well (kind "n") tap; returns its stub and right edge."""
+    rect(cell, TAP, x0, top - 0.84, x0 + 0.41, top)
+    rect(cell, PSDM if kind == "p" else NSDM, x0 - 0.125, top - 0.965, x0 + 0.535, top + 0.125)
+    x = x0 + 0.205
+    for y in (top - 0.59, top - 0.25):
+        square(cell, LICON, x, y, 0.17)
+    rect(cell, LI, x - 0.165, top - 0.755, x + 0.165, top - 0.085)
+    square(cell, MCON, x, top - 0.25, 0.17)
+    return (x, "vss" if kind == "p" else "vdda", top - 0.395), x0 + 0.41
+
+
+def build_strip(cell, items, top, tracks, lines, height, edges):
+    """Places taps and stripes left to right and wires every stub to its net's met2 track.
+
+    items: ("tap", kind), ("gap", um), ("line", net) or ("stripe", width, length, kind, lvt, terms);
+    tracks: {net: y}; edges: {net: "west" or "east"} for nets that leave the cell on met2.
+    Returns the x of each line and the right edge.
+    """
+    x = 0.0
+    stubs = []
+    line_x = {}
+    wells = []
+    for item in items:
+        if item[0] == "gap":
+            x += item[1]
+        elif item[0] == "line":
+            line_x.setdefault(item[1], []).append(x + LINE_WIDTH / 2)
+            x += LINE_WIDTH
+        elif item[0] == "tap":
+            stub, x = tap(cell, x, top, item[1])
+            stubs.append(stub)
+            if item[1] == "n":
+                wells[-1][1] = x
+        elif item[0] == "well":
+            wells.append([x, x, 0.0])
+        else:
+            width, length, kind, lvt, terms = item[1:]
+            found, right = stripe(cell, x, top, width, length, terms, kind, lvt)
+            stubs += found
+            if kind == "p":
+                wells[-1][1] = right
+                wells[-1][2] = max(wells[-1][2], width)
+            x = right
+
+    # n-wells enclose the lvtn of their pfets
+    for left, right, width in wells:
+        rect(cell, NWELL, left - 0.65, top - width - 0.65, right + 0.65, top + 0.6)
+
+    # MET3 LINES
+    for net, xs in line_x.items():
+        for line in xs:
+            rect(cell, MET3, line - LINE_WIDTH / 2, 0, line + LINE_WIDTH / 2, height)
+
+    # MET1 STUBS AND MET2 TRACKS
+    extent = {}
+    for stub_x, net, low in stubs:
+        y = tracks[net]
+        rect(cell, MET1, stub_x - 0.13, low, stub_x + 0.13, y + 0.16)
+        square(cell, VIA1, stub_x, y, 0.15)
+        extent.setdefault(net, []).append(stub_x)
+    for net, xs in line_x.items():
+        if net in tracks:
+            for line in xs:
+                square(cell, VIA2, line, tracks[net], 0.2)
+                extent.setdefault(net, []).append(line)
+    for net, side in edges.items():
+        extent.setdefault(net, []).append(0.0 if side == "west" else x)
+    for net, xs in extent.items():
+        y = tracks[net]
+        low = min(xs) - 0.2 if min(xs) > 0 else 0.0
+        rect(cell, MET2, low, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+    return line_x, x
+
+
+# ROW CELL
+ROW_TOP = 2.4
+ROW_TRACKS = ["sum", "vss", "x", "in", "vdda", "charge", "charge_b", "transfer", "transfer_b", "w", "phi1", "phi2"]
+ROW_HEIGHT = 9.5
+SHIELDED_SUM = [("line", "vss"), ("gap", 0.4), ("line", "sum"), ("gap", 0.4), ("line", "vss")]
+SUPPLY_LINES = [("gap", 0.4), ("line", "vss"), ("gap", 0.4), ("line", "vdda")]
+ROW_ITEMS = SUPPLY_LINES + [
+    ("gap", 0.4), ("line", "phi1"), ("gap", 0.4), ("line", "phi2"), ("gap", 1.0),
+
+    # gating: two NANDs and two inverters
+    ("tap", "p"), ("gap", 0.8),
+    ("stripe", 0.84, 0.15, "n", False, ["charge_b", "phi1", None, "w", "vss", "w", None, "phi2", "transfer_b"]),
+    ("gap", 1.0),
+    ("stripe", 0.42, 0.15, "n", False, ["charge", "charge_b", "vss", "transfer_b", "transfer"]),
+    ("gap", 1.6), ("well",),
+    ("stripe", 0.84, 0.15, "p", False, ["charge", "charge_b", "vdda", "phi1", "charge_b", "w", "vdda", "w",
+                                         "transfer_b", "phi2", "vdda", "transfer_b", "transfer"]),
+    ("gap", 0.8), ("tap", "n"), ("gap", 1.2),
+] + SHIELDED_SUM + [
+    ("gap", 1.0),
+
+    # charge switch, transfer switch and its half-size dummy
+    ("tap", "p"), ("gap", 0.8),
+    ("stripe", 1.5, 0.15, "n", True, ["in", "charge", "x"]), ("gap", 1.0),
+    ("stripe", 0.84, 0.15, "n", True, ["x", "transfer", "sum"]), ("gap", 1.0),
+    ("stripe", 0.42, 0.15, "n", True, ["sum", "transfer_b", "sum"]),
+    ("gap", 1.6), ("well",),
+    ("stripe", 1.5, 0.35, "p", True, ["in", "charge_b", "x"]), ("gap", 1.0),
+    ("stripe", 0.84, 0.35, "p", True, ["x", "transfer_b", "sum"]), ("gap", 1.0),
+    ("stripe", 0.42, 0.35, "p", True, ["sum", "transfer", "sum"]),
+    ("gap", 0.8), ("tap", "n"), ("gap", 2.0),
+]
+
+
+def track_map(names, top):
+    return {name: top + 1.0 + index * TRACK_PITCH for index, name in enumerate(names)}
+
+
+def draw_row():
+    cell = layout.create_cell("mac_core_row")
+    tracks = track_map(ROW_TRACKS, ROW_TOP)
+    lines, right = build_strip(cell, ROW_ITEMS, ROW_TOP, tracks, None, ROW_HEIGHT, {"in": "west", "w": "west", "x": "east"})
+
+    # row node up to met4 at the east edge
+    pin = (right - 0.45, tracks["x"])
+    square(cell, VIA2, *pin, 0.2)
+    square(cell, MET3, *pin, 0.8)
+    square(cell, VIA3, *pin, 0.2)
+    square(cell, MET4, *pin, 0.8)
+    return cell, lines, right, pin, tracks
+
+
+# RESET SWITCHES
+RESET_TOP = 5.9
+RESET_TRACKS = ["sum", "vss", "vcm", "vdda", "rstc", "rstcb", "rstf", "rstfb"]
+RESET_HEIGHT = 11.0
+
+
+def draw_reset(shield_left):
+    cell = layout.create_cell("mac_core_reset")
+    items = SUPPLY_LINES + [("gap", shield_left - 1.6)] + SHIELDED_SUM + [
+        ("gap", 1.0), ("tap", "p"), ("gap", 0.8),
+        ("stripe", 5.0, 0.15, "n", True, ["vcm", "rstc", "sum", "rstc", "vcm"]), ("gap", 1.0),
+        ("stripe", 5.0, 0.15, "n", True, ["sum", "rstcb", "sum"]), ("gap", 1.0),
+        ("stripe", 3.0, 0.15, "n", True, ["vcm", "rstf", "sum", "rstf", "vcm"]), ("gap", 1.0),
+        ("stripe", 3.0, 0.15, "n", True, ["sum", "rstfb", "sum"]),
+        ("gap", 1.6), ("well",),
+        ("stripe", 5.0, 0.35, "p", True, ["vcm", "rstcb", "sum", "rstcb", "vcm"]), ("gap", 1.0),
+        ("stripe", 5.0, 0.35, "p", True, ["sum", "rstc", "sum"]), ("gap", 1.0),
+        ("stripe", 3.0, 0.35, "p", True, ["vcm", "rstfb", "sum", "rstfb", "vcm"]), ("gap", 1.0),
+        ("stripe", 3.0, 0.35, "p", True, ["sum", "rstf", "sum"]),
+        ("gap", 0.8), ("tap", "n"), ("gap", 1.0),
+    ]
+    tracks = track_map(RESET_TRACKS, RESET_TOP)
+    edges = {net: "east" for net in ("vcm", "rstc", "rstcb", "rstf", "rstfb")}
+    lines, right = build_strip(cell, items, RESET_TOP, tracks, None, RESET_HEIGHT, edges)
+    return cell, lines, right, tracks
+
+
+# MIM UNIT
+def draw_unit(cell, x, y):
+    """One capacitor unit with its lower left corner at (x, y); returns the centre of its pad."""
+    rect(cell, CAPM, x, y, x + UNIT, y + UNIT)
+    centre = (x + UNIT / 2, y + UNIT / 2)
+    cuts(cell, VIA3, 0.2, 0.2, centre[0] - 0.7, centre[1] - 0.7, centre[0] + 0.7, centre[1] + 0.7)
+    square(cell, MET4, *centre, PAD)
+    return centre
+
+
+def ground_via(cell, x, y):
+    square(cell, VIA3, x, y, 0.2)
+    square(cell, MET4, x, y, 0.6)
+
+
+# ARRAY PLAN
+CU_CHANNEL = {1: 1, 2: 3, 3: 3, 4: 5, 5: 5, 6: 7}    # channel k lies below array row k
+SUM_CHANNEL = {1: 2, 2: 2, 3: 4, 4: 4, 5: 6, 6: 6}
+OUTER = 1.2
+
+
+def plan_channels():
+    """Lines of each channel from the bottom up, as (kind, width, column, array row)."""
+    channels = {k: [] for k in range(1, 8)}
+    for row in range(1, 7):
+        for column in range(1, 7):
+            kind = PATTERN[row - 1][column - 1]
+            channel = CU_CHANNEL[row] if kind == "C" else SUM_CHANNEL[row]
+            channels[channel].append((kind, column, row))
+    plans = {}
+    for k, units in channels.items():
+        if all(kind == "S" for kind, _, _ in units):
+            plans[k] = [("shield", 0.4, None, None), ("sum", 0.6, None, None), ("shield", 0.4, None, None)]
+            plans[k] += [("jog", 0.0, column, row) for _, column, row in units]
+            continue
+
+        # down leads: the westmost jog takes the lowest track; up leads: the eastmost
+        down = sorted((column, row) for _, column, row in units if row == k - 1)
+        up = sorted(((column, row) for _, column, row in units if row == k), reverse=True)
+        lines = [("shield", 0.4, None, None)]
+        for column, row in down + up:
+            lines += [("lead", LEAD, column, row), ("shield", 0.4, None, None)]
+        plans[k] = lines
+    return plans
+
+
+def channel_height(lines):
+    drawn = [line for line in lines if line[0] != "jog"]
+    return 2 * EDGE_GAP + sum(width for _, width, _, _ in drawn) + LEAD_GAP * (len(drawn) - 1)
+
+
+def assign_fan(leads):
+    """Fan column order for the leads so that no two cross; leads are dicts with pin and track heights."""
+    down = [lead for lead in leads if lead["pin"] < lead["track"]]
+    up = [lead for lead in leads if lead["pin"] >= lead["track"]]
+    order = sorted(down, key=lambda lead: -lead["track"]) + sorted(up, key=lambda lead: lead["track"])
+    for index, lead in enumerate(order):
+        lead["column"] = index
+
+
+def lead_boxes(lead, pad_x, fan_x, unit_edge):
+    """Met4 boxes of one row node's lead outside its capacitor, from the row cell to the unit's edge."""
+    half = LEAD / 2
+    x = fan_x + lead["column"] * FAN_PITCH
+    return [
+        (pad_x, lead["pin"] - half, x + half, lead["pin"] + half),
+        (x - half, min(lead["pin"], lead["track"]) - half, x + half, max(lead["pin"], lead["track"]) + half),
+        (x - half, lead["track"] - half, lead["jog"] + half, lead["track"] + half),
+        (lead["jog"] - half, min(lead["track"], unit_edge), lead["jog"] + half, max(lead["track"], unit_edge)),
+    ]
+
+
+def area(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*(nm(value) for value in box)))
+    return region.merged().area() * 1e-6
+
+
+def draw(path):
+    top = layout.create_cell("mac_core")
+    row, row_lines, row_right, pin, row_tracks = draw_row()
+    reset, reset_lines, reset_right, reset_tracks = draw_reset(row_lines["vss"][1] - LINE_WIDTH / 2)
+    sum_x = row_lines["sum"][0]
+    stack_top = 16 * ROW_HEIGHT
+
+    # ROWS AND RESET
+    for index in range(16):
+        top.insert(db.CellInstArray(row.cell_index(), db.Trans(0, nm(index * ROW_HEIGHT))))
+    top.insert(db.CellInstArray(reset.cell_index(), db.Trans(0, nm(stack_top))))
+
+    # ARRAY ROWS
+    plans = plan_channels()
+    heights = {k: channel_height(lines) for k, lines in plans.items()}
+    array_height = 8 * UNIT + sum(heights.values())
+    unit_y = [stack_top / 2 - array_height / 2]
+    for k in range(1, 8):
+        unit_y.append(unit_y[-1] + UNIT + heights[k])
+
+    # LEADS, before the array's x is known
+    leads = []
+    for k, lines in plans.items():
+        y = unit_y[k - 1] + UNIT + EDGE_GAP
+        for kind, width, column, row_index in lines:
+            if kind == "jog":
+                continue
+            if kind == "lead":
+                leads.append({"channel": k, "unit": (column, row_index), "track": y + width / 2})
+            if kind == "sum":
+                plans[k].append(("sum_y", y + width / 2, None, None))
+            y += width + LEAD_GAP
+    leads.sort(key=lambda lead: lead["track"])
+    for index, lead in enumerate(leads):
+        lead["row"] = index
+        lead["pin"] = index * ROW_HEIGHT + pin[1]
+    assign_fan(leads)
+
+    # matching plates: equal lead metal on every row node, found with the fan at a trial place
+    trim_x = row_right + 1.2
+    pitch_x = UNIT + UNIT_GAP_X
+    for lead in leads:
+        column, row_index = lead["unit"]
+        lead["jog"] = trim_x + 40 + column * pitch_x + UNIT / 2
+        edge = unit_y[row_index] + (0 if lead["track"] < unit_y[row_index] else UNIT)
+        lead["metal"] = area(lead_boxes(lead, pin[0], trim_x + 20, edge))
+    most = max(lead["metal"] for lead in leads)
+    for lead in leads:
+        lead["trim"] = TRIM_BASE + (most - lead["metal"]) / TRIM_HEIGHT
+    fan_x = trim_x + max(lead["trim"] for lead in leads) + 1.0
+    channel_x = fan_x + 16 * FAN_PITCH
+    array_x = channel_x + 2.5
+    unit_x = [array_x + column * pitch_x for column in range(8)]
+    array_right = unit_x[7] + UNIT
+
+    # MIM UNITS AND DUMMY RING
+    pads = {}
+    for row_index in range(8):
+        for column in range(8):
+            pads[column, row_index] = draw_unit(top, unit_x[column], unit_y[row_index])
+            if 0 < row_index < 7 and 0 < column < 7:
+                continue
+            x, y = pads[column, row_index]
+            if row_index == 0:
+                target = (x, unit_y[0] - 0.44)
+            elif row_index == 7:
+                target = (x, unit_y[7] + UNIT + 0.44)
+            elif column == 0:
+                target = (unit_x[0] - 0.44, y)
+            else:
+                target = (array_right + 0.44, y)
+            rect(top, MET4, min(x, target[0]) - 0.2, min(y, target[1]) - 0.2, max(x, target[0]) + 0.2, max(y, target[1]) + 0.2)
+            ground_via(top, *target)
+
+    # ROW NODE LEADS AND MATCHING PLATES
+    jogs = db.Region()
+    for lead in leads:
+        column, row_index = lead["unit"]
+        lead["jog"] = unit_x[column] + UNIT / 2
+        centre = pads[column, row_index][1]
+        edge = unit_y[row_index] + (0 if lead["track"] < unit_y[row_index] else UNIT)
+        for box in lead_boxes(lead, pin[0], fan_x, edge):
+            rect(top, MET4, *box)
+        rect(top, MET4, lead["jog"] - LEAD / 2, min(lead["track"], centre), lead["jog"] + LEAD / 2, max(lead["track"], centre))
+        jogs.insert(db.Box(nm(lead["jog"] - LEAD / 2), nm(min(lead["track"], centre)), nm(lead["jog"] + LEAD / 2), nm(max(lead["track"], centre))))
+        rect(top, MET4, trim_x, lead["pin"] - TRIM_HEIGHT / 2, trim_x + lead["trim"], lead["pin"] + TRIM_HEIGHT / 2)
+
+    # SUMMING BUS
+    trunk_x = array_right + 1.7
+    bus_y = stack_top + RESET_HEIGHT + 1.2
+    sum_lines = []
+    for k, lines in plans.items():
+        sum_y = [value for kind, value, _, _ in lines if kind == "sum_y"]
+        if not sum_y:
+            continue
+        sum_lines.append(sum_y[0])
+        rect(top, MET4, unit_x[1], sum_y[0] - 0.3, trunk_x + 0.4, sum_y[0] + 0.3)
+        for kind, _, column, row_index in lines:
+            if kind == "jog":
+                x, centre = pads[column, row_index]
+                rect(top, MET4, x - LEAD / 2, min(sum_y[0], centre), x + LEAD / 2, max(sum_y[0], centre))
+                jogs.insert(db.Box(nm(x - LEAD / 2), nm(min(sum_y[0], centre)), nm(x + LEAD / 2), nm(max(sum_y[0], centre))))
+    rect(top, MET4, trunk_x - 0.4, min(sum_lines) - 0.3, trunk_x + 0.4, bus_y + 0.7)
+    rect(top, MET4, sum_x - 0.4, bus_y - 0.7, trunk_x + 0.4, bus_y + 0.7)
+    rect(top, MET3, sum_x - 0.2, stack_top + RESET_HEIGHT, sum_x + 0.2, bus_y)
+    rect(top, MET3, sum_x - 0.4, bus_y - 0.7, sum_x + 0.4, bus_y + 0.7)
+    cuts(top, VIA3, 0.2, 0.2, sum_x - 0.3, bus_y - 0.6, sum_x + 0.3, bus_y + 0.6)
+    label(top, MET4, "sum", sum_x + 2.0, bus_y)
+
+    # CHANNEL SHIELDS, cut where a jog passes and tied to the plate below
+    shields = db.Region()
+    for k, lines in plans.items():
+        y = unit_y[k - 1] + UNIT + EDGE_GAP
+        for kind, width, _, _ in lines:
+            if kind in ("jog", "sum_y"):
+                continue
+            if kind == "shield":
+                shields.insert(db.Box(nm(channel_x), nm(y), nm(array_right + 0.3), nm(y + width)))
+            y += width + LEAD_GAP
+    shields -= jogs.sized(nm(LEAD_GAP + 0.05))
+    for piece in shields.each_merged():
+        box = piece.bbox()
+        length = (box.right - box.left) * 1e-3
+        if length < 1.0:
+            continue
+        top.shapes(layout.layer(*MET4)).insert(piece)
+        count = max(1, int(length / 4.0))
+        for step in range(count):
+            x = box.left * 1e-3 + length * (step + 0.5) / count
+            square(top, VIA3, x, box.center().y * 1e-3, 0.2)
+
+    # VSS PLATE: bottom plates, ground under the leads, and the strap to the rows' vss lines
+    plate_top = max(stack_top - 0.5, unit_y[7] + UNIT + OUTER)
+    rect(top, MET3, row_right + 0.6, -1.6, array_right + 0.9, plate_top)
+    rect(top, MET3, 0.4, -1.6, row_right + 0.6, -0.8)
+    for line in row_lines["vss"]:
+        rect(top, MET3, line - LINE_WIDTH / 2, -1.6, line + LINE_WIDTH / 2, 0)
+
+    # PORTS
+    for lead in leads:
+        y0 = lead["row"] * ROW_HEIGHT
+        label(top, MET2, f"in{lead['row']}", 0.15, y0 + row_tracks["in"])
+        label(top, MET2, f"w{lead['row']}", 0.15, y0 + row_tracks["w"])
+    for net in ("phi1", "phi2", "vdda"):
+        label(top, MET3, net, row_lines[net][0], 0.5)
+    label(top, MET3, "vss", 2.0, -1.2)
+    for net in ("vcm", "rstc", "rstcb", "rstf", "rstfb"):
+        label(top, MET2, net, reset_right - 0.15, stack_top + reset_tracks[net])
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    bbox = top.bbox()
+    print(f"mac_core: {bbox.width() * 1e-3:.1f} x {bbox.height() * 1e-3:.1f} um, "
+          f"lead metal {min(l['metal'] for l in leads):.1f} to {most:.1f} um2")
+
+
+if __name__ == "__main__":
+    draw(Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/mac_core.gds"))
