@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/ripple_stimulus.sp build/power_stimulus.sp
+BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/ripple_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
 
 .PHONY: all build test pytest signoff pending column sweep ripple-phases blocks summary clean
 
@@ -23,6 +23,10 @@ build/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
 
 build/sar_logic_cells.sp: build/sar_logic.json luzsum/cells_netlist.py
 	$(PYTHON) -m luzsum.cells_netlist $< $@
+
+# LAYOUT
+build/gds/mac_core.gds: layout/mac_core.py
+	$${PYTHON_EXE:-python3} layout/mac_core.py $@
 
 # STIMULUS
 build/directed_stimulus.sp: tests/cases/directed.csv luzsum/directed.py

@@ -40,11 +40,21 @@ UNIT = 6.9            # cap_mim_m3_1 w = l = 6.9 um, 100 fF
 UNIT_GAP_X = 1.5      # wider than the 0.84 um rule, for less edge coupling between units
 PAD = 2.4             # met4 pad over each via3 array
 LEAD = 0.4
-LEAD_GAP = 0.45
-EDGE_GAP = 0.5
-FAN_PITCH = 1.6
+LEAD_GAP = 0.6        # between a row node lead and the shield beside it
+SHIELD = 0.4
+EDGE_GAP = 0.8        # channel line to capm edge
+FAN_PITCH = 3.0
+
+# MATCHING
+# Magic's met4 coefficients (aF/um2 and aF/um) over the met3 plate and over field.
+PLATE_AREA, PLATE_EDGE = 84.03, 70.52
+FIELD_AREA, FIELD_EDGE = 8.42, 36.68
 TRIM_HEIGHT = 6.0     # matching plate on each row node, in the fan, over the vss plate
-TRIM_BASE = 4.0       # length of the plate on the row with the most lead metal
+TRIM_BASE = 2.0       # length of the plate on the row with the heaviest lead
+# Lengths added to each row's plate (um, by row) after extraction, for what the estimate misses:
+# coupling to the shields and to the neighbouring leads.
+TRIM_EXTRA = [13.46, 17.95, 12.93, 4.42, 0.0, 1.93, 12.26, 20.39, 21.11, 15.97, 7.51, 5.89, 14.94, 19.62, 16.7, 12.39]
+SUM_PLATE = (40.0, 112.0)   # met4 on the summing node over the vss plate, sets Cp to 20 Cx
 
 # COMMON CENTROID PATTERN, C = row capacitor, S = summing unit
 PATTERN = [
@@ -69,6 +79,7 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 
 def square(cell, layer, x, y, size):
+    x, y = nm(x) * 1e-3, nm(y) * 1e-3
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -119,7 +130,7 @@ def stripe(cell, x0, top, width, length, terms, kind, lvt):
             square(cell, LICON, x, top + GATE_HEAD, 0.17)
             rect(cell, LI, x - 0.165, top + GATE_HEAD - 0.165, x + 0.165, top + GATE_HEAD + 0.165)
             square(cell, MCON, x, top + GATE_HEAD, 0.17)
-            stubs.append((x, net, top + GATE_HEAD - 0.145))
+            stubs.append((x, net, top + GATE_HEAD - 0.145, top + GATE_HEAD + 0.145))
         elif net is not None:
             for step in range(count):
                 square(cell, LICON, x, first + step * 0.34, 0.17)
@@ -127,7 +138,7 @@ def stripe(cell, x0, top, width, length, terms, kind, lvt):
             for step in range(0, count, 2):
                 square(cell, MCON, x, first + span - step * 0.34, 0.17)
             low = first + span - (count - 1) // 2 * 2 * 0.34
-            stubs.append((x, net, low - 0.145))
+            stubs.append((x, net, low - 0.145, first + span + 0.145))
     rect(cell, NPC, gates[0] - 0.185, top + GATE_HEAD - 0.185, gates[-1] + 0.185, top + GATE_HEAD + 0.185)
     return stubs, right
 
@@ -141,7 +152,7 @@ def tap(cell, x0, top, kind):
         square(cell, LICON, x, y, 0.17)
     rect(cell, LI, x - 0.165, top - 0.755, x + 0.165, top - 0.085)
     square(cell, MCON, x, top - 0.25, 0.17)
-    return (x, "vss" if kind == "p" else "vdda", top - 0.395), x0 + 0.41
+    return (x, "vss" if kind == "p" else "vdda", top - 0.395, top - 0.105), x0 + 0.41
 
 
 def build_strip(cell, items, top, tracks, lines, height, edges):
@@ -188,9 +199,12 @@ def build_strip(cell, items, top, tracks, lines, height, edges):
 
     # MET1 STUBS AND MET2 TRACKS
     extent = {}
-    for stub_x, net, low in stubs:
+    for stub_x, net, low, high in stubs:
         y = tracks[net]
-        rect(cell, MET1, stub_x - 0.13, low, stub_x + 0.13, y + 0.16)
+        if y > low:
+            rect(cell, MET1, stub_x - 0.13, low, stub_x + 0.13, y + 0.16)
+        else:
+            rect(cell, MET1, stub_x - 0.13, y - 0.16, stub_x + 0.13, high)
         square(cell, VIA1, stub_x, y, 0.15)
         extent.setdefault(net, []).append(stub_x)
     for net, xs in line_x.items():
@@ -209,8 +223,9 @@ def build_strip(cell, items, top, tracks, lines, height, edges):
 
 # ROW CELL
 ROW_TOP = 2.4
-ROW_TRACKS = ["sum", "vss", "x", "in", "vdda", "charge", "charge_b", "transfer", "transfer_b", "w", "phi1", "phi2"]
-ROW_HEIGHT = 9.5
+ROW_TRACKS = ["x", "vss", "in", "vdda", "charge", "charge_b", "transfer", "transfer_b", "w", "phi1", "phi2"]
+ROW_SUM_TRACK = 0.4   # below the devices, so no row node stub crosses it
+ROW_HEIGHT = 9.0
 SHIELDED_SUM = [("line", "vss"), ("gap", 0.4), ("line", "sum"), ("gap", 0.4), ("line", "vss")]
 SUPPLY_LINES = [("gap", 0.4), ("line", "vss"), ("gap", 0.4), ("line", "vdda")]
 ROW_ITEMS = SUPPLY_LINES + [
@@ -247,7 +262,7 @@ def track_map(names, top):
 
 def draw_row():
     cell = layout.create_cell("mac_core_row")
-    tracks = track_map(ROW_TRACKS, ROW_TOP)
+    tracks = track_map(ROW_TRACKS, ROW_TOP) | {"sum": ROW_SUM_TRACK}
     lines, right = build_strip(cell, ROW_ITEMS, ROW_TOP, tracks, None, ROW_HEIGHT, {"in": "west", "w": "west", "x": "east"})
 
     # row node up to met4 at the east edge
@@ -318,17 +333,16 @@ def plan_channels():
     plans = {}
     for k, units in channels.items():
         if all(kind == "S" for kind, _, _ in units):
-            plans[k] = [("shield", 0.4, None, None), ("sum", 0.6, None, None), ("shield", 0.4, None, None)]
-            plans[k] += [("jog", 0.0, column, row) for _, column, row in units]
+            plans[k] = [("sum", 0.6, None, None)] + [("jog", 0.0, column, row) for _, column, row in units]
             continue
 
         # down leads: the westmost jog takes the lowest track; up leads: the eastmost
         down = sorted((column, row) for _, column, row in units if row == k - 1)
         up = sorted(((column, row) for _, column, row in units if row == k), reverse=True)
-        lines = [("shield", 0.4, None, None)]
+        lines = []
         for column, row in down + up:
-            lines += [("lead", LEAD, column, row), ("shield", 0.4, None, None)]
-        plans[k] = lines
+            lines += [("lead", LEAD, column, row), ("shield", SHIELD, None, None)]
+        plans[k] = lines[:-1]
     return plans
 
 
@@ -358,11 +372,21 @@ def lead_boxes(lead, pad_x, fan_x, unit_edge):
     ]
 
 
-def area(boxes):
-    region = db.Region()
+def region(boxes):
+    found = db.Region()
     for box in boxes:
-        region.insert(db.Box(*(nm(value) for value in box)))
-    return region.merged().area() * 1e-6
+        found.insert(db.Box(*(nm(value) for value in box)))
+    return found.merged()
+
+
+def wire_farads(metal, plate):
+    """Magic's estimate of a met4 shape's capacitance to the vss plate and the substrate, in fF."""
+    over = metal & plate
+    edges = metal.edges()
+    inside = edges.inside_part(plate).length() * 1e-3
+    outside = edges.length() * 1e-3 - inside
+    return (PLATE_AREA * over.area() * 1e-6 + FIELD_AREA * (metal - plate).area() * 1e-6
+            + PLATE_EDGE * inside + FIELD_EDGE * outside) * 1e-3
 
 
 def draw(path):
@@ -403,22 +427,41 @@ def draw(path):
         lead["pin"] = index * ROW_HEIGHT + pin[1]
     assign_fan(leads)
 
-    # matching plates: equal lead metal on every row node, found with the fan at a trial place
-    trim_x = row_right + 1.2
     pitch_x = UNIT + UNIT_GAP_X
-    for lead in leads:
-        column, row_index = lead["unit"]
-        lead["jog"] = trim_x + 40 + column * pitch_x + UNIT / 2
-        edge = unit_y[row_index] + (0 if lead["track"] < unit_y[row_index] else UNIT)
-        lead["metal"] = area(lead_boxes(lead, pin[0], trim_x + 20, edge))
-    most = max(lead["metal"] for lead in leads)
-    for lead in leads:
-        lead["trim"] = TRIM_BASE + (most - lead["metal"]) / TRIM_HEIGHT
-    fan_x = trim_x + max(lead["trim"] for lead in leads) + 1.0
+    trim_x = row_right + 1.2
+    trim_room = 34.0
+    fan_x = trim_x + trim_room + 1.0
     channel_x = fan_x + 16 * FAN_PITCH
     array_x = channel_x + 2.5
     unit_x = [array_x + column * pitch_x for column in range(8)]
     array_right = unit_x[7] + UNIT
+
+    # VSS PLATE
+    # Bottom plates one strip per unit row, so the channels between them carry the leads over field.
+    # The strips join on the east side, and a strap along the bottom ties them to the rows' vss lines.
+    plate = db.Region()
+    for row_index in range(8):
+        low = unit_y[row_index] - (OUTER if row_index == 0 else 0.4)
+        high = unit_y[row_index] + UNIT + (OUTER if row_index == 7 else 0.4)
+        plate.insert(db.Box(nm(array_x - 0.9), nm(low), nm(array_right + 0.9), nm(high)))
+    plate.insert(db.Box(nm(array_right + 0.3), nm(-1.6), nm(array_right + 0.9), nm(unit_y[7] + UNIT + OUTER)))
+    plate.insert(db.Box(nm(trim_x - 0.6), nm(-1.6), nm(fan_x - 0.4), nm(stack_top - 0.5)))
+    plate.insert(db.Box(nm(0.4), nm(-1.6), nm(array_right + 0.9), nm(-0.8)))
+    for line in row_lines["vss"]:
+        plate.insert(db.Box(nm(line - LINE_WIDTH / 2), nm(-1.6), nm(line + LINE_WIDTH / 2), nm(0)))
+
+    # matching plates: every row node carries the same estimated lead capacitance
+    for lead in leads:
+        column, row_index = lead["unit"]
+        lead["jog"] = unit_x[column] + UNIT / 2
+        centre = unit_y[row_index] + UNIT / 2
+        metal = region(lead_boxes(lead, pin[0], fan_x, centre))
+        lead["farads"] = wire_farads(metal, plate)
+    heaviest = max(lead["farads"] for lead in leads)
+    per_um = (PLATE_AREA * TRIM_HEIGHT + 2 * PLATE_EDGE) * 1e-3
+    for lead in leads:
+        lead["trim"] = TRIM_BASE + (heaviest - lead["farads"]) / per_um + TRIM_EXTRA[lead["row"]]
+    assert max(lead["trim"] for lead in leads) < trim_room, "the matching plates outgrow their room"
 
     # MIM UNITS AND DUMMY RING
     pads = {}
@@ -443,10 +486,8 @@ def draw(path):
     jogs = db.Region()
     for lead in leads:
         column, row_index = lead["unit"]
-        lead["jog"] = unit_x[column] + UNIT / 2
         centre = pads[column, row_index][1]
-        edge = unit_y[row_index] + (0 if lead["track"] < unit_y[row_index] else UNIT)
-        for box in lead_boxes(lead, pin[0], fan_x, edge):
+        for box in lead_boxes(lead, pin[0], fan_x, centre):
             rect(top, MET4, *box)
         rect(top, MET4, lead["jog"] - LEAD / 2, min(lead["track"], centre), lead["jog"] + LEAD / 2, max(lead["track"], centre))
         jogs.insert(db.Box(nm(lead["jog"] - LEAD / 2), nm(min(lead["track"], centre)), nm(lead["jog"] + LEAD / 2), nm(max(lead["track"], centre))))
@@ -474,17 +515,22 @@ def draw(path):
     cuts(top, VIA3, 0.2, 0.2, sum_x - 0.3, bus_y - 0.6, sum_x + 0.3, bus_y + 0.6)
     label(top, MET4, "sum", sum_x + 2.0, bus_y)
 
-    # CHANNEL SHIELDS, cut where a jog passes and tied to the plate below
+    # CHANNEL SHIELDS
+    # A vss line between neighbouring leads, on a met3 strip that runs to the plate's east side, so a
+    # floating row does not load its neighbours. Each piece left between jogs takes its own via3.
+    # The shields reach west along the leads to the nearer of their two fan columns.
+    fan_column = {lead["unit"]: fan_x + lead["column"] * FAN_PITCH for lead in leads}
     shields = db.Region()
     for k, lines in plans.items():
+        drawn = [line for line in lines if line[0] not in ("jog", "sum_y")]
         y = unit_y[k - 1] + UNIT + EDGE_GAP
-        for kind, width, _, _ in lines:
-            if kind in ("jog", "sum_y"):
-                continue
+        for index, (kind, width, _, _) in enumerate(drawn):
             if kind == "shield":
-                shields.insert(db.Box(nm(channel_x), nm(y), nm(array_right + 0.3), nm(y + width)))
+                west = max(fan_column[drawn[index - 1][2:]], fan_column[drawn[index + 1][2:]]) + LEAD / 2 + LEAD_GAP
+                shields.insert(db.Box(nm(west), nm(y), nm(array_right + 0.3), nm(y + width)))
+                plate.insert(db.Box(nm(west), nm(y), nm(array_right + 0.9), nm(y + width)))
             y += width + LEAD_GAP
-    shields -= jogs.sized(nm(LEAD_GAP + 0.05))
+    shields -= jogs.sized(nm(LEAD_GAP))
     for piece in shields.each_merged():
         box = piece.bbox()
         length = (box.right - box.left) * 1e-3
@@ -493,15 +539,14 @@ def draw(path):
         top.shapes(layout.layer(*MET4)).insert(piece)
         count = max(1, int(length / 4.0))
         for step in range(count):
-            x = box.left * 1e-3 + length * (step + 0.5) / count
-            square(top, VIA3, x, box.center().y * 1e-3, 0.2)
+            square(top, VIA3, box.left * 1e-3 + length * (step + 0.5) / count, box.center().y * 1e-3, 0.2)
 
-    # VSS PLATE: bottom plates, ground under the leads, and the strap to the rows' vss lines
-    plate_top = max(stack_top - 0.5, unit_y[7] + UNIT + OUTER)
-    rect(top, MET3, row_right + 0.6, -1.6, array_right + 0.9, plate_top)
-    rect(top, MET3, 0.4, -1.6, row_right + 0.6, -0.8)
-    for line in row_lines["vss"]:
-        rect(top, MET3, line - LINE_WIDTH / 2, -1.6, line + LINE_WIDTH / 2, 0)
+    # summing node plate, over the vss plate east of the trunk
+    plate_x = trunk_x + 1.5
+    rect(top, MET4, trunk_x, bus_y - 0.7 - SUM_PLATE[1], plate_x + SUM_PLATE[0], bus_y - 0.7)
+    plate.insert(db.Box(nm(plate_x - 0.6), nm(-1.6), nm(plate_x + SUM_PLATE[0] + 0.6), nm(bus_y - 0.2)))
+    plate.insert(db.Box(nm(array_right + 0.3), nm(-1.6), nm(plate_x), nm(-0.8)))
+    top.shapes(layout.layer(*MET3)).insert(plate.merged())
 
     # PORTS
     for lead in leads:
@@ -518,7 +563,7 @@ def draw(path):
     layout.write(str(path))
     bbox = top.bbox()
     print(f"mac_core: {bbox.width() * 1e-3:.1f} x {bbox.height() * 1e-3:.1f} um, "
-          f"lead metal {min(l['metal'] for l in leads):.1f} to {most:.1f} um2")
+          f"row node leads {min(lead['farads'] for lead in leads):.1f} to {heaviest:.1f} fF before matching")
 
 
 if __name__ == "__main__":
