@@ -54,7 +54,7 @@ TRIM_BASE = 2.0       # length of the plate on the row with the heaviest lead
 # Lengths added to each row's plate (um, by row) after extraction, for what the estimate misses:
 # coupling to the shields and to the neighbouring leads.
 TRIM_EXTRA = [13.46, 17.95, 12.93, 4.42, 0.0, 1.93, 12.26, 20.39, 21.11, 15.97, 7.51, 5.89, 14.94, 19.62, 16.7, 12.39]
-SUM_PLATE = (40.0, 112.0)   # met4 on the summing node over the vss plate, sets Cp to 20 Cx
+SUM_PLATE = (40.0, 112.0)   # met4 on the summing node over the vss plate, trimmed for equal gain
 
 # COMMON CENTROID PATTERN, C = row capacitor, S = summing unit
 PATTERN = [
@@ -155,7 +155,7 @@ def tap(cell, x0, top, kind):
     return (x, "vss" if kind == "p" else "vdda", top - 0.395, top - 0.105), x0 + 0.41
 
 
-def build_strip(cell, items, top, tracks, lines, height, edges):
+def build_strip(cell, items, top, tracks, height, edges):
     """Places taps and stripes left to right and wires every stub to its net's met2 track.
 
     items: ("tap", kind), ("gap", um), ("line", net) or ("stripe", width, length, kind, lvt, terms);
@@ -263,7 +263,7 @@ def track_map(names, top):
 def draw_row():
     cell = layout.create_cell("mac_core_row")
     tracks = track_map(ROW_TRACKS, ROW_TOP) | {"sum": ROW_SUM_TRACK}
-    lines, right = build_strip(cell, ROW_ITEMS, ROW_TOP, tracks, None, ROW_HEIGHT, {"in": "west", "w": "west", "x": "east"})
+    lines, right = build_strip(cell, ROW_ITEMS, ROW_TOP, tracks, ROW_HEIGHT, {"in": "west", "w": "west", "x": "east"})
 
     # row node up to met4 at the east edge
     pin = (right - 0.45, tracks["x"])
@@ -297,7 +297,7 @@ def draw_reset(shield_left):
     ]
     tracks = track_map(RESET_TRACKS, RESET_TOP)
     edges = {net: "east" for net in ("vcm", "rstc", "rstcb", "rstf", "rstfb")}
-    lines, right = build_strip(cell, items, RESET_TOP, tracks, None, RESET_HEIGHT, edges)
+    lines, right = build_strip(cell, items, RESET_TOP, tracks, RESET_HEIGHT, edges)
     return cell, lines, right, tracks
 
 
@@ -409,7 +409,7 @@ def draw(path):
     for k in range(1, 8):
         unit_y.append(unit_y[-1] + UNIT + heights[k])
 
-    # LEADS, before the array's x is known
+    # LEADS
     leads = []
     for k, lines in plans.items():
         y = unit_y[k - 1] + UNIT + EDGE_GAP
@@ -450,7 +450,7 @@ def draw(path):
     for line in row_lines["vss"]:
         plate.insert(db.Box(nm(line - LINE_WIDTH / 2), nm(-1.6), nm(line + LINE_WIDTH / 2), nm(0)))
 
-    # matching plates: every row node carries the same estimated lead capacitance
+    # MATCHING PLATES
     for lead in leads:
         column, row_index = lead["unit"]
         lead["jog"] = unit_x[column] + UNIT / 2
