@@ -70,7 +70,9 @@ blocks: build
 
 sweep: build
 	$(SIGNOFF) sim signoff/luzsum.toml sweep --corner tt,ss_cold,ff_hot -j 1
-	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/ss_cold.csv doc/sweep/ff_hot.csv
+	$(SIGNOFF) extract signoff/mac_core.toml mac_core
+	$(SIGNOFF) sim signoff/luzsum.toml sweep_extracted --corner tt --schematic
+	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/ss_cold.csv doc/sweep/ff_hot.csv doc/sweep/tt_extracted_loads.csv
 
 ripple-phases: build
 	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot
