@@ -34,6 +34,8 @@ TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 LINE_WIDTH = 0.4      # met3 lines shared by the stacked rows
 GATE_HEAD = 0.33      # poly contact centre above the diffusion, 0.235 um clear of pdiff
+CHARGE_WIDTH = 1.5    # wcharge of the schematic
+TRANSFER_WIDTH = 0.84
 
 # ARRAY GEOMETRY
 UNIT = 6.9            # cap_mim_m3_1 w = l = 6.9 um, 100 fF
@@ -50,11 +52,11 @@ FAN_PITCH = 3.0
 PLATE_AREA, PLATE_EDGE = 84.03, 70.52
 FIELD_AREA, FIELD_EDGE = 8.42, 36.68
 TRIM_HEIGHT = 6.0     # matching plate on each row node, in the fan, over the vss plate
-TRIM_BASE = 2.0       # length of the plate on the row with the heaviest lead
+TRIM_BASE = 1.35      # length of the plate on the row with the heaviest lead
 # Lengths added to each row's plate (um, by row) after extraction, for what the estimate misses:
 # coupling to the shields and to the neighbouring leads.
-TRIM_EXTRA = [13.46, 17.95, 12.93, 4.42, 0.0, 1.93, 12.26, 20.39, 21.11, 15.97, 7.51, 5.89, 14.94, 19.62, 16.7, 12.39]
-SUM_PLATE = (40.0, 112.0)   # met4 on the summing node over the vss plate, trimmed for equal gain
+TRIM_EXTRA = [8.96, 13.1, 6.9, 4.32, 0.0, 1.92, 12.21, 16.74, 10.41, 11.02, 6.88, 5.3, 14.38, 16.68, 13.27, 9.2]
+SUM_PLATE = (40.0, 95.4)   # met4 on the summing node over the vss plate, trimmed for equal gain
 
 # COMMON CENTROID PATTERN, C = row capacitor, S = summing unit
 PATTERN = [
@@ -102,11 +104,12 @@ def label(cell, layer, text, x, y, size=0.3):
 
 
 # MOSFETS
-def stripe(cell, x0, top, width, length, terms, kind, lvt):
+def stripe(cell, x0, top, width, length, terms, kind, lvt, below=()):
     """One diffusion with gates along x: terms alternate contact net, gate net, contact net ...
 
-    A contact net of None leaves the diffusion uncontacted (a series node).
-    Returns the met1 stubs as (x, net, y_bottom) and the diffusion's right edge.
+    A contact net of None leaves the diffusion uncontacted (a series node). Nets in below leave from the
+    lowest contact and the others from the highest, so stubs on either side of a gate never run side by side.
+    Returns the met1 stubs as (x, net, y_bottom, y_top), the diffusion's right edge and the gate centres.
     """
     stubs = []
     positions = [x0 + 0.145 + index * PITCH for index in range(len(terms))]
@@ -135,12 +138,26 @@ def stripe(cell, x0, top, width, length, terms, kind, lvt):
             for step in range(count):
                 square(cell, LICON, x, first + step * 0.34, 0.17)
             rect(cell, LI, x - 0.165, first - 0.165, x + 0.165, first + span + 0.165)
-            for step in range(0, count, 2):
-                square(cell, MCON, x, first + span - step * 0.34, 0.17)
-            low = first + span - (count - 1) // 2 * 2 * 0.34
-            stubs.append((x, net, low - 0.145, first + span + 0.145))
+            reach = (count - 1) // 2 * 2 * 0.34
+            if net in below:
+                for step in range(0, count, 2):
+                    square(cell, MCON, x, first + step * 0.34, 0.17)
+                stubs.append((x, net, first - 0.145, first + reach + 0.145))
+            else:
+                for step in range(0, count, 2):
+                    square(cell, MCON, x, first + span - step * 0.34, 0.17)
+                stubs.append((x, net, first + span - reach - 0.145, first + span + 0.145))
     rect(cell, NPC, gates[0] - 0.185, top + GATE_HEAD - 0.185, gates[-1] + 0.185, top + GATE_HEAD + 0.185)
-    return stubs, right
+    return stubs, right, gates
+
+
+def fence(cell, x, top, ground):
+    """A vss line in li and met1 over a gate, from the guard track at ground up to the gate contact."""
+    rect(cell, LI, x - 0.085, ground, x + 0.085, top - 0.01)
+    square(cell, LI, x, ground, 0.33)
+    square(cell, MCON, x, ground, 0.17)
+    rect(cell, MET1, x - 0.13, ground - 0.16, x + 0.13, top + 0.04)
+    square(cell, VIA1, x, ground, 0.15)
 
 
 def tap(cell, x0, top, kind):
@@ -155,17 +172,19 @@ def tap(cell, x0, top, kind):
     return (x, "vss" if kind == "p" else "vdda", top - 0.395, top - 0.105), x0 + 0.41
 
 
-def build_strip(cell, items, top, tracks, height, edges):
+def build_strip(cell, items, top, tracks, height, edges, ground=None):
     """Places taps and stripes left to right and wires every stub to its net's met2 track.
 
-    items: ("tap", kind), ("gap", um), ("line", net) or ("stripe", width, length, kind, lvt, terms);
+    items: ("tap", kind), ("gap", um), ("line", net) or ("stripe", width, length, kind, lvt, terms), and
+    ("fenced", ...) for a stripe with a vss fence over each gate, tied to the met2 guard at y = ground;
     tracks: {net: y}; edges: {net: "west" or "east"} for nets that leave the cell on met2.
-    Returns the x of each line and the right edge.
+    Returns the x of each line, the right edge and the span of each met2 track.
     """
     x = 0.0
     stubs = []
     line_x = {}
     wells = []
+    below = {net for net, y in tracks.items() if y < top}
     for item in items:
         if item[0] == "gap":
             x += item[1]
@@ -181,7 +200,10 @@ def build_strip(cell, items, top, tracks, height, edges):
             wells.append([x, x, 0.0])
         else:
             width, length, kind, lvt, terms = item[1:]
-            found, right = stripe(cell, x, top, width, length, terms, kind, lvt)
+            found, right, gates = stripe(cell, x, top, width, length, terms, kind, lvt, below)
+            if item[0] == "fenced":
+                for gate in gates:
+                    fence(cell, gate, top, ground)
             stubs += found
             if kind == "p":
                 wells[-1][1] = right
@@ -214,17 +236,19 @@ def build_strip(cell, items, top, tracks, height, edges):
                 extent.setdefault(net, []).append(line)
     for net, side in edges.items():
         extent.setdefault(net, []).append(0.0 if side == "west" else x)
+    spans = {}
     for net, xs in extent.items():
         y = tracks[net]
-        low = min(xs) - 0.2 if min(xs) > 0 else 0.0
-        rect(cell, MET2, low, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
-    return line_x, x
+        spans[net] = (min(xs) - 0.2 if min(xs) > 0 else 0.0, max(xs) + 0.2)
+        rect(cell, MET2, spans[net][0], y - TRACK_WIDTH / 2, spans[net][1], y + TRACK_WIDTH / 2)
+    return line_x, x, spans
 
 
 # ROW CELL
 ROW_TOP = 2.4
-ROW_TRACKS = ["x", "vss", "in", "vdda", "charge", "charge_b", "transfer", "transfer_b", "w", "phi1", "phi2"]
-ROW_SUM_TRACK = 0.4   # below the devices, so no row node stub crosses it
+ROW_TRACKS = ["vss", "x", "in", "vdda", "charge", "charge_b", "transfer", "transfer_b", "w", "phi1", "phi2"]
+ROW_SUM_TRACK = 0.5   # below the devices, so no row node stub crosses it
+SUM_GUARD = 0.45      # vss met2 on either side of the sum track, against this row's x and the transfer_b below
 ROW_HEIGHT = 9.0
 SHIELDED_SUM = [("line", "vss"), ("gap", 0.4), ("line", "sum"), ("gap", 0.4), ("line", "vss")]
 SUPPLY_LINES = [("gap", 0.4), ("line", "vss"), ("gap", 0.4), ("line", "vdda")]
@@ -245,13 +269,13 @@ ROW_ITEMS = SUPPLY_LINES + [
 
     # charge switch, transfer switch and its half-size dummy
     ("tap", "p"), ("gap", 0.8),
-    ("stripe", 1.5, 0.15, "n", True, ["in", "charge", "x"]), ("gap", 1.0),
-    ("stripe", 0.84, 0.15, "n", True, ["x", "transfer", "sum"]), ("gap", 1.0),
-    ("stripe", 0.42, 0.15, "n", True, ["sum", "transfer_b", "sum"]),
+    ("stripe", CHARGE_WIDTH, 0.15, "n", True, ["in", "charge", "x"]), ("gap", 1.0),
+    ("fenced", TRANSFER_WIDTH, 0.15, "n", True, ["x", "transfer", "sum"]), ("gap", 1.0),
+    ("stripe", TRANSFER_WIDTH / 2, 0.15, "n", True, ["sum", "transfer_b", "sum"]),
     ("gap", 1.6), ("well",),
-    ("stripe", 1.5, 0.35, "p", True, ["in", "charge_b", "x"]), ("gap", 1.0),
-    ("stripe", 0.84, 0.35, "p", True, ["x", "transfer_b", "sum"]), ("gap", 1.0),
-    ("stripe", 0.42, 0.35, "p", True, ["sum", "transfer", "sum"]),
+    ("stripe", CHARGE_WIDTH, 0.35, "p", True, ["in", "charge_b", "x"]), ("gap", 1.0),
+    ("fenced", TRANSFER_WIDTH, 0.35, "p", True, ["x", "transfer_b", "sum"]), ("gap", 1.0),
+    ("stripe", TRANSFER_WIDTH / 2, 0.35, "p", True, ["sum", "transfer", "sum"]),
     ("gap", 0.8), ("tap", "n"), ("gap", 2.0),
 ]
 
@@ -263,7 +287,14 @@ def track_map(names, top):
 def draw_row():
     cell = layout.create_cell("mac_core_row")
     tracks = track_map(ROW_TRACKS, ROW_TOP) | {"sum": ROW_SUM_TRACK}
-    lines, right = build_strip(cell, ROW_ITEMS, ROW_TOP, tracks, ROW_HEIGHT, {"in": "west", "w": "west", "x": "east"})
+    lines, right, spans = build_strip(cell, ROW_ITEMS, ROW_TOP, tracks, ROW_HEIGHT, {"in": "west", "w": "west", "x": "east"},
+                                      ROW_SUM_TRACK + SUM_GUARD)
+
+    # sum track guards, tied to the vss line east of the sum line
+    guard_x = lines["vss"][-1]
+    for y in (ROW_SUM_TRACK - SUM_GUARD, ROW_SUM_TRACK + SUM_GUARD):
+        rect(cell, MET2, guard_x - 0.2, y - TRACK_WIDTH / 2, spans["sum"][1] + 0.3, y + TRACK_WIDTH / 2)
+        square(cell, VIA2, guard_x, y, 0.2)
 
     # row node up to met4 at the east edge
     pin = (right - 0.45, tracks["x"])
@@ -297,7 +328,7 @@ def draw_reset(shield_left):
     ]
     tracks = track_map(RESET_TRACKS, RESET_TOP)
     edges = {net: "east" for net in ("vcm", "rstc", "rstcb", "rstf", "rstfb")}
-    lines, right = build_strip(cell, items, RESET_TOP, tracks, RESET_HEIGHT, edges)
+    lines, right, _ = build_strip(cell, items, RESET_TOP, tracks, RESET_HEIGHT, edges)
     return cell, lines, right, tracks
 
 
@@ -319,7 +350,7 @@ def ground_via(cell, x, y):
 # ARRAY PLAN
 CU_CHANNEL = {1: 1, 2: 3, 3: 3, 4: 5, 5: 5, 6: 7}    # channel k lies below array row k
 SUM_CHANNEL = {1: 2, 2: 2, 3: 4, 4: 4, 5: 6, 6: 6}
-OUTER = 1.2
+OUTER = EDGE_GAP + SHIELD   # every unit row plate reaches under the outer shields of its channels
 
 
 def plan_channels():
@@ -333,16 +364,17 @@ def plan_channels():
     plans = {}
     for k, units in channels.items():
         if all(kind == "S" for kind, _, _ in units):
-            plans[k] = [("sum", 0.6, None, None)] + [("jog", 0.0, column, row) for _, column, row in units]
+            plans[k] = [("shield", SHIELD, None, None), ("sum", 0.6, None, None), ("shield", SHIELD, None, None)]
+            plans[k] += [("jog", 0.0, column, row) for _, column, row in units]
             continue
 
         # down leads: the westmost jog takes the lowest track; up leads: the eastmost
         down = sorted((column, row) for _, column, row in units if row == k - 1)
         up = sorted(((column, row) for _, column, row in units if row == k), reverse=True)
-        lines = []
+        lines = [("shield", SHIELD, None, None)]
         for column, row in down + up:
             lines += [("lead", LEAD, column, row), ("shield", SHIELD, None, None)]
-        plans[k] = lines[:-1]
+        plans[k] = lines
     return plans
 
 
@@ -441,8 +473,8 @@ def draw(path):
     # The strips join on the east side, and a strap along the bottom ties them to the rows' vss lines.
     plate = db.Region()
     for row_index in range(8):
-        low = unit_y[row_index] - (OUTER if row_index == 0 else 0.4)
-        high = unit_y[row_index] + UNIT + (OUTER if row_index == 7 else 0.4)
+        low = unit_y[row_index] - OUTER
+        high = unit_y[row_index] + UNIT + OUTER
         plate.insert(db.Box(nm(array_x - 0.9), nm(low), nm(array_right + 0.9), nm(high)))
     plate.insert(db.Box(nm(array_right + 0.3), nm(-1.6), nm(array_right + 0.9), nm(unit_y[7] + UNIT + OUTER)))
     plate.insert(db.Box(nm(trim_x - 0.6), nm(-1.6), nm(fan_x - 0.4), nm(stack_top - 0.5)))
@@ -516,9 +548,10 @@ def draw(path):
     label(top, MET4, "sum", sum_x + 2.0, bus_y)
 
     # CHANNEL SHIELDS
-    # A vss line between neighbouring leads, on a met3 strip that runs to the plate's east side, so a
-    # floating row does not load its neighbours. Each piece left between jogs takes its own via3.
-    # The shields reach west along the leads to the nearer of their two fan columns.
+    # A vss line between neighbouring leads, so a floating row does not load its neighbours, and one
+    # between the outer lines and the unit edges, so no lead runs beside a Csum unit and the summing
+    # line beside no Cu. Each piece left between jogs takes its own via3, to a met3 strip or the unit
+    # row plate under it. The shields reach west along the leads to the nearer of their fan columns.
     fan_column = {lead["unit"]: fan_x + lead["column"] * FAN_PITCH for lead in leads}
     shields = db.Region()
     for k, lines in plans.items():
@@ -526,7 +559,11 @@ def draw(path):
         y = unit_y[k - 1] + UNIT + EDGE_GAP
         for index, (kind, width, _, _) in enumerate(drawn):
             if kind == "shield":
-                west = max(fan_column[drawn[index - 1][2:]], fan_column[drawn[index + 1][2:]]) + LEAD / 2 + LEAD_GAP
+                beside = [drawn[j][2:] for j in (index - 1, index + 1) if 0 <= j < len(drawn) and drawn[j][0] == "lead"]
+                if beside:
+                    west = max(fan_column[unit] for unit in beside) + LEAD / 2 + LEAD_GAP
+                else:
+                    west = unit_x[1] - LEAD_GAP
                 shields.insert(db.Box(nm(west), nm(y), nm(array_right + 0.3), nm(y + width)))
                 plate.insert(db.Box(nm(west), nm(y), nm(array_right + 0.9), nm(y + width)))
             y += width + LEAD_GAP
