@@ -1,7 +1,7 @@
 .subckt mac_core in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + phi1 phi2 rstc rstcb rstf rstfb vcm sum vdda vss
-+ wcharge=1.5 wtransfer=0.84
++ wcharge=0.84 wtransfer=0.84
 
 * ROWS
 xrow0 in0 w0 phi1 phi2 sum vdda vss mac_row wcharge={wcharge} wtransfer={wtransfer}
@@ -58,7 +58,7 @@ xmrfdp sum rstf sum vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 
 
 .ends mac_core
 
-.subckt mac_row in w phi1 phi2 sum vdda vss wcharge=1.5 wtransfer=0.84
+.subckt mac_row in w phi1 phi2 sum vdda vss wcharge=0.84 wtransfer=0.84
 
 * GATING
 xcharge_gate phi1 w charge_b vdda vss mac_nand
@@ -67,7 +67,7 @@ xtransfer_gate phi2 w transfer_b vdda vss mac_nand
 xtransfer_inv transfer_b transfer vdda vss mac_inv
 
 * CHARGE SWITCH
-xmcn in charge x vss sky130_fd_pr__nfet_01v8_lvt w={wcharge} l=0.15 ad={0.29*wcharge} as={0.29*wcharge} pd={2*wcharge+0.58} ps={2*wcharge+0.58}   $ its injection spreads the row voltage and offsets the transfer switch charge (make sweep)
+xmcn in charge x vss sky130_fd_pr__nfet_01v8_lvt w={wcharge} l=0.15 ad={0.29*wcharge} as={0.29*wcharge} pd={2*wcharge+0.58} ps={2*wcharge+0.58}   $ with the drawn row node load the sweep has its minimum here, and the extracted core's worst corner error is lower than at 1.5 um
 xmcp in charge_b x vdda sky130_fd_pr__pfet_01v8_lvt w={wcharge} l=0.35 ad={0.29*wcharge} as={0.29*wcharge} pd={2*wcharge+0.58} ps={2*wcharge+0.58}
 
 * ROW CAPACITOR
