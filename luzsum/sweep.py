@@ -12,8 +12,8 @@ from . import column, deck, directed, waves
 
 CHARGE_WIDTHS = (0.42, 0.84, 1.1, 1.5, 2.2, 4.4)
 TRANSFER_WIDTHS = (0.84, 1.68, 3.36, 6.72)
-NEIGHBOURS = (1.1, 1.5, 2.2)   # the chosen charge switch and its neighbours, swept at the other corners
-NOMINAL = {"wcharge": 1.5, "wtransfer": 0.84}
+NEIGHBOURS = (0.42, 0.84, 1.1)   # the chosen charge switch and its neighbours, swept at the other corners
+NOMINAL = {"wcharge": 0.84, "wtransfer": 0.84}
 FRAMES = ("discarded_first_frame", "full_scale_high", "full_scale_low", "mixed_after_low", "one_weight_high", "distinct_inputs")
 WORKERS = 4
 
@@ -89,10 +89,15 @@ def plot(records, path):
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for label, rows in records.items():
+        rows = [row for row in rows if row["mac_error_pct"] == row["mac_error_pct"]]
+        # The transfer switch was swept at whichever charge switch was chosen when the record was made.
+        held = {row["wcharge"] for row in rows if row["wtransfer"] != NOMINAL["wtransfer"]}
         for name, switch in (("wcharge", "charge"), ("wtransfer", "transfer")):
-            other = "wtransfer" if name == "wcharge" else "wcharge"
-            points = sorted((row[name], row["mac_error_pct"]) for row in rows
-                            if row[other] == NOMINAL[other] and row["mac_error_pct"] == row["mac_error_pct"])
+            if name == "wcharge":
+                chosen = [row for row in rows if row["wtransfer"] == NOMINAL["wtransfer"]]
+            else:
+                chosen = [row for row in rows if row["wcharge"] in held]
+            points = sorted((row[name], row["mac_error_pct"]) for row in chosen)
             if len(points) > 1:
                 axis.plot(*zip(*points), "o-" if name == "wcharge" else "s--", markersize=4, label=f"{switch}, {label}")
     axis.axhline(1.0, color="grey", linestyle="--", linewidth=1)

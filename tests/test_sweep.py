@@ -20,7 +20,7 @@ def test_sized_fails_without_the_default():
 
 
 def test_corners_other_than_typical_sweep_the_neighbours_only():
-    assert [point["wcharge"] for point in sweep.settings("ss_cold")] == [1.1, 1.5, 2.2]
+    assert [point["wcharge"] for point in sweep.settings("ss_cold")] == [0.42, 0.84, 1.1]
     assert all(point["wtransfer"] == 0.84 for point in sweep.settings("ff_hot"))
     assert len(sweep.settings("tt")) == 9
 

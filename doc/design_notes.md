@@ -61,3 +61,38 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: the first record of `make ripple-phases` at tt gave about 30 LSB of disturbance at ten of the sixteen phases.
 - Cause: the decision inputs were compared cycle by cycle with the quiet run even after one decision had gone the other way, so every later trial differed by whole bits.
 - Fix: each conversion is compared up to the first decision that went the other way, read from the direction of the next trial. The record was analysed again from the same waveforms (`--reanalyse`), and the worst phases are 56.25 ns and 6.25 ns at every corner.
+
+## Via2 enclosure on the met2 tracks
+- Symptom: KLayout's deck reported via2.5 and Magic via2.4a on every row cell of the first drawn core.
+- Cause: the met2 tracks ended 0.06 um past their via2 cuts. KLayout's message names met3, but the rule it checks is met2's enclosure.
+- Fix: every track runs 0.2 um past its last via.
+
+## Poly contact beside p-diffusion
+- Symptom: Magic reported licon.9 and psdm.5a at each PMOS gate contact, and poly spacing and overhang errors once the contact was moved.
+- Cause: Magic wants 0.235 um from the poly contact to p-diffusion, not the 0.19 um that was drawn, and the moved contact left the gate poly short of its head.
+- Fix: the gate contact centre sits 0.33 um above the diffusion and the gate poly runs up to the centre of the head.
+
+## Via3 cuts off grid
+- Symptom: some via3 cuts came out 0.195 um wide.
+- Cause: each edge of a cut was rounded to the 5 nm grid on its own.
+- Fix: the drawing rounds the centre of a cut first and places the fixed size around it.
+
+## Row-node parasitic six times the estimate
+- Symptom: the first extraction gave 23 to 38 fF on the row nodes and 220 fF on the summing node, against 4 fF and 80 fF estimated.
+- Cause: Magic's fringe from met4 edges down to met3 (about 70 aF per um of edge) dominated, because the met4 leads ran over the shared met3 bottom plate.
+- Fix: the bottom plate is split into one strip for each row of units, so the leads run over field. The row nodes still carry about 33 fF of lead, so the summing node gets a 40 x 112 um met4 plate over the vss plate to keep the ratio near 20.
+
+## Rows coupled through the leads
+- Symptom: the core bench (extracted) missed the 1% limit at ff_hot with 1.04% on the eight-weights frame.
+- Cause: neighbouring met4 leads coupled up to 5.4 fF, so each floating row loaded its neighbours differently.
+- Fix: grounded shields on met3 between the leads. The worst row-to-row coupling fell to 1.5 fF and ff_hot to 0.61%.
+
+## Matching plates set by area missed by 37%
+- Symptom: with each row's lead and plate equal in area, the row-node capacitances spread by 37% in the core bench.
+- Cause: edge fringe, not area, sets most of a lead's capacitance.
+- Fix: each plate is sized from an area and edge estimate of its lead plus a length fitted to the extraction (TRIM_EXTRA), which leaves 0.25% spread.
+
+## Summing track crossed by the row stubs
+- Symptom: each row node coupled about 1 fF to its own input and to the summing node.
+- Cause: met1 stubs of the switches crossed the met2 summing track.
+- Fix: the summing track runs below the devices, which halved the coupling to about 0.5 fF.
