@@ -26,12 +26,15 @@ xmnbn seln_b seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xmnbp seln_b seln vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet
 
 * bottom-plate switches
+* The reference switches are twice the vin switch. The comparator's kick returns
+* through them, and at the unit size the vrefp and vrefn paths held the bottom
+* plates unequally, which read as offset that changed with the code.
 xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ unit TG about 13k at 0.75 V at ss, 0.1 ns on 8 fF
 xmip bot bot_on_b vin vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ carries the upper half of the range
-xmpn bot selp vrefp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ same unit as the vin switch
-xmpp bot selp_b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ conducts vrefp where the nfet is off at ss
-xmnn bot seln vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ same unit as the vin switch
-xmnp bot seln_b vrefn vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ same unit as the vin switch
+xmpn bot selp vrefp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ twice the vin switch
+xmpp bot selp_b vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3 m={k}   $ conducts vrefp where the nfet is off at ss
+xmnn bot seln vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ twice the vin switch
+xmnp bot seln_b vrefn vdda sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3 m={k}   $ twice the vin switch
 
 * unit capacitors
 * mult divides the kit's mismatch term as for k independent units.
@@ -70,18 +73,22 @@ xmrn rep track_t vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xmrp rep track_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ copy of the top switch
 
 * ARRAY
-xb5 top vin vrefp vrefn bot_on bot_on_b d5 vdda vss cdac_bit k=32 s=8   $ MSB, drivers scaled to a quarter of its units
-xb4 top vin vrefp vrefn bot_on bot_on_b d4 vdda vss cdac_bit k=16 s=4   $ drivers scaled to a quarter of its units
-xb3 top vin vrefp vrefn bot_on bot_on_b d3 vdda vss cdac_bit k=8 s=2   $ drivers scaled to a quarter of its units
-xb2 top vin vrefp vrefn bot_on bot_on_b d2 vdda vss cdac_bit k=4 s=1   $ unit drivers from here down
-xb1 top vin vrefp vrefn bot_on bot_on_b d1 vdda vss cdac_bit k=2 s=1
+xb5 top vin vrefp vrefn bot_on bot_on_b d5 vdda vss cdac_bit k=32 s=16   $ MSB, drivers scaled to half its units
+xb4 top vin vrefp vrefn bot_on bot_on_b d4 vdda vss cdac_bit k=16 s=8   $ drivers scaled to half its units
+xb3 top vin vrefp vrefn bot_on bot_on_b d3 vdda vss cdac_bit k=8 s=4   $ drivers scaled to half its units
+xb2 top vin vrefp vrefn bot_on bot_on_b d2 vdda vss cdac_bit k=4 s=2
+xb1 top vin vrefp vrefn bot_on bot_on_b d1 vdda vss cdac_bit k=2 s=1   $ unit drivers from here down
 xb0 top vin vrefp vrefn bot_on bot_on_b d0 vdda vss cdac_bit k=1 s=1
 xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy unit, parked on vrefn
 
 * REPLICA
-* A second array parked on vrefn through the same switches, so the replica input
-* has the top plate's impedance as well as its capacitance. A plain capacitor to
-* vss took the comparator's kick faster than the top plate and left 6 mV of offset.
-xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=64 s=1
+* A second array through the same switches, so the replica input has the top
+* plate's impedance as well as its capacitance. A plain capacitor to vss took the
+* comparator's kick faster than the top plate and left 6 mV of offset.
+* The kick also returns through the 100 Ohm references. With every replica unit on
+* vrefn, vrefn bounced more than vrefp and the replica fell further than a top plate
+* split between them. Six units on vrefp halve the worst case over the codes.
+xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=58 s=1
+xbrp rep vrefp vrefp vrefn bot_on bot_on_b vdda vdda vss cdac_bit k=6 s=1
 
 .ends cdac

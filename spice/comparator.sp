@@ -9,7 +9,10 @@ xgaten gated gatedb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xgatep gated gatedb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast rise on the tail and six reset gates
 
 * TAIL
-xtail tail gated vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 1.5 ns at ss_cold; wider lowers the gain ahead of the latch
+* The tail is narrow so the pair turns on over about 0.3 ns. At 1.5 um it drew its
+* channel charge (about 100 mV on top and replica) in 0.2 ns, and the reference
+* bounce that caused read as 4 mV of offset in the column at ss_cold.
+xtail tail gated vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 mV decided in 1.8 ns at ss_cold
 * The tail is precharged in reset to hold the pair off. The gate then shows about 34 fF
 * to the CDAC instead of about 95 fF, and every decision starts from the same state.
 xtailreset tail gated vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ minimum: the tail charges within the low half
