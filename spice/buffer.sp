@@ -12,8 +12,9 @@ xm1 mirror inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=
 xm2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ matched to xm1
 
 * MIRROR
-* L = 2 um is the longest that still settles within the sample window. At 3 um the
-* mirror pole fell below the crossing and left 5 to 9 mV at the sample instant.
+* L = 2 um buys 1 to 2 dB and still settles within the sample window. A 3 um mirror
+* with a 24/3 um pair put the mirror pole below the crossing, and the output was
+* still 5 to 9 mV off at the sample instant.
 xm3 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=2 ad=12.47 as=12.47 pd=86.58 ps=86.58   $ 86 um2, low Vsg keeps xm1 saturated at 1.22 V
 xm4 out mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=43 l=2 ad=12.47 as=12.47 pd=86.58 ps=86.58   $ matched to xm3
 

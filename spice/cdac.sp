@@ -90,7 +90,8 @@ xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy 
 * comparator's kick faster than the top plate and left 6 mV of offset.
 * The kick also returns through the 100 Ohm references. With every replica unit on
 * vrefn, vrefn bounced more than vrefp and the replica fell further than a top plate
-* split between them. Six units on vrefp halve the worst case over the codes.
+* split between them. Six units on vrefp share that error between mid-scale and
+* full-scale codes.
 xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=58 s=1
 xbrp rep vrefp vrefp vrefn bot_on bot_on_b vdda vdda vss cdac_bit k=6 s=1
 
