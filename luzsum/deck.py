@@ -20,7 +20,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran 0.1n {stop:.2f}n
+tran {step:g}n {stop:.2f}n
 {lets}
 wrdata wave.txt {written}
 .endc
@@ -30,8 +30,11 @@ wrdata wave.txt {written}
 PROBES = {"sum": "xcolumn.sum", "track": "xcolumn.track", "phi1": "xcolumn.phi1", "phi2": "xcolumn.phi2", "d5": "xcolumn.d5"}
 
 
-def run(folder, title, header, netlist, stimulus, signals, stop_ns, ripple=False):
-    """Write and run one column transient in folder; its waveform of signals is folder/wave.txt."""
+def run(folder, title, header, netlist, stimulus, signals, stop_ns, ripple=False, step_ns=0.1):
+    """Write and run one column transient in folder; its waveform of signals is folder/wave.txt.
+
+    step_ns is also ngspice's largest time step, so a larger one lets quiet stretches run in fewer points.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.sp").write_text(stimulus)
     link = folder / "sar_logic.vvp"
@@ -44,7 +47,7 @@ def run(folder, title, header, netlist, stimulus, signals, stop_ns, ripple=False
     lets = "\n".join(f"let {name} = v({PROBES[name]})" for name in signals if name in PROBES)
     (folder / "run.sp").write_text(BODY.format(
         title=title, header=Path(header).resolve(), netlist=Path(netlist).resolve(), root=ROOT,
-        supply="vdda vdda_source 0 {vdd}" if ripple else "vdda vdda_supply 0 {vdd}", saved=saved, stop=stop_ns, lets=lets,
+        supply="vdda vdda_source 0 {vdd}" if ripple else "vdda vdda_supply 0 {vdd}", saved=saved, step=step_ns, stop=stop_ns, lets=lets,
         written=" ".join(signals)))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -9,8 +10,16 @@ from . import deck, directed, transfer, waves
 
 ROW = 0                      # the one row whose weight is set
 SPAN_LSB = 2.5               # search from -SPAN to +SPAN around the ideal transition
-STEPS = 5
-MSB_DELAY_NS = 10.5 * 6.25 + 2.5   # from the frame start to the MSB decision, with its clock-to-output
+STEPS = 5                    # bisection steps after the two ends
+STEP_NS = 0.5                # largest time step; 0.1 ns moved top minus replica by under 0.01 mV
+# d5 takes the MSB decision 0.6 ns after the falling clock edge at tt. It is read 2 ns
+# after that edge and the run stops just past the read, since nothing later bears on it.
+MSB_DELAY_NS = 10.5 * 6.25 + 2.0
+STOP_AFTER_READ_NS = 0.2
+
+
+class BracketError(RuntimeError):
+    """The MSB decisions at the two ends of the span do not enclose a transition."""
 
 
 def msb_read_ns(frame):
@@ -38,13 +47,31 @@ def run_step(folder, header, netlist, volts, frame=0):
     """Whether the MSB trial of the frame was kept (summing node read at or above the threshold) for this row input."""
     stimulus = directed.stimulus([vector(volts)] * (frame + 1))
     read = msb_read_ns(frame)
-    path = deck.run(folder, "luzsum column offset step", header, netlist, stimulus, ["d5", "sum"], read + 0.5)
-    wave = waves.read(path, ["d5", "sum"], until=read * 1e-9)
-    return waves.at(wave["time"], wave["d5"], read * 1e-9) > waves.threshold(wave["d5"])
+    path = deck.run(folder, "luzsum column offset step", header, netlist, stimulus, ["d5"], read + STOP_AFTER_READ_NS,
+                    step_ns=STEP_NS)
+    wave = waves.read(path, ["d5"], until=read * 1e-9)
+    return settled_bit(wave["time"], wave["d5"], read * 1e-9)
+
+
+def settled_bit(time, values, when):
+    """Logic level of values at when; fails if it still lies between the rails there."""
+    level = waves.threshold(values)
+    low, high = float(values.min()), float(values.max())
+    value = waves.at(time, values, when)
+    if min(value - low, high - value) > 0.1 * (high - low):
+        raise waves.WaveformError(f"d5 reads {value:.3f} V at {when * 1e9:.3f} ns, still between its levels")
+    return value > level
 
 
 def search(step, span=SPAN_LSB, steps=STEPS):
     """Bisection on the offset in LSB; step(offset) tells whether the MSB was kept there."""
+    # BRACKET
+    if step(-span):
+        raise BracketError(f"the MSB is kept at {-span:+.4f} LSB, so the transition lies below the span")
+    if not step(span):
+        raise BracketError(f"the MSB is cleared at {span:+.4f} LSB, so the transition lies above the span")
+
+    # BISECTION
     low, high = -span, span
     for _ in range(steps):
         middle = (low + high) / 2
@@ -90,6 +117,8 @@ def main(argv=None):
         return 1
     # The transition lies where the MSB starts to be kept; an ideal column keeps it from 0 LSB up.
     print(f"offset_lsb = {transition:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU for this sample: {used.ru_utime + used.ru_stime:.1f} s in {len(decisions)} steps")
     return 0
 
 

@@ -1,17 +1,45 @@
+import numpy as np
 import pytest
 
-from luzsum import offset, transfer
+from luzsum import directed, offset, transfer, waves
 
 
-@pytest.mark.parametrize("true", [0.73, -1.41, 0.0])
+def counted(true, kept_above=True):
+    """A column stub whose MSB is kept from true LSB up (or, with a swapped sign, below it)."""
+    calls = []
+
+    def step(lsb):
+        calls.append(lsb)
+        return (lsb >= true) == kept_above
+    return step, calls
+
+
+@pytest.mark.parametrize("true", [0.73, -1.41, 0.0, 2.4, -2.4])
 def test_bisection_finds_a_known_transition(true):
-    found = offset.search(lambda lsb: lsb >= true)
+    step, calls = counted(true)
+    found = offset.search(step)
     assert abs(found - true) <= 2 * offset.SPAN_LSB / 2 ** offset.STEPS / 2 + 1e-12
+    assert len(calls) == offset.STEPS + 2
 
 
-def test_transition_beyond_the_span_lands_on_its_edge():
-    assert offset.search(lambda lsb: lsb >= 7.0) > offset.SPAN_LSB * 0.9
-    assert offset.search(lambda lsb: lsb >= -7.0) < -offset.SPAN_LSB * 0.9
+def test_both_ends_are_simulated_first():
+    step, calls = counted(0.3)
+    offset.search(step)
+    assert calls[:2] == [-offset.SPAN_LSB, offset.SPAN_LSB]
+
+
+@pytest.mark.parametrize("true", [2.6, 7.0, -2.6, -7.0])
+def test_transition_beyond_the_span_fails(true):
+    step, calls = counted(true)
+    with pytest.raises(offset.BracketError):
+        offset.search(step)
+    assert len(calls) <= 2
+
+
+def test_swapped_decision_fails_the_bracket():
+    step, _ = counted(0.3, kept_above=False)
+    with pytest.raises(offset.BracketError):
+        offset.search(step)
 
 
 def test_input_and_offset_are_inverse():
@@ -20,6 +48,38 @@ def test_input_and_offset_are_inverse():
     # one LSB at the summing node is 21 LSB at the single weighted input
     assert offset.input_for(1.0) - offset.input_for(0.0) == pytest.approx(21 * transfer.LSB)
     assert offset.input_for(0.0) == pytest.approx(1.0)
+
+
+def test_read_falls_after_the_msb_is_registered_and_before_the_next_edge():
+    after_edge = offset.msb_read_ns(0) - directed.frame_start_ns(0) - 10.5 * 6.25
+    assert 1.0 <= after_edge < 3.125
+    assert offset.msb_read_ns(2) - offset.msb_read_ns(0) == pytest.approx(2 * directed.FRAME_NS)
+
+
+def d5_wave(final, edge_ns=76.3):
+    time = np.linspace(0, 80e-9, 801)
+    values = np.where(time < 70e-9, 0.0, 1.8)
+    values = np.where(time >= edge_ns * 1e-9, final, values)
+    return time, values
+
+
+@pytest.mark.parametrize("final, kept", [(1.8, True), (0.0, False)])
+def test_settled_bit_reads_the_decision(final, kept):
+    time, values = d5_wave(final)
+    assert offset.settled_bit(time, values, 78e-9) is kept
+
+
+def test_bit_still_moving_at_the_read_fails():
+    time, values = d5_wave(0.0)
+    values = np.where((time > 77.5e-9) & (time < 78.5e-9), 0.9, values)
+    with pytest.raises(waves.WaveformError):
+        offset.settled_bit(time, values, 78e-9)
+
+
+def test_bit_that_never_switches_fails():
+    time = np.linspace(0, 80e-9, 801)
+    with pytest.raises(waves.WaveformError):
+        offset.settled_bit(time, np.zeros_like(time), 78e-9)
 
 
 def test_offset_search_refuses_to_run_without_models(tmp_path):
