@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/ripple_stimulus.sp build/power_stimulus.sp
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases blocks summary clean
+.PHONY: all build test pytest signoff pending column sweep ripple-phases mismatch blocks summary clean
 
 all: build column
 
@@ -69,6 +69,15 @@ sweep: build
 
 ripple-phases: build
 	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot
+
+# A failed sample must not stop the record, which lists it; luzsum.mismatch then exits non-zero.
+MISMATCH_SAMPLES ?= 30
+mismatch: build
+	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ss_cold
+	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ff_hot --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ff_hot
+	-$(SIGNOFF) sim signoff/luzsum.toml buffer_offset --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/buffer_offset_tt
+	-$(SIGNOFF) sim signoff/luzsum.toml comparator --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/comparator_tt
+	$(PYTHON) -m luzsum.mismatch --runs build/mismatch --samples $(MISMATCH_SAMPLES) --output doc/mismatch.md
 
 summary:
 	$(PYTHON) -m luzsum.summary
