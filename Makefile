@@ -70,7 +70,7 @@ sweep: build
 ripple-phases: build
 	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot
 
-# A failed sample must not stop the record, which lists it; luzsum.mismatch then exits non-zero.
+# The dashes keep a failed run from stopping the record. luzsum.mismatch lists every failed sample and then exits non-zero.
 MISMATCH_SAMPLES ?= 30
 mismatch: build
 	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ss_cold

@@ -14,7 +14,8 @@ STEPS = 5                    # bisection steps after the two ends
 STEP_NS = 0.5                # largest time step; 0.1 ns moved top minus replica by under 0.01 mV
 # d5 takes the MSB decision 0.6 ns after the falling clock edge at tt. It is read 2 ns
 # after that edge and the run stops just past the read, since nothing later bears on it.
-MSB_DELAY_NS = 10.5 * 6.25 + 2.0
+READ_AFTER_FALL_NS = 2.0
+MSB_DELAY_NS = 10.5 * 6.25 + READ_AFTER_FALL_NS
 STOP_AFTER_READ_NS = 0.2
 
 
@@ -59,7 +60,7 @@ def settled_bit(time, values, when):
     low, high = float(values.min()), float(values.max())
     value = waves.at(time, values, when)
     if min(value - low, high - value) > 0.1 * (high - low):
-        raise waves.WaveformError(f"d5 reads {value:.3f} V at {when * 1e9:.3f} ns, still between its levels")
+        raise waves.WaveformError(f"the decided bit reads {value:.3f} V at {when * 1e9:.3f} ns, still between its levels")
     return value > level
 
 
