@@ -4,15 +4,18 @@ import argparse
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import deck, directed, offset, transfer, waves
 
-LEVELS = (8, 32, 56)                       # codes whose lower threshold is searched
-# The two phases of make ripple-phases with the largest disturbance at every corner
-# (doc/ripple_phases): each puts an edge of the wave on the sample instant.
-PHASES_NS = (6.25, 56.25)                  # rising edge after the frame start
+# The shift grows with the code (0.26, 0.49 and 0.77 LSB at codes 8, 32 and 56 at ss_cold),
+# so the ends of the directed set's range (codes 3 to 60) are searched.
+LEVELS = (4, 32, 60)                       # codes whose lower threshold is searched
+# The phase of make ripple-phases with the largest disturbance at every corner
+# (doc/ripple_phases), a rising edge on the sample instant. The second, 6.25 ns, moved
+# no threshold by more than 0.07 LSB at ss_cold.
+PHASES_NS = (56.25,)                       # rising edge after the frame start
 RIPPLE_VOLTS = 0.05
 RIPPLE_EDGE_NS = 1.0
 CYCLE_NS = 6.25
@@ -79,13 +82,35 @@ def run_step(folder, header, netlist, level, position, phase):
     return offset.settled_bit(wave["time"], wave[signal], read * 1e-9)
 
 
+def quiet_threshold(step, level):
+    """Threshold in LSB from the ideal one without the wave; step(level, position, phase) runs one step."""
+    return offset.search(lambda position: step(level, position, None), QUIET_SPAN_LSB, QUIET_STEPS)
+
+
+def shaken_threshold(step, level, phase, quiet):
+    return quiet + offset.search(lambda shift: step(level, quiet + shift, phase), SHIFT_SPAN_LSB, SHIFT_STEPS)
+
+
 def thresholds(step, level):
-    """{None or phase: threshold in LSB from the ideal} of one level; step(level, position, phase) runs one step."""
-    quiet = offset.search(lambda position: step(level, position, None), QUIET_SPAN_LSB, QUIET_STEPS)
-    found = {None: quiet}
-    for phase in PHASES_NS:
-        found[phase] = quiet + offset.search(lambda shift: step(level, quiet + shift, phase), SHIFT_SPAN_LSB, SHIFT_STEPS)
-    return found
+    """{None or phase: threshold in LSB from the ideal} of one level."""
+    quiet = quiet_threshold(step, level)
+    return {None: quiet} | {phase: shaken_threshold(step, level, phase, quiet) for phase in PHASES_NS}
+
+
+def all_thresholds(step, workers=WORKERS):
+    """{level: thresholds()}, with the searches under the wave started as soon as their quiet threshold is known."""
+    table = {level: {} for level in LEVELS}
+    with ThreadPoolExecutor(workers) as pool:
+        quiet_jobs = {pool.submit(quiet_threshold, step, level): level for level in LEVELS}
+        shaken_jobs = {}
+        for job in as_completed(quiet_jobs):
+            level = quiet_jobs[job]
+            table[level][None] = job.result()
+            for phase in PHASES_NS:
+                shaken_jobs[pool.submit(shaken_threshold, step, level, phase, table[level][None])] = (level, phase)
+        for job, (level, phase) in shaken_jobs.items():
+            table[level][phase] = job.result()
+    return table
 
 
 def resolution():
@@ -128,9 +153,7 @@ def main(argv=None):
         return kept
 
     try:
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {level: pool.submit(thresholds, step, level) for level in LEVELS}
-            table = {level: job.result() for level, job in jobs.items()}
+        table = all_thresholds(step)
         worst, (level, phase) = code_shift(table)
     except (RuntimeError, ValueError, waves.WaveformError) as error:
         print(f"ripple measurement failed: {error}", file=sys.stderr)

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import deck, directed, ripple, transfer, waves
 
 PHASES_NS = tuple(6.25 * step for step in range(16))
-LEVELS = ripple.LEVELS
+LEVELS = (8, 32, 56)
 DECISION_CYCLES = range(10, 16)
 WORKERS = 3
 SIGNALS = ["track", "xcolumn.top", "xcolumn.replica", "xcolumn.buffered"]

@@ -2,7 +2,7 @@ import pytest
 
 from luzsum import directed, offset, ripple, transfer
 
-QUIET = {8: 0.31, 32: 0.97, 56: -1.2}
+QUIET = {4: 0.31, 32: 0.97, 60: -1.2}
 
 
 def column(shifts, quiet=QUIET, calls=None):
@@ -30,28 +30,38 @@ def test_thresholds_are_found_within_their_resolution():
     found = ripple.thresholds(column({(32, 56.25): 0.5}, calls=calls), 32)
     assert found[None] == pytest.approx(0.97, abs=ripple.QUIET_SPAN_LSB / 2 ** ripple.QUIET_STEPS)
     assert found[56.25] - found[None] == pytest.approx(0.5, abs=ripple.resolution())
-    assert found[6.25] - found[None] == pytest.approx(0.0, abs=ripple.resolution())
     assert len(calls) == (1 + len(ripple.PHASES_NS)) * (ripple.QUIET_STEPS + 2)
 
 
 @pytest.mark.parametrize("first, second", [(0.3, -0.62), (-0.62, 0.3)])
 def test_worst_shift_is_picked_in_either_order_and_either_sign(first, second):
-    shifts = {(8, 6.25): first, (56, 56.25): second}
+    shifts = {(4, 56.25): first, (60, 56.25): second}
     worst, where = ripple.code_shift(table_for(column(shifts)))
     assert worst == pytest.approx(0.62, abs=ripple.resolution())
-    assert where == ((8, 6.25) if abs(first) > abs(second) else (56, 56.25))
+    assert where == ((4, 56.25) if abs(first) > abs(second) else (60, 56.25))
 
 
 def test_shift_of_one_lsb_reads_one_not_half_or_two():
-    worst, _ = ripple.code_shift(table_for(column({(32, 6.25): 1.0})))
+    worst, _ = ripple.code_shift(table_for(column({(32, 56.25): 1.0})))
     assert worst == pytest.approx(1.0, abs=ripple.resolution())
 
 
-@pytest.mark.parametrize("shifts, quiet", [({(32, 56.25): 1.6}, QUIET), ({(8, 6.25): -1.6}, QUIET),
-                                           ({}, {8: 0.0, 32: 2.6, 56: 0.0})])
+@pytest.mark.parametrize("shifts, quiet", [({(32, 56.25): 1.6}, QUIET), ({(4, 56.25): -1.6}, QUIET),
+                                           ({}, {4: 0.0, 32: 2.6, 60: 0.0})])
 def test_threshold_beyond_its_span_fails(shifts, quiet):
     with pytest.raises(offset.BracketError):
         table_for(column(shifts, quiet))
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_pooled_searches_match_the_sequential_ones(workers):
+    step = column({(60, 56.25): -0.4, (4, 56.25): 0.7})
+    assert ripple.all_thresholds(step, workers) == table_for(step)
+
+
+def test_failed_search_in_the_pool_fails():
+    with pytest.raises(offset.BracketError):
+        ripple.all_thresholds(column({(32, 56.25): 3.0}))
 
 
 def test_no_threshold_fails():
@@ -61,7 +71,7 @@ def test_no_threshold_fails():
 
 # STEPS
 
-@pytest.mark.parametrize("level, bit", [(8, 3), (32, 5), (56, 3), (1, 0), (48, 4)])
+@pytest.mark.parametrize("level, bit", [(4, 2), (8, 3), (32, 5), (56, 3), (60, 2), (1, 0), (48, 4)])
 def test_deciding_bit(level, bit):
     assert ripple.deciding_bit(level) == bit
 
@@ -75,7 +85,15 @@ def test_level_without_a_threshold_fails(level):
 def test_reads_follow_the_decision_of_the_deciding_bit():
     assert ripple.read_ns(32) == pytest.approx(offset.msb_read_ns(0))
     assert ripple.read_ns(8) - ripple.read_ns(32) == pytest.approx(2 * ripple.CYCLE_NS)
-    assert ripple.read_ns(56) == pytest.approx(ripple.read_ns(8))
+    assert ripple.read_ns(60) - ripple.read_ns(32) == pytest.approx(3 * ripple.CYCLE_NS)
+    assert ripple.read_ns(4) == pytest.approx(ripple.read_ns(60))
+
+
+def test_levels_reach_both_ends_of_the_input_range():
+    for level in ripple.LEVELS:
+        _, _, inputs = ripple.vector(level, 0.0)
+        assert transfer.INPUT_LOW <= inputs[0] <= transfer.INPUT_HIGH
+    assert min(ripple.LEVELS) <= 4 and max(ripple.LEVELS) >= 60
 
 
 def test_vector_lands_on_its_code():
