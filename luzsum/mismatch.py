@@ -88,7 +88,7 @@ def markdown(table, command, day):
         "Every sample is a fixed-seed mismatch draw of the schematic, run by `signoff sim` with `--samples`.",
         "The column offset is the 31/32 transition of the whole column found by the offset bench, in LSB at the summing node.",
         "The buffer offset is its output minus its input in unity feedback at 1.0 V, loaded by the tracking CDAC (bench/buffer_offset.sp).",
-        "The comparator offset is the trip point of bench/comparator.sp, with the replica and plain 600 fF capacitors on both inputs.",
+        "The comparator offset is the trip point found by the search in bench/comparator.sp.",
         "Sigma is the sample sigma. The values of each sample are in mismatch.csv beside this file.",
         "",
         "| Record | Corner | Samples | Failed | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Unit |",
