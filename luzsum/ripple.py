@@ -71,15 +71,28 @@ def read_ns(level):
     return directed.frame_start_ns(0) + (cycle + 0.5) * CYCLE_NS + offset.READ_AFTER_FALL_NS
 
 
+def at_or_above(bits, level):
+    """Whether a conversion whose decided bits are {bit: kept} ends at a code of level or more.
+
+    The bits above the deciding one are read too, since an earlier decision that went the
+    other way moves the trial that the deciding bit compares with.
+    """
+    lowest = deciding_bit(level)
+    if sorted(bits) != list(range(lowest, transfer.BITS)):
+        raise ValueError(f"bits {sorted(bits)} read for level {level}")
+    return sum(int(kept) << bit for bit, kept in bits.items()) >= level
+
+
 def run_step(folder, header, netlist, level, position, phase):
-    """Whether the deciding bit is kept with the summing node position LSB above the level's ideal threshold."""
-    signal = f"xcolumn.d{deciding_bit(level)}"
+    """Whether the code reaches level with the summing node position LSB above the level's ideal threshold."""
+    signals = [f"xcolumn.d{bit}" for bit in range(deciding_bit(level), transfer.BITS)]
     read = read_ns(level)
     stimulus = directed.stimulus([vector(level, position)]) + wave_source(phase)
-    path = deck.run(folder, "luzsum column ripple step", header, netlist, stimulus, [signal],
+    path = deck.run(folder, "luzsum column ripple step", header, netlist, stimulus, signals,
                     read + offset.STOP_AFTER_READ_NS, ripple=True, step_ns=offset.STEP_NS)
-    wave = waves.read(path, [signal], until=read * 1e-9)
-    return offset.settled_bit(wave["time"], wave[signal], read * 1e-9)
+    wave = waves.read(path, signals, until=read * 1e-9)
+    bits = {int(signal[-1]): offset.settled_bit(wave["time"], wave[signal], read * 1e-9) for signal in signals}
+    return at_or_above(bits, level)
 
 
 def quiet_threshold(step, level):

@@ -76,6 +76,25 @@ def test_deciding_bit(level, bit):
     assert ripple.deciding_bit(level) == bit
 
 
+@pytest.mark.parametrize("level, bits, expected", [
+    (60, {5: True, 4: True, 3: True, 2: True}, True),
+    (60, {5: True, 4: True, 3: True, 2: False}, False),
+    (60, {5: True, 4: True, 3: False, 2: True}, False),   # 56 went the other way: trial 52 kept
+    (4, {5: False, 4: False, 3: True, 2: False}, True),    # 8 kept: the code is above 4 whatever d2 says
+    (4, {5: False, 4: False, 3: False, 2: True}, True),
+    (4, {5: False, 4: False, 3: False, 2: False}, False),
+    (32, {5: True}, True),
+    (32, {5: False}, False),
+])
+def test_code_reaches_the_level_only_with_every_decided_bit(level, bits, expected):
+    assert ripple.at_or_above(bits, level) is expected
+
+
+def test_missing_bit_fails():
+    with pytest.raises(ValueError):
+        ripple.at_or_above({5: True, 4: True, 2: True}, 60)
+
+
 @pytest.mark.parametrize("level", [0, 64, -8])
 def test_level_without_a_threshold_fails(level):
     with pytest.raises(ValueError):
