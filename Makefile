@@ -4,9 +4,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/ripple_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
+BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases blocks crossed summary clean
+.PHONY: all build test pytest signoff pending column sweep ripple-phases mismatch blocks crossed summary clean
 
 all: build column
 
@@ -34,9 +34,6 @@ build/directed_stimulus.sp: tests/cases/directed.csv luzsum/directed.py
 
 build/power_stimulus.sp: tests/cases/power.csv luzsum/directed.py
 	$(PYTHON) -m luzsum.directed $< $@
-
-build/ripple_stimulus.sp: luzsum/ripple.py luzsum/directed.py
-	$(PYTHON) -m luzsum.ripple --stimulus $@
 
 # RUNS
 column: build
@@ -82,6 +79,15 @@ CROSSED_BENCHES := switches phase_generator buffer comparator
 crossed: build
 	-$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) -j 4 --out build/crossed
 	$(PYTHON) -m luzsum.crossed --values build/crossed/spec/values.csv --config bench/crossed.toml --record doc/crossed_corners.md
+
+# The dashes keep a failed run from stopping the record. luzsum.mismatch lists every failed sample and then exits non-zero.
+MISMATCH_SAMPLES ?= 30
+mismatch: build
+	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ss_cold
+	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ff_hot --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ff_hot
+	-$(SIGNOFF) sim signoff/luzsum.toml buffer_offset --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/buffer_offset_tt
+	-$(SIGNOFF) sim signoff/luzsum.toml comparator --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/comparator_tt
+	$(PYTHON) -m luzsum.mismatch --runs build/mismatch --samples $(MISMATCH_SAMPLES) --output doc/mismatch.md
 
 summary:
 	$(PYTHON) -m luzsum.summary

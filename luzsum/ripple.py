@@ -1,34 +1,40 @@
-"""Supply ripple test: code shift with a square wave on the analog supply, from one transient."""
+"""Supply ripple test: shift of the column's code thresholds with a square wave on the analog supply."""
 
 import argparse
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import directed, transfer, waves
+from . import deck, directed, offset, transfer, waves
 
-LEVELS = (8, 32, 56)                       # codes whose lower threshold the positions straddle
-POSITIONS = (-0.375, -0.125, 0.125, 0.375)  # LSB from that threshold
-PHASES_NS = (56.25, 6.25)                  # rising edge after the frame start, the worst two of make ripple-phases
+# The shift grows with the code (0.26, 0.49 and 0.77 LSB at codes 8, 32 and 56 at ss_cold),
+# so the ends of the directed set's range (codes 3 to 60) are searched.
+LEVELS = (4, 32, 60)                       # codes whose lower threshold is searched
+# The phase of make ripple-phases with the largest disturbance at every corner
+# (doc/ripple_phases), a rising edge on the sample instant. The second, 6.25 ns, moved
+# no threshold by more than 0.07 LSB at ss_cold.
+PHASES_NS = (56.25,)                       # rising edge after the frame start
 RIPPLE_VOLTS = 0.05
 RIPPLE_EDGE_NS = 1.0
-BITS = [f"code{bit}" for bit in range(transfer.BITS)]
+CYCLE_NS = 6.25
+FIRST_DECISION_CYCLE = 10
 
-
-def settings():
-    """[(phase or None, level, position)] for every frame after the discarded one."""
-    return [(phase, level, position) for phase in (None, *PHASES_NS) for level in LEVELS for position in POSITIONS]
+# SEARCHES
+# The quiet threshold is searched around the ideal one, and each threshold under the wave
+# around the quiet one. Each estimate is within span / 2**steps, so a shift is within 1/16 LSB.
+QUIET_SPAN_LSB = 2.5
+QUIET_STEPS = 6
+SHIFT_SPAN_LSB = 1.5
+SHIFT_STEPS = 6
+WORKERS = 2
 
 
 def vector(level, position):
     target = transfer.VREFN + (level + position) * transfer.LSB
     volts = (36 * target - transfer.SUM_UNITS * transfer.VCM) / 16
     return (f"code{level}{position:+.3f}", [1] * 16, [volts] * 16)
-
-
-def vectors():
-    frames = settings()
-    return [vector(*frames[0][1:])] + [vector(level, position) for _, level, position in frames]
 
 
 def square_wave(rises):
@@ -41,66 +47,128 @@ def square_wave(rises):
     return "vripple vdda_source vdda_supply pwl(" + " ".join(f"{time:.4f}n {volts:g}" for time, volts in points) + ")\n"
 
 
-def ripple_source():
-    """Quiet for the first frames, then locked to the frame at each phase."""
-    return square_wave(directed.frame_start_ns(frame) + phase
-                       for frame, (phase, _, _) in enumerate(settings(), start=1) if phase is not None)
+def wave_source(phase):
+    """The wave locked to frame 0, or a quiet supply for phase None.
+
+    At 56.25 ns the wave would still be high from the frame before during the first 6.25 ns
+    of frame 0. That stretch holds no sampling edge, so the run starts low.
+    """
+    if phase is None:
+        return "vripple vdda_source vdda_supply 0\n"
+    return square_wave([directed.frame_start_ns(0) + phase])
 
 
-def run_ns():
-    return directed.frame_start_ns(len(settings()) + 1) + 8.0
+def deciding_bit(level):
+    """The bit whose trial equals the level, so its decision places the level's lower threshold."""
+    if not 0 < level < 2 ** transfer.BITS:
+        raise ValueError(f"level {level} has no threshold")
+    return (level & -level).bit_length() - 1
 
 
-def code_shift(codes):
-    """Worst shift of the mean code over the four positions, with the wave at either phase against without."""
-    frames = settings()
-    table, worst = [], 0.0
-    for level in LEVELS:
-        def mean(phase):
-            found = [code for (p, l, _), code in zip(frames, codes) if p == phase and l == level]
-            if len(found) != len(POSITIONS):
-                raise ValueError(f"{len(found)} codes for level {level} at phase {phase}")
-            return sum(found) / len(found)
-        quiet = mean(None)
-        for phase in PHASES_NS:
-            shift = mean(phase) - quiet
-            table.append((level, phase, quiet, shift))
-            worst = max(worst, abs(shift))
-    return worst, table
+def read_ns(level):
+    """When the deciding bit of frame 0 has settled after its decision."""
+    cycle = FIRST_DECISION_CYCLE + transfer.BITS - 1 - deciding_bit(level)
+    return directed.frame_start_ns(0) + (cycle + 0.5) * CYCLE_NS + offset.READ_AFTER_FALL_NS
 
 
-def read_codes(path, count):
-    wave = waves.read(path, ["track", "valid", *BITS])
-    time = wave["time"]
-    loads = waves.edges(time, wave["track"], rising=True)
-    if len(loads) < count + 1:
-        raise waves.WaveformError(f"{len(loads)} frames in {path}, {count + 1} needed")
-    level = waves.threshold(wave["valid"])
-    # the code of frame k is read at the start of tracking in frame k + 1
-    return [sum(int(waves.at(time, wave[bit], loads[frame + 1]) > level) << index for index, bit in enumerate(BITS))
-            for frame in range(count)]
+def at_or_above(bits, level):
+    """Whether a conversion whose decided bits are {bit: kept} ends at a code of level or more.
+
+    The bits above the deciding one are read too, since an earlier decision that went the
+    other way moves the trial that the deciding bit compares with.
+    """
+    lowest = deciding_bit(level)
+    if sorted(bits) != list(range(lowest, transfer.BITS)):
+        raise ValueError(f"bits {sorted(bits)} read for level {level}")
+    return sum(int(kept) << bit for bit, kept in bits.items()) >= level
+
+
+def run_step(folder, header, netlist, level, position, phase):
+    """Whether the code reaches level with the summing node position LSB above the level's ideal threshold."""
+    signals = [f"xcolumn.d{bit}" for bit in range(deciding_bit(level), transfer.BITS)]
+    read = read_ns(level)
+    stimulus = directed.stimulus([vector(level, position)]) + wave_source(phase)
+    path = deck.run(folder, "luzsum column ripple step", header, netlist, stimulus, signals,
+                    read + offset.STOP_AFTER_READ_NS, ripple=True, step_ns=offset.STEP_NS)
+    wave = waves.read(path, signals, until=read * 1e-9)
+    bits = {int(signal[-1]): offset.settled_bit(wave["time"], wave[signal], read * 1e-9) for signal in signals}
+    return at_or_above(bits, level)
+
+
+def quiet_threshold(step, level):
+    """Threshold in LSB from the ideal one without the wave; step(level, position, phase) runs one step."""
+    return offset.search(lambda position: step(level, position, None), QUIET_SPAN_LSB, QUIET_STEPS)
+
+
+def shaken_threshold(step, level, phase, quiet):
+    return quiet + offset.search(lambda shift: step(level, quiet + shift, phase), SHIFT_SPAN_LSB, SHIFT_STEPS)
+
+
+def thresholds(step, level):
+    """{None or phase: threshold in LSB from the ideal} of one level."""
+    quiet = quiet_threshold(step, level)
+    return {None: quiet} | {phase: shaken_threshold(step, level, phase, quiet) for phase in PHASES_NS}
+
+
+def all_thresholds(step, workers=WORKERS):
+    """{level: thresholds()}, with the searches under the wave started as soon as their quiet threshold is known."""
+    table = {level: {} for level in LEVELS}
+    with ThreadPoolExecutor(workers) as pool:
+        quiet_jobs = {pool.submit(quiet_threshold, step, level): level for level in LEVELS}
+        shaken_jobs = {}
+        for job in as_completed(quiet_jobs):
+            level = quiet_jobs[job]
+            table[level][None] = job.result()
+            for phase in PHASES_NS:
+                shaken_jobs[pool.submit(shaken_threshold, step, level, phase, table[level][None])] = (level, phase)
+        for job, (level, phase) in shaken_jobs.items():
+            table[level][phase] = job.result()
+    return table
+
+
+def resolution():
+    return QUIET_SPAN_LSB / 2 ** QUIET_STEPS + SHIFT_SPAN_LSB / 2 ** SHIFT_STEPS
+
+
+def code_shift(table):
+    """Worst |threshold with the wave - quiet threshold| in LSB over {level: thresholds()}, and its (level, phase)."""
+    shifts = {(level, phase): found[phase] - found[None] for level, found in table.items() for phase in PHASES_NS}
+    if not shifts:
+        raise ValueError("no threshold was searched")
+    worst = max(shifts, key=lambda key: abs(shifts[key]))
+    return abs(shifts[worst]), worst
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="measure or prepare the supply ripple bench")
-    parser.add_argument("--stimulus", type=Path, help="write the bench's sources here and stop")
-    parser.add_argument("--wave", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ".")) / "ripple.txt")
+    parser = argparse.ArgumentParser(description="search the column's thresholds with and without the supply square wave")
+    parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/ripple")))
     args = parser.parse_args(argv)
-    if args.stimulus:
-        args.stimulus.parent.mkdir(parents=True, exist_ok=True)
-        args.stimulus.write_text("* Generated by python3 -m luzsum.ripple --stimulus; do not edit.\n"
-                                 + directed.stimulus(vectors()) + ripple_source() + f".param ripple_stop={run_ns():.2f}n\n")
-        return 0
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("the ripple bench runs as a signoff command bench, which gives it a model header and a netlist", file=sys.stderr)
+        return 1
+
+    def step(level, position, phase):
+        label = "quiet" if phase is None else f"phase{phase:g}"
+        folder = args.folder / f"level{level}" / label / f"step{position:+.5f}"
+        kept = run_step(folder, header, netlist, level, position, phase)
+        print(f"level {level:2d} {label:11s} at {position:+.4f} LSB: {'kept' if kept else 'cleared'}", flush=True)
+        return kept
+
     try:
-        codes = read_codes(args.wave, len(vectors()))[1:]
-        worst, table = code_shift(codes)
-    except (ValueError, waves.WaveformError) as error:
+        table = all_thresholds(step)
+        worst, (level, phase) = code_shift(table)
+    except (RuntimeError, ValueError, waves.WaveformError) as error:
         print(f"ripple measurement failed: {error}", file=sys.stderr)
         return 1
-    print("level  phase (ns)  mean code without  shift (LSB)")
-    for level, phase, quiet, shift in table:
-        print(f"{level:5d}  {phase:10.2f}  {quiet:17.2f}  {shift:+11.2f}")
-    print(f"code_shift_lsb = {worst:.4g}")
+    print("level  quiet threshold (LSB)  " + "  ".join(f"at {each:5.2f} ns  shift" for each in PHASES_NS))
+    for each, found in table.items():
+        print(f"{each:5d}  {found[None]:+21.4f}  "
+              + "  ".join(f"{found[p]:+11.4f}  {found[p] - found[None]:+5.3f}" for p in PHASES_NS))
+    print(f"worst at level {level}, phase {phase:.2f} ns; each shift is within {resolution():.4f} LSB")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU for this corner: {used.ru_utime + used.ru_stime:.1f} s")
+    print(f"code_shift_lsb = {worst:.4f}")
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import deck, directed, ripple, transfer, waves
 
 PHASES_NS = tuple(6.25 * step for step in range(16))
-LEVELS = ripple.LEVELS
+LEVELS = (8, 32, 56)
 DECISION_CYCLES = range(10, 16)
 WORKERS = 3
 SIGNALS = ["track", "xcolumn.top", "xcolumn.replica", "xcolumn.buffered"]
@@ -27,14 +27,18 @@ def square_wave(phase):
 
 def inputs_at_decisions(path):
     """[frame][cycle] top minus replica just before each decision, and the buffer at each sample instant."""
+    frames = len(vectors()) - 1
     wave = waves.read(path, SIGNALS)
     time = wave["time"]
     samples = waves.edges(time, wave["track"], rising=False)
+    if len(samples) < frames + 1:
+        raise waves.WaveformError(f"{len(samples)} sample instants in {path}, {frames + 1} needed")
     found = []
-    for frame in range(1, len(vectors())):
+    for frame in range(1, frames + 1):
         start = directed.frame_start_ns(frame) * 1e-9
         before = [start + cycle * 6.25e-9 - 0.05e-9 for cycle in DECISION_CYCLES]
-        differences = [waves.at(time, wave["xcolumn.top"], when) - waves.at(time, wave["xcolumn.replica"], when) for when in before]
+        differences = [waves.at(time, wave["xcolumn.top"], when) - waves.at(time, wave["xcolumn.replica"], when)
+                       for when in before]
         sampled = waves.at(time, wave["xcolumn.buffered"], samples[frame] - 0.1e-9)
         found.append((differences, sampled))
     return found
@@ -56,11 +60,18 @@ def disturbance(quiet, shaken, attenuation):
     return worst
 
 
-def attenuation_of(quiet):
-    """Top-plate gain from the MSB step of a quiet frame: (top - replica) per volt of CDAC output."""
-    differences, sampled = quiet[1]
-    dac = transfer.VREFN + 32 * transfer.LSB
-    return differences[0] / (dac - sampled)
+def attenuation_of(low, high):
+    """Top-plate gain from the MSB trial of two quiet frames: (top - replica) per volt of CDAC output.
+
+    Both trials compare with the same 1.0 V, so a constant pedestal on top minus replica cancels.
+    """
+    (low_inputs, low_sample), (high_inputs, high_sample) = low, high
+    if abs(high_sample - low_sample) < 0.1:
+        raise ValueError(f"quiet samples {low_sample:.4f} and {high_sample:.4f} V lie too close for the gain")
+    gain = (low_inputs[0] - high_inputs[0]) / (high_sample - low_sample)
+    if not 0.3 < gain < 1.0:
+        raise ValueError(f"top-plate attenuation reads {gain:.3f}")
+    return gain
 
 
 def main(argv=None):
@@ -88,9 +99,7 @@ def main(argv=None):
             jobs = [pool.submit(run, f"phase{index}", square_wave(phase)) for index, phase in enumerate(PHASES_NS)]
             quiet = quiet_job.result()
             shaken = [job.result() for job in jobs]
-        gain = attenuation_of(quiet)
-        if not 0.3 < gain < 1.0:
-            raise ValueError(f"top-plate attenuation reads {gain:.3f}")
+        gain = attenuation_of(quiet[0], quiet[-1])
         rows = [(phase, disturbance(quiet, result, gain)) for phase, result in zip(PHASES_NS, shaken)]
     except (RuntimeError, ValueError, waves.WaveformError) as error:
         print(f"ripple phase sweep failed: {error}", file=sys.stderr)

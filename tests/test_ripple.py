@@ -1,39 +1,118 @@
 import pytest
 
-from luzsum import ripple, ripple_phases, transfer
+from luzsum import directed, offset, ripple, transfer
+
+QUIET = {4: 0.31, 32: 0.97, 60: -1.2}
 
 
-def codes_with(shift_by_phase):
-    """Codes of the ripple frames when each phase moves the analog code by the given LSB."""
-    found = []
-    for phase, level, position in ripple.settings():
-        x = level + position + (shift_by_phase.get(phase, 0.0) if phase is not None else 0.0)
-        found.append(int(x // 1))
-    return found
+def column(shifts, quiet=QUIET, calls=None):
+    """A step stub whose threshold at each level moves by shifts[(level, phase)] under the wave."""
+    def step(level, position, phase):
+        if calls is not None:
+            calls.append((level, phase))
+        threshold = quiet[level] + (0.0 if phase is None else shifts.get((level, phase), 0.0))
+        return position >= threshold
+    return step
 
 
-def test_quiet_frames_straddle_each_threshold():
-    codes = codes_with({})
-    worst, table = ripple.code_shift(codes)
-    assert worst == 0
-    assert [quiet for _, _, quiet, _ in table[::2]] == [level - 0.5 for level in ripple.LEVELS]
+def table_for(step):
+    return {level: ripple.thresholds(step, level) for level in ripple.LEVELS}
 
 
-@pytest.mark.parametrize("shift, expected", [(0.3, 0.25), (-0.3, 0.25), (0.6, 0.5), (1.2, 1.25)])
-def test_shift_is_read_in_quarter_lsb(shift, expected):
-    worst, _ = ripple.code_shift(codes_with({ripple.PHASES_NS[0]: shift}))
-    assert worst == pytest.approx(expected)
+# SEARCH
+
+def test_resolution_is_a_sixteenth_of_an_lsb():
+    assert ripple.resolution() <= 1 / 16
 
 
-@pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
-def test_worst_phase_is_picked_in_either_order(first, second):
-    worst, _ = ripple.code_shift(codes_with({ripple.PHASES_NS[0]: first, ripple.PHASES_NS[1]: second}))
-    assert worst == pytest.approx(0.75)
+def test_thresholds_are_found_within_their_resolution():
+    calls = []
+    found = ripple.thresholds(column({(32, 56.25): 0.5}, calls=calls), 32)
+    assert found[None] == pytest.approx(0.97, abs=ripple.QUIET_SPAN_LSB / 2 ** ripple.QUIET_STEPS)
+    assert found[56.25] - found[None] == pytest.approx(0.5, abs=ripple.resolution())
+    assert len(calls) == (1 + len(ripple.PHASES_NS)) * (ripple.QUIET_STEPS + 2)
 
 
-def test_missing_codes_fail():
+@pytest.mark.parametrize("first, second", [(0.3, -0.62), (-0.62, 0.3)])
+def test_worst_shift_is_picked_in_either_order_and_either_sign(first, second):
+    shifts = {(4, 56.25): first, (60, 56.25): second}
+    worst, where = ripple.code_shift(table_for(column(shifts)))
+    assert worst == pytest.approx(0.62, abs=ripple.resolution())
+    assert where == ((4, 56.25) if abs(first) > abs(second) else (60, 56.25))
+
+
+def test_shift_of_one_lsb_reads_one_not_half_or_two():
+    worst, _ = ripple.code_shift(table_for(column({(32, 56.25): 1.0})))
+    assert worst == pytest.approx(1.0, abs=ripple.resolution())
+
+
+@pytest.mark.parametrize("shifts, quiet", [({(32, 56.25): 1.6}, QUIET), ({(4, 56.25): -1.6}, QUIET),
+                                           ({}, {4: 0.0, 32: 2.6, 60: 0.0})])
+def test_threshold_beyond_its_span_fails(shifts, quiet):
+    with pytest.raises(offset.BracketError):
+        table_for(column(shifts, quiet))
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_pooled_searches_match_the_sequential_ones(workers):
+    step = column({(60, 56.25): -0.4, (4, 56.25): 0.7})
+    assert ripple.all_thresholds(step, workers) == table_for(step)
+
+
+def test_failed_search_in_the_pool_fails():
+    with pytest.raises(offset.BracketError):
+        ripple.all_thresholds(column({(32, 56.25): 3.0}))
+
+
+def test_no_threshold_fails():
     with pytest.raises(ValueError):
-        ripple.code_shift(codes_with({})[:-1])
+        ripple.code_shift({})
+
+
+# STEPS
+
+@pytest.mark.parametrize("level, bit", [(4, 2), (8, 3), (32, 5), (56, 3), (60, 2), (1, 0), (48, 4)])
+def test_deciding_bit(level, bit):
+    assert ripple.deciding_bit(level) == bit
+
+
+@pytest.mark.parametrize("level, bits, expected", [
+    (60, {5: True, 4: True, 3: True, 2: True}, True),
+    (60, {5: True, 4: True, 3: True, 2: False}, False),
+    (60, {5: True, 4: True, 3: False, 2: True}, False),   # 56 went the other way: trial 52 kept
+    (4, {5: False, 4: False, 3: True, 2: False}, True),    # 8 kept: the code is above 4 whatever d2 says
+    (4, {5: False, 4: False, 3: False, 2: True}, True),
+    (4, {5: False, 4: False, 3: False, 2: False}, False),
+    (32, {5: True}, True),
+    (32, {5: False}, False),
+])
+def test_code_reaches_the_level_only_with_every_decided_bit(level, bits, expected):
+    assert ripple.at_or_above(bits, level) is expected
+
+
+def test_missing_bit_fails():
+    with pytest.raises(ValueError):
+        ripple.at_or_above({5: True, 4: True, 2: True}, 60)
+
+
+@pytest.mark.parametrize("level", [0, 64, -8])
+def test_level_without_a_threshold_fails(level):
+    with pytest.raises(ValueError):
+        ripple.deciding_bit(level)
+
+
+def test_reads_follow_the_decision_of_the_deciding_bit():
+    assert ripple.read_ns(32) == pytest.approx(offset.msb_read_ns(0))
+    assert ripple.read_ns(8) - ripple.read_ns(32) == pytest.approx(2 * ripple.CYCLE_NS)
+    assert ripple.read_ns(60) - ripple.read_ns(32) == pytest.approx(3 * ripple.CYCLE_NS)
+    assert ripple.read_ns(4) == pytest.approx(ripple.read_ns(60))
+
+
+def test_levels_reach_both_ends_of_the_input_range():
+    for level in ripple.LEVELS:
+        _, _, inputs = ripple.vector(level, 0.0)
+        assert transfer.INPUT_LOW <= inputs[0] <= transfer.INPUT_HIGH
+    assert min(ripple.LEVELS) <= 4 and max(ripple.LEVELS) >= 60
 
 
 def test_vector_lands_on_its_code():
@@ -42,27 +121,33 @@ def test_vector_lands_on_its_code():
     assert transfer.analog_code(volts) == pytest.approx(32.125)
 
 
-def test_square_wave_is_fifty_millivolts_for_half_a_frame():
-    text = ripple.ripple_source()
-    values = [float(word) for word in text.split("(")[1].rstrip(")\n").split()[1::2]]
+def points(text):
+    words = text.split("(")[1].rstrip(")\n").split()
+    return [float(word.rstrip("n")) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+@pytest.mark.parametrize("phase", ripple.PHASES_NS)
+def test_wave_is_fifty_millivolts_for_half_a_frame_from_its_phase(phase):
+    times, values = points(ripple.wave_source(phase))
     assert max(values) == pytest.approx(0.05)
-    times = [float(word.rstrip("n")) for word in text.split("(")[1].rstrip(")\n").split()[0::2]]
-    assert times == sorted(times)
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+    rise = times[values.index(0.05) - 1]
+    fall = times[len(values) - 1 - values[::-1].index(0.05)]
+    assert rise == pytest.approx(directed.frame_start_ns(0) + phase)
+    assert fall - rise == pytest.approx(directed.FRAME_NS / 2)
+    assert times[values.index(0.05)] - rise == pytest.approx(1.0)
 
 
-def test_disturbance_takes_the_worst_decision_in_lsb():
-    lsb = 0.8 * transfer.LSB
-    trail = [-4 * lsb, 2 * lsb, -1 * lsb, 0.5 * lsb, -0.25 * lsb, 0.1 * lsb]
-    quiet = [(trail, 1.0)]
-    shaken = [([value + (0.5 * lsb if cycle == 2 else 0.0) for cycle, value in enumerate(trail)], 1.0 + 0.2 * transfer.LSB)]
-    assert ripple_phases.disturbance(quiet, shaken, 0.8) == pytest.approx(0.5)
-    shaken = [(trail, 1.0 - 0.7 * transfer.LSB)]
-    assert ripple_phases.disturbance(quiet, shaken, 0.8) == pytest.approx(0.7)
+def test_worst_phases_put_an_edge_on_the_sample_instant():
+    for phase in ripple.PHASES_NS:
+        assert 9 * ripple.CYCLE_NS in {phase % 100, (phase + 50) % 100}
 
 
-def test_disturbance_stops_at_the_first_decision_that_went_the_other_way():
-    lsb = 0.8 * transfer.LSB
-    quiet = [([-0.2 * lsb, 16 * lsb, 8 * lsb, 4 * lsb, 2 * lsb, 1 * lsb], 1.0)]
-    # the first decision went the other way, so the next trial falls instead of rising
-    shaken = [([-0.1 * lsb, -16 * lsb, -8 * lsb, -4 * lsb, -2 * lsb, -1 * lsb], 1.0)]
-    assert ripple_phases.disturbance(quiet, shaken, 0.8) == pytest.approx(0.1)
+def test_quiet_source_is_zero():
+    assert ripple.wave_source(None) == "vripple vdda_source vdda_supply 0\n"
+
+
+def test_bench_refuses_to_run_without_models(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert ripple.main(["--folder", str(tmp_path)]) == 1

@@ -35,7 +35,7 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## Buffer gain short of 46 dB
 - Symptom: the buffer bench (schematic) gives 32 to 37 dB of loop gain over the corners and temperatures against the 46 dB planned. A three-frame column run at tt showed a follower error of +5 mV at 0.78 V and -1.3 mV at 1.22 V.
 - Cause: the LVT devices' output resistance at L = 1.5 to 2 um. Longer input devices cost phase margin, and a longer mirror pulls its pole under the unity-gain frequency.
-- Fix: none in this cut. The error is carried by the code-error budget; the buffer bench prints the gain at every corner.
+- Fix: the mirror is 43/2 um, which gives 1 to 2 dB more and still settles before the sample instant (buffer bench: 32.6 dB worst, at ss_cold and 100 C). The five-transistor OTA cannot reach 46 dB here. In a study of about 40 sizings (AC and DC, schematic, scripts not kept) none reached 46 dB with 60 deg of phase margin, because the input pair's gate is part of the summing node's matched parasitic, a longer mirror lowers the mirror pole below the crossing, and the output has only 0.4 V of headroom at ss_cold and 1.22 V.
 
 ## Comparator drains above the supply
 - Symptom: in the comparator bench at tt the StrongARM's input-pair drains rise to about 2.6 V for a few hundred picoseconds when evaluation starts.
@@ -96,3 +96,28 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: each row node coupled about 1 fF to its own input and to the summing node.
 - Cause: met1 stubs of the switches crossed the met2 summing track.
 - Fix: the summing track runs below the devices, which halved the coupling to about 0.5 fF.
+
+## Comparator kick returned through the references
+- Symptom: in a column run at ss_cold (schematic) a top plate 4.4 mV below the replica was decided above it, and codes read 1 to 1.6 LSB low.
+- Cause: a 1.5 um tail turned the input pair on in 0.2 ns, and the pair's channel charge (about 100 fC from each input) returned through the 100 Ohm references. vrefn dipped 14 mV and vrefp 6 mV. The replica sat wholly on vrefn while the top plate is split between both, so the replica fell further.
+- Fix: a 1.0 um tail, reference switches twice the input switch with drivers to match, and six of the 64 replica units parked on vrefp. The in-circuit offset at the top plate fell from -4.39 to -1.31 mV at ss_cold (comparator bench, column case). A 0.5 um tail removed more of it but took 2.9 ns to decide at ss_cold.
+
+## Larger buffer input pair broke the matching
+- Symptom: a 24/3 um input pair gave 5 dB more gain, but the column's MAC error at ss_cold rose from 0.21 to 0.56%.
+- Cause: the pair's gate capacitance is part of the summing node's parasitic, which is matched to 20 row nodes.
+- Fix: the pair stays at 24/2 um.
+
+## Longer buffer mirror left the output unsettled
+- Symptom: with a 43/3 um mirror the buffer output was 5 to 9 mV from its final value at the sample instant.
+- Cause: the mirror pole fell below the loop's crossing.
+- Fix: 43/2 um.
+
+## Supply step on the CDAC bottom plates
+- Symptom: with the square wave on the analog supply, a 30 mV step at the sample instant moved the buffer output by 10.3 mV at ss_cold, and the decision inputs by about 1 LSB.
+- Cause: the bottom plates (the buffer output while tracking) carried about 300 fF of pfet drain junction to wells on vdda, which the buffer cannot hold against at the edge rate.
+- Fix: the wells of the CDAC bottom-plate pfets are tied to vrefp, which is at or above every level the bottom plates take. The buffer output now moves 2.7 mV and the decision inputs 0.1 to 0.5 mV.
+
+## Readout error above 1 LSB at the outer corners
+- Symptom: code_error_margin misses at ss_cold (1.11 LSB) and ff_hot (1.06 LSB) on the directed set.
+- Cause: three terms add on the binding frames. On ss_cold's frame 4 (1.0126 V) the buffer gives -3.1 mV, the summing node -1.3 mV and the comparator about -1.6 mV. On ff_hot's frame 1 (1.222 V) they are +3.1, +1.5 and +1.6 mV. The buffer term is the five-transistor limit above.
+- Fix: none that holds the other rows. Three attempts are recorded in doc/readout_attempts.md.
