@@ -65,16 +65,17 @@ pending:
 blocks: build
 	$(SIGNOFF) sim signoff/luzsum.toml switches comparator phase_generator --corner tt,ss_cold,ff_hot
 
+# The first cut's records (doc/sweep/tt.csv, ss_cold.csv, ff_hot.csv) came from the schematic with
+# estimated wire loads, which left it when the core was drawn; the sweep now lumps the extracted loads in.
 sweep: build
-	$(SIGNOFF) sim signoff/luzsum.toml sweep --corner tt,ss_cold,ff_hot -j 1
 	$(SIGNOFF) extract signoff/mac_core.toml mac_core
-	$(SIGNOFF) sim signoff/luzsum.toml sweep_extracted --corner tt --schematic
-	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/ss_cold.csv doc/sweep/ff_hot.csv doc/sweep/tt_extracted_loads.csv
+	$(SIGNOFF) sim signoff/luzsum.toml sweep_extracted --corner tt,ss_cold,ff_hot --schematic -j 1
+	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/tt_extracted_loads.csv doc/sweep/ss_cold_extracted_loads.csv doc/sweep/ff_hot_extracted_loads.csv
 
 ripple-phases: build
 	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot
 
-CROSSED_BENCHES := switches phase_generator buffer comparator
+CROSSED_BENCHES := core switches phase_generator buffer comparator
 
 crossed: build
 	-$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) -j 4 --out build/crossed
