@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases mismatch blocks crossed summary clean
+.PHONY: all build test pytest signoff pending column sweep ripple-phases mismatch blocks crossed picture summary clean
 
 all: build column
 
@@ -73,12 +73,12 @@ sweep: build
 	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/tt_extracted_loads.csv doc/sweep/ss_cold_extracted_loads.csv doc/sweep/ff_hot_extracted_loads.csv
 
 ripple-phases: build
-	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot -j 1
 
 CROSSED_BENCHES := core switches phase_generator buffer comparator
 
 crossed: build
-	-$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) -j 4 --out build/crossed
+	-$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
 	$(PYTHON) -m luzsum.crossed --values build/crossed/spec/values.csv --config bench/crossed.toml --record doc/crossed_corners.md
 
 # The dashes keep a failed run from stopping the record. luzsum.mismatch lists every failed sample and then exits non-zero.
@@ -89,6 +89,9 @@ mismatch: build
 	-$(SIGNOFF) sim signoff/luzsum.toml buffer_offset --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/buffer_offset_tt
 	-$(SIGNOFF) sim signoff/luzsum.toml comparator --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/comparator_tt
 	$(PYTHON) -m luzsum.mismatch --runs build/mismatch --samples $(MISMATCH_SAMPLES) --output doc/mismatch.md
+
+picture: build/gds/mac_core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< doc/plots/mac_core.png
 
 summary:
 	$(PYTHON) -m luzsum.summary

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked concrete cases by hand. A second review of the plan followed, and its cases are entered below it as S1 and S2. Every fix is in the circuits, logic or benches named here, and no limit was eased.
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked concrete cases by hand. A second review of the plan followed, and its cases are entered below it as S1 and S2. The first cut and the revised plan were then reviewed again, which gave R12 to R18. Every fix is in the circuits, logic or benches named here, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,38 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - serious
      - Inputs must be settled by the start of cycle 0 and held until cycle 9.
      - The column bench moves every input 1.5 ns before its frame starts, the latest time the port table allows, so the mac_error row at every corner holds this case.
+   * - R12
+     - At ss_cold the summing node was within 0.21% of ideal while codes read 1 to 1.6 LSB low. The buffer sat 2 to 5 mV under the summing node, and the comparator's kick moved top and replica apart by 3 to 7 mV, so a top plate 4.7 mV below the replica was decided above it.
+     - serious
+     - Comparator tail 1.0 um, CDAC reference switches twice the input switch, six replica units on vrefp, buffer mirror 43/2 um, CDAC pfet wells on vrefp. The project's stretch row code_error_margin (at most 1 LSB at every corner) is printed. It is met at tt and missed at ss_cold (1.11 LSB) and ff_hot (1.06 LSB) after three recorded attempts (doc/attempts.md), so it stays in signoff/pending.
+     - Bench ``column`` at every corner (rows code_error and code_error_margin); bench ``comparator`` in ``make blocks``, whose second case feeds the comparator through the CDAC and the replica array and prints the in-circuit offset and kick; ``make mismatch`` (doc/mismatch.md).
+   * - R13
+     - The ripple figure averaged codes over positions 0.25 LSB apart, while the phase sweep showed about 1 LSB of analog disturbance at the sample instant, so the 1 LSB limit was undecided.
+     - serious
+     - Bench ``ripple`` finds the thresholds of codes 4, 32 and 60 by bisection, with and without the square wave at the worst phase of the recorded sweep, one short process a step, to 1/16 LSB. The CDAC pfet wells moved to vrefp, which cut the supply's step on the buffer output from 10.3 to 2.7 mV at ss_cold.
+     - Bench ``ripple`` at every corner (row supply_ripple); ``make ripple-phases`` rerun on the final circuits (doc/ripple_phases/).
+   * - R14
+     - The offset search worked within 2.5 LSB of the ideal transition without checking its bracket, so a larger offset read as 2.34 LSB. The first-frame read had never been compared with a later frame.
+     - serious
+     - The search decides both ends of its span first and fails unless they bracket the transition.
+     - tests/test_offset_search.py (transitions at plus and minus 2.6 and 7 LSB, and a swapped sign, fail); doc/offset_frames.md (frame 0 against frame 2 for five seeds, equal within 0.156 LSB).
+   * - R15
+     - The width sweep ran at tt only, could not run on the extracted core, and the chosen width sat in a steep minimum.
+     - serious
+     - ``make sweep`` lumps the extracted wiring loads of every row node and of the summing node into the schematic and sweeps at tt, ss_cold and ff_hot. With those loads the minimum moved from 1.5 to 0.84 um, and the core was redrawn at 0.84 um, which gave the lower worst corner on the extracted core (0.463% against 0.507%, bench core).
+     - doc/sweep/ (the first cut's records and the extracted-load records); bench ``core`` at every corner.
+   * - R16
+     - A two-flop reset synchroniser moves frame 0 by two cycles, and the column, ripple and offset benches would read the wrong frames.
+     - blocking
+     - One frame start for every stimulus and stop times derived from the frame count, with the synchroniser.
+     - To come with the synchroniser and the logic bench: the column, ripple and offset benches after it lands.
+   * - R17
+     - A buffer modelled as ``V A/(1+A) + Vos`` counts its error from 0 V and sits 1.4 to 2.2 LSB low, the comparator offset of the plain-capacitor bench misses the in-column kick, and Ron appears in no equation.
+     - blocking
+     - The model takes ``Vbuf = V + e(V)`` from closed-loop runs, Vcmp from the comparator fed through the CDAC and replica array, and Ron in the settling terms.
+     - To come with the model: the model_agreement row. The comparator bench's column case, which the model will read, is built.
+   * - R18
+     - The added core configuration, model bench, flow and faults would bring make test near 200 CPU-minutes, about 100 minutes on a two-core machine.
+     - serious
+     - make test at most 180 CPU-minutes. The ripple bench bisects in short processes at about the old CPU, each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench.
+     - The README's CPU record from ``make test`` in a clean clone.

@@ -2,32 +2,38 @@
 
 import argparse
 import csv
-import re
 import sys
+import tomllib
 from pathlib import Path
 
-BEGIN = "<!-- results: written by make summary from build/signoff/luzsum/spec/values.csv -->"
+BEGIN = "<!-- results: written by make summary from each configuration's spec/values.csv -->"
 END = "<!-- end of results -->"
 
 
-def worst_rows(values_path, limits_path):
-    """[(row, about, limit, worst, unit, where, netlist)] with each row's worst value."""
+def read_limits(paths):
+    """{row: (about, bound text, min, max, unit, stretch)} from the [[spec]] rows of the files, in order."""
     limits = {}
-    text = Path(limits_path).read_text()
-    for block in re.split(r"(?m)^\[\[spec\]\]\s*$", text)[1:]:
-        fields = dict(re.findall(r'(?m)^(\w+)\s*=\s*"?([^"\n]*)"?\s*$', block))
-        low, high = (float(fields[key]) if key in fields else None for key in ("min", "max"))
-        bound = " ".join(f"{word} {fields[key]}" for key, word in (("min", "at least"), ("max", "at most")) if key in fields)
-        limits[fields["name"]] = (fields.get("about", ""), bound, low, high, fields.get("unit", ""), fields.get("stretch") == "true")
+    for path in paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            low, high = spec.get("min"), spec.get("max")
+            bound = " ".join(f"{word} {value}" for word, value in (("at least", low), ("at most", high)) if value is not None)
+            limits[spec["name"]] = (spec.get("about", ""), bound, low, high, spec.get("unit", ""), spec.get("stretch", False))
+    return limits
+
+
+def worst_rows(values_path, limits_paths):
+    """[(row, about, limit, worst, unit, where, netlist)] with each row's worst value."""
+    if isinstance(limits_paths, (str, Path)):
+        limits_paths = [limits_paths]
     found = {}
     with open(values_path, newline="") as stream:
         for record in csv.DictReader(stream):
             found.setdefault(record["row"], []).append(record)
     rows = []
-    for name, (about, bound, low, high, unit, stretch) in limits.items():
+    for name, (about, bound, low, high, unit, stretch) in read_limits(limits_paths).items():
         records = found.get(name, [])
         if not records:
-            rows.append((name, about, bound, "not measured", unit, "", ""))
+            rows.append((name + " (stretch)" * stretch, about, bound, "not measured", unit, "", ""))
             continue
 
         def margin(record):
@@ -47,13 +53,15 @@ def table(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the results table into the README")
-    parser.add_argument("--values", type=Path, default=Path("build/signoff/luzsum/spec/values.csv"))
-    parser.add_argument("--limits", type=Path, default=Path("signoff/luzsum.limits.toml"))
+    parser.add_argument("--config", nargs=2, action="append", metavar=("VALUES", "LIMITS"),
+                        help="a configuration's values.csv and a comma-separated list of the files holding its rows")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     args = parser.parse_args(argv)
+    configs = args.config or [("build/signoff/luzsum/spec/values.csv", "signoff/luzsum.limits.toml,signoff/luzsum.toml"),
+                              ("build/signoff/mac_core/spec/values.csv", "signoff/mac_core.limits.toml")]
     try:
-        rows = worst_rows(args.values, args.limits)
-    except (OSError, KeyError, ValueError) as error:
+        rows = [row for values, limits in configs for row in worst_rows(values, limits.split(","))]
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"summary failed: {error}", file=sys.stderr)
         return 1
     text = args.readme.read_text()

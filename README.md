@@ -25,7 +25,7 @@ Results
 
 The table is the worst value of each locked row in `make test` run in a clean clone on 2026-12-20 (`signoff run signoff/luzsum.toml`). Every figure comes from the schematic (the SPICE netlists of spice/), since no block is drawn yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
-<!-- results: written by make summary from build/signoff/luzsum/spec/values.csv -->
+<!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|---|
 | mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.3234 | % | ff_hot | schematic |

@@ -1,0 +1,33 @@
+# Targets still missed after three attempts
+
+Each target below was worked on three times, and each attempt is recorded with the run that measured it. None of them is a binding row of the specification, and each stays in signoff/pending with its best figure.
+
+## Readout within 1 LSB (code_error_margin)
+
+The project's stretch row asks for a code error of at most 1 LSB on the directed set at every corner, so that mismatch and extraction fit inside the 2 LSB limit. Two frames bind. On ss_cold's frame 4 (1.0126 V) the buffer gives -3.1 mV, the summing node -1.3 mV and the comparator about -1.6 mV, and the code reads 32. On ff_hot's frame 1 (1.222 V) the same terms are +3.1, +1.5 and +1.6 mV, and the code reads 61.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| first cut | | 0.944 LSB, 0.138% | 1.62 LSB, 0.206% | 1.06 LSB, 0.323% | bench column, schematic with estimated wire loads |
+| 1 | buffer input pair 24/3 um and mirror 43/3 um, comparator tail 1.0 um, CDAC reference switches doubled, six replica units on vrefp | 0.548 LSB, 0.498% | 1.110 LSB, 0.558% | 1.056 LSB, 0.384% | column decks on the schematic, not kept |
+| 2 | as 1, with the buffer back at 24/2 um and the mirror at 43/2 um | 0.944 LSB, 0.112% | 1.110 LSB, 0.257% | 1.056 LSB, 0.346% | bench column, schematic, commit 1bb3dab |
+| 3 | as 2, with the CDAC pfet wells on vrefp | 0.944 LSB, 0.114% | 1.110 LSB, 0.284% | 1.056 LSB, 0.346% | bench column, schematic, commit 6b98faf |
+| 3, drawn core | as 3, on the extracted core | 0.944 LSB, 0.263% | 1.110 LSB, 0.213% | 1.056 LSB, 0.516% | bench column, extracted core |
+
+The figures are code error and MAC error, from runs on 2026-12-20. Attempt 1 raised the loop gain by 5 dB, but the larger input pair broke the summing node's matching and the longer mirror left 5 to 9 mV of settling error. Over about 40 sizings of the five-transistor OTA (AC and DC runs on the schematic, not kept) none reached the plan's 46 dB with 60 deg of phase margin. The remaining buffer term is that OTA's limit, so the row needs a different buffer (a cascode), which the specification does not allow, or a smaller error elsewhere.
+
+## Buffer loop gain of 46 dB
+
+The plan asks for 46 dB at 0.78, 1.0 and 1.22 V. The first cut gave 32.4 dB at worst (bench buffer, ss_cold at 100 C). The three attempts above took it to 32.6 dB at worst with the 43/2 um mirror (bench buffer, commit 6b98faf); attempt 1 reached about 37 dB at that corner but failed the MAC error and settling. The input pair is held at 24/2 um by the summing node's matching and at least 40 um2 by the offset budget, the mirror's length by its pole, and the output headroom at ss_cold and 1.22 V is 0.4 V.
+
+## Parasitic ratio within 1% of 20 at every corner
+
+The gain errors of the row nodes and the summing node cancel while the summing node's parasitic stays 20 times each row node's. Bench core prints the ratio from AC probes of the extracted core at 1 MHz.
+
+| Attempt | Layout | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | first drawn core, charge switch 1.5 um, plates trimmed for equal gain | 19.77 | 20.17 | 19.49 |
+| 2 | row cell and channels redrawn against coupling, charge switch 1.5 um, plates retrimmed | 19.97 | 20.38 | 19.69 |
+| 3 | as 2, charge switch 0.84 um, summing plate retrimmed | 20.00 | 20.31 | 19.71 |
+
+All from bench core on the extracted core, 2026-12-20. The summing node's device capacitance is mostly the junctions of the wide reset switches, and the row node's is the small switch junctions and gate overlaps. From tt to ss_cold the first rises 0.8% and the second falls 0.8%, and at ff_hot the first falls 1.6% and the second 0.2%. A metal plate cannot follow that, so the plates are trimmed for equal gain at tt, which lies between the other two corners.
