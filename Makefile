@@ -70,7 +70,10 @@ blocks: build
 sweep: build
 	$(SIGNOFF) extract signoff/mac_core.toml mac_core
 	$(SIGNOFF) sim signoff/luzsum.toml sweep_extracted --corner tt,ss_cold,ff_hot --schematic -j 1
-	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/tt_extracted_loads.csv doc/sweep/ss_cold_extracted_loads.csv doc/sweep/ff_hot_extracted_loads.csv
+	$(SIGNOFF) sim signoff/mac_core.toml core --corner tt --out build/sweep_core/extracted
+	$(SIGNOFF) sim signoff/mac_core.toml core --corner tt --schematic --out build/sweep_core/schematic
+	$(SIGNOFF) sim signoff/luzsum.toml sweep_effective --corner tt --schematic
+	$(PYTHON) -m luzsum.sweep --plot doc/plots/sweep.png --records doc/sweep/tt.csv doc/sweep/tt_extracted_loads.csv doc/sweep/ss_cold_extracted_loads.csv doc/sweep/ff_hot_extracted_loads.csv doc/sweep/tt_effective_loads.csv
 
 ripple-phases: build
 	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot -j 1

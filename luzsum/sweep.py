@@ -45,6 +45,23 @@ def node_farads(netlist_text, node):
     return sum(values)
 
 
+def core_figures(log_text):
+    """{'cp_ff': ..., 'cx_ff': ...} printed by the core bench."""
+    found = dict(re.findall(r"(?m)^(cp_ff|cx_ff) = (\S+)$", log_text))
+    if set(found) != {"cp_ff", "cx_ff"}:
+        raise ValueError("the core bench's log has no cp_ff and cx_ff")
+    return {name: float(value) for name, value in found.items()}
+
+
+def effective_loads(extracted_log, schematic_log):
+    """(row, summing) loads in farads that bring the schematic's probed parasitics to the extracted core's."""
+    extracted, schematic = core_figures(extracted_log), core_figures(schematic_log)
+    row, summing = extracted["cx_ff"] - schematic["cx_ff"], extracted["cp_ff"] - schematic["cp_ff"]
+    if row <= 0 or summing <= 0:
+        raise ValueError(f"the extracted core probes below the schematic: {row:.3f} fF on a row node, {summing:.3f} fF on the summing node")
+    return row * 1e-15, summing * 1e-15
+
+
 def loaded(netlist_text, row_farads, sum_farads):
     """The schematic with lumped wiring loads on every row node and on the summing node."""
     loads = {"mac_row": f"cxload x vss {row_farads:.4e}", "mac_core": f"cpload sum vss {sum_farads:.4e}"}
@@ -126,6 +143,8 @@ def main(argv=None):
     parser.add_argument("--output", default="doc/sweep/{corner}.csv", help="record; {corner} is the corner's name")
     parser.add_argument("--loads", type=Path, help="extracted mac_core whose wiring loads are added to the schematic")
     parser.add_argument("--row-node", default="xrow0_x", help="a row node's name in the extracted netlist")
+    parser.add_argument("--effective", type=Path, nargs=2, metavar=("EXTRACTED", "SCHEMATIC"),
+                        help="core bench logs of the extracted core and of the schematic; their probed difference is lumped in")
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/sweep")))
     parser.add_argument("--plot", type=Path, help="draw the records given by --records here and stop")
     parser.add_argument("--records", type=Path, nargs="*", default=[])
@@ -151,6 +170,15 @@ def main(argv=None):
             print(f"sweep failed: {error}", file=sys.stderr)
             return 1
         note = f"schematic with the extracted wiring loads of {args.loads.name}: {row * 1e15:.3f} fF on each row node, {summing * 1e15:.3f} fF on the summing node"
+    elif args.effective:
+        try:
+            row, summing = effective_loads(*(path.read_text() for path in args.effective))
+            netlist_text = loaded(netlist_text, row, summing)
+        except (OSError, ValueError) as error:
+            print(f"sweep failed: {error}", file=sys.stderr)
+            return 1
+        note = (f"schematic with the extracted core's probed parasitics less the schematic's (bench core at tt): "
+                f"{row * 1e15:.3f} fF on each row node, {summing * 1e15:.3f} fF on the summing node")
     points = settings(corner)
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(one, args.folder / f"point{index}", header, netlist_text, vectors, widths)

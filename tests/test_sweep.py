@@ -49,3 +49,17 @@ def test_loaded_adds_one_load_to_each_cell():
     assert "cpload sum vss 8.1000e-14\n.ends mac_core" in changed
     with pytest.raises(ValueError):
         sweep.loaded(".subckt mac_core sum vss\n.ends mac_core\n", 1e-15, 1e-15)
+
+
+def test_effective_loads_are_the_probed_differences():
+    extracted = "mac_error_pct = 0.2\ncp_ff = 740.3\ncx_ff = 37.02\n"
+    schematic = "cp_ff = 180.0\ncx_ff = 5.18\ncap_ratio = 34.7\n"
+    row, summing = sweep.effective_loads(extracted, schematic)
+    assert row == pytest.approx(31.84e-15) and summing == pytest.approx(560.3e-15)
+
+
+@pytest.mark.parametrize("extracted, schematic", [("cp_ff = 740.3\n", "cp_ff = 180\ncx_ff = 5\n"),
+                                                  ("cp_ff = 100\ncx_ff = 37\n", "cp_ff = 180\ncx_ff = 5\n")])
+def test_effective_loads_fail_on_a_missing_or_negative_load(extracted, schematic):
+    with pytest.raises(ValueError):
+        sweep.effective_loads(extracted, schematic)
