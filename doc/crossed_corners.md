@@ -28,3 +28,10 @@ The skewed corners (sf and fs) are taken at the low supply and cold, where one d
 | comparator decision time at 2 mV | at most 2 ns | 1.973 | 0.9365 | 1.37 | 1.362 | 1.616 | 1.074 | 1.766 |
 | comparator decision time at 2 mV, fed through the CDAC and the replica array | at most 2 ns | 1.991 | 0.9566 | 1.379 | 1.375 | 1.636 | 1.087 | 1.801 |
 <!-- end of crossed -->
+
+The table above is from `make crossed` on 2026-12-20, on the final circuits with the charge switch at 0.84 um (core bench on the extracted core, the other benches on the schematic).
+
+- No block stopped working at any crossing, and the extracted core's MAC error stays at or under 0.46% of full scale.
+- The charge switch measures 21.8 kOhm at ss_rc_low against the plan's 20 kOhm. The same figure holds at the locked ss_cold corner, since the passives do not enter the switch bench. The 20 kOhm target came from settling through (1 kOhm + Ron) into 100 fF in 22 ns, and the core bench, which includes that settling, gives 0.30% at ss_rc_low and 0.21% at ss_cold (column bench). The miss is listed in signoff/pending as plan:charge_ron.
+- The buffer's loop gain misses the plan's 46 dB at every crossing, as at the locked corners (plan:buffer_gain in signoff/pending, doc/attempts.md).
+- The comparator decides 2 mV in 1.99 ns at ss_hot_low through the CDAC, against 2 ns. It meets the target with 10 ps to spare, because the 1.0 um tail that removed the in-column kick also slows the decision. The clock's high half is 3.1 ns, so the conversion itself still has about 1 ns of room at that crossing.
