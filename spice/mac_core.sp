@@ -67,7 +67,7 @@ xtransfer_gate phi2 w transfer_b vdda vss mac_nand
 xtransfer_inv transfer_b transfer vdda vss mac_inv
 
 * CHARGE SWITCH
-xmcn in charge x vss sky130_fd_pr__nfet_01v8_lvt w={wcharge} l=0.15 ad={0.29*wcharge} as={0.29*wcharge} pd={2*wcharge+0.58} ps={2*wcharge+0.58}   $ with the drawn row node load the sweep has its minimum here, and the extracted core's worst corner error is lower than at 1.5 um
+xmcn in charge x vss sky130_fd_pr__nfet_01v8_lvt w={wcharge} l=0.15 ad={0.29*wcharge} as={0.29*wcharge} pd={2*wcharge+0.58} ps={2*wcharge+0.58}   $ extracted core: lower worst-corner error than 1.5 um with the drawn row-node load
 xmcp in charge_b x vdda sky130_fd_pr__pfet_01v8_lvt w={wcharge} l=0.35 ad={0.29*wcharge} as={0.29*wcharge} pd={2*wcharge+0.58} ps={2*wcharge+0.58}
 
 * ROW CAPACITOR

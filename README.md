@@ -1,7 +1,7 @@
 luzsum
 ======
 
-luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR readout, in SKY130 (sky130A, `sky130_fd_pr` devices), for an edge inference accelerator. Each row samples an input from 0.5 to 1.5 V on a 100 fF MIM capacitor when its 1-bit weight is set, and the weighted capacitors share their charge with a 2 pF summing capacitor reset to 1.0 V. A five-transistor buffer drives a 6-bit binary CDAC, and a StrongARM comparator with SystemVerilog SAR logic converts the summing node to a code, one result every 100 ns from a 160 MHz clock.
+luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR readout, in SKY130 (sky130A, `sky130_fd_pr` devices), for an edge inference accelerator. Each row samples an input from 0.5 to 1.5 V on a 100 fF MIM capacitor when its 1-bit weight is set, and the weighted capacitors share their charge with a 2 pF summing capacitor reset to 1.0 V. A five-transistor buffer drives a 6-bit binary CDAC, and a StrongARM comparator with SystemVerilog SAR logic converts the summing node to a code, one result every 100 ns from a 160 MHz clock. The switch array, weight capacitors and summing node (mac_core) are drawn by a klayout.db script, checked in Magic and netgen, and every column bench simulates the extracted core.
 
 ```
  in[i] --1k--+                          vcm   vrefp  vrefn
@@ -23,75 +23,95 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
 Results
 -------
 
-The table is the worst value of each locked row in `make test` run in a clean clone on 2026-12-20 (`signoff run signoff/luzsum.toml`). Every figure comes from the schematic (the SPICE netlists of spice/), since no block is drawn yet. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
+The table is the worst value of each row in `make test`, run in a clean clone on 2026-12-20 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml). The Netlist column says what signoff simulated. Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics, so a figure marked "schematic" there still includes the extracted core. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
-| Row | About | Limit | Worst | Unit | Where | Netlist |
-|---|---|---|---|---|---|---|
-| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.3234 | % | ff_hot | schematic |
-| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.1382 | % | tt | schematic |
-| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.62 | LSB | ss_cold | schematic |
-| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.9444 | LSB | tt | schematic |
-| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 0.949 | LSB | tt, 3sigma of 30 samples | schematic |
-| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.75 | LSB | ss_cold | schematic |
-| power | power from both supplies at 10 MS/s | at most 0.8 | 0.3693 | mW | tt | schematic |
-| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.3693 | mW | tt | schematic |
-| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 72.08 | deg | ff_hot temp=-20 | schematic |
-| model_agreement | real-number model code against transistors, directed set | at most 1.0 | not measured | LSB |  |  |
-| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.1382 | % | tt | schematic |
-| logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | not measured |  |  |  |
-| logic_reset | outputs left unknown after reset in Icarus | at most 0 | not measured |  |  |  |
-| logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | not measured | ns |  |  |
-| logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | not measured | ns |  |  |
-| logic_routing | violations left after detailed routing | at most 0 | not measured |  |  |  |
 <!-- end of results -->
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending.
+Rows that are not met, stretch rows that miss, and parts not built yet are listed in signoff/pending. Three of them were worked on three times each (doc/attempts.md): the readout's 1 LSB margin at ss_cold and ff_hot, the buffer's 46 dB, and the parasitic ratio within 1% of 20 at the outer corners.
 
 The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| charge switch resistance, worst over 0.5 to 1.5 V (kOhm) | 4.5 | 11.5 | 1.4 |
-| transfer switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.4 | 24.1 | 4.3 |
-| comparator offset with the replica, no mismatch (mV) | -0.02 | -0.02 | -0.02 |
-| comparator decision time at 2 mV (ns) | 1.11 | 1.49 | 0.92 |
-| comparator kickback difference between its inputs (mV) | 8.8 | 6.1 | 11.9 |
+| charge switch resistance, worst over 0.5 to 1.5 V (kOhm) | 8.5 | 21.8 | 2.7 |
+| transfer switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.6 | 25.2 | 4.9 |
+| comparator offset at the top plate, fed through the CDAC and the replica array, no mismatch (mV) | -0.97 | -1.31 | -1.25 |
+| comparator decision time at 2 mV, fed through the CDAC (ns) | 1.32 | 1.76 | 1.12 |
+| comparator kick difference between its inputs, fed through the CDAC (mV) | 11.3 | 8.1 | 15.5 |
+| comparator decision time at 2 mV, plain 600 fF inputs (ns) | 1.31 | 1.75 | 1.09 |
 | phase generator dead time (ns) | 2.07 | 3.13 | 1.56 |
 | phi1 width (ns) | 22.9 | 21.8 | 23.4 |
+
+Drawn core
+----------
+
+![mac_core layout](doc/plots/mac_core.png)
+
+layout/mac_core.py draws mac_core in 240.2 x 158.5 um (38,080 um2). The row cell (gating, charge switch, transfer switch and its half-size dummies) is drawn once and placed 16 times along the left edge. The 36 MIM units (16 row capacitors interleaved with 20 summing units in a 6 x 6 common-centroid pattern) sit inside a ring of dummy units, on met3 strips tied to vss, one strip for each row of units, so the met4 leads run over field. Each row capacitor has its own met4 lead to its row, with grounded shields between the leads, and the summing units join on a met4 bus. The reset switches sit where the bus leaves for the buffer.
+
+The gain errors of the row nodes and the summing node cancel while the summing node's parasitic Cp stays 20 times each row node's Cx. The leads give each row node about 34 fF of wiring, so each row node carries a met4 matching plate sized from an estimate of its lead plus a length fitted to the extraction, and the summing node carries a 40 x 75 um plate. The core bench (signoff/mac_core.toml, extracted, 2026-12-20) reads them with AC probes at 1 MHz:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cp (fF) | 740.3 | 746.1 | 728.4 |
+| Cx, mean of 16 rows (fF) | 37.02 | 36.74 | 36.95 |
+| ratio Cp / Cx | 20.00 | 20.31 | 19.71 |
+| worst row-to-summing-node coupling (fF) | 0.081 | 0.081 | 0.082 |
+| MAC error of the core alone (% of full scale) | 0.235 | 0.232 | 0.463 |
+
+The junctions on the two nodes move differently with the corner (the wide reset switches on the summing node, small switch junctions and overlaps on the row nodes), which a metal plate cannot follow, so the plates are trimmed for equal gain at tt. A floating row's coupling to the summing node acts as extra Cp that depends on how many weights are clear. It is held under 0.1 fF by vss guard tracks beside the summing track, a vss fence over each transfer gate, and shields on both sides of every lead channel.
 
 Switch sizes
 ------------
 
-The transfer switch sets the error more strongly than the charge switch, because its channel charge is taken from the summing node while it is closed and lands there when it opens. It is kept at 0.84 um (NMOS and PMOS, L = 0.15 and 0.35 um), the least that meets 35 kOhm at ss_cold and still takes a half-size dummy. The charge switch is 1.5 um: its injection at the end of phi1 spreads each row voltage and cancels the transfer switch's loss of gain. The sweep at tt (`make sweep` on 2026-12-20, schematic, doc/sweep.csv) gives these worst MAC errors over five directed frames:
+The transfer switch sets the error more strongly than the charge switch, because its channel charge is taken from the summing node while it is closed and lands there when it opens. It is kept at 0.84 um (NMOS and PMOS, L = 0.15 and 0.35 um), the least that meets 35 kOhm at ss_cold and still takes a half-size dummy. The charge switch's injection at the end of phi1 spreads each row voltage and offsets the transfer switch's loss of gain, and how much it does depends on the row node's parasitic. On the schematic with estimated wire loads the best width was 1.5 um (the first cut's records, doc/sweep/tt.csv, ss_cold.csv and ff_hot.csv). The drawn core has about 37 fF on each row node instead of the estimated 4 fF, and the core was drawn at both widths and extracted (bench core, 2026-12-20):
+
+| Charge switch (um) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.5 | 0.224% | 0.324% | 0.507% |
+| 0.84 | 0.243% | 0.232% | 0.463% |
+
+The core keeps 0.84 um, which gives the lower worst corner. `make sweep` repeats the width sweep on the schematic with the extracted parasitics lumped in (doc/sweep/, plot below). Lumping only the extracted wiring capacitors leaves the schematic's ratio near 15, because the extraction's junction areas are larger than the schematic's estimates on the summing node, so those records (tt_, ss_cold_ and ff_hot_extracted_loads.csv) carry a gain error that the drawn core does not have. The record tt_effective_loads.csv instead lumps in the difference between the extracted core's probed Cp and Cx and the schematic's, which brings the ratio back to that of the drawn core.
 
 ![MAC error against switch width](doc/plots/sweep.png)
 
-| Charge switch (um) | Transfer switch (um) | MAC error (% of full scale) |
+SWEEP_TABLE
+
+Records
+-------
+
+These runs are too long for CI and are kept as records, failures too. Each figure names its source.
+
+| Record | Target | What it holds |
 |---|---|---|
-| 0.84 | 0.84 | 0.82 |
-| 1.1 | 0.84 | 0.59 |
-| 1.5 | 0.84 | 0.14 |
-| 2.2 | 0.84 | 1.03 |
-| 1.5 | 1.68 | 0.86 |
-| 1.5 | 3.36 | 2.11 |
+| doc/crossed_corners.md | `make crossed` | block targets at seven crossings of process, supply, temperature and passives |
+| doc/mismatch.md | `make mismatch` | column offset over 30 samples at ss_cold and ff_hot, buffer and comparator offsets over 30 samples at tt |
+| doc/ripple_phases/ | `make ripple-phases` | analog disturbance of the decisions against the phase of the supply square wave, at every corner |
+| doc/sweep/ | `make sweep` | MAC error against each switch width |
+| doc/offset_frames.md | | the offset read in the first frame after reset against a read of frame 2, five seeds |
+| doc/attempts.md | | three recorded attempts at each target still missed |
 
 Use
 ---
 
-`make` builds the logic and the stimulus, simulates the whole column at tt on the directed set and prints each frame's code against the ideal one. `make test` is what CI runs: it builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the time it took.
+`make` builds the logic, the stimulus and the core's GDS, simulates the whole column at tt on the directed set and prints each frame's code against the ideal one. `make test` is what CI runs: it builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the time it took.
 
 | Target | What it does |
 |---|---|
 | `make` | column bench at tt, codes against ideal |
 | `make test` | build, pytest, `signoff run` on every configuration, pending list |
-| `make blocks` | block benches at every corner: switch resistance from 0.5 to 1.5 V, comparator offset and kickback with the replica, phase widths and dead time |
-| `make sweep` | MAC error against each switch width at tt, written to doc/sweep.csv and doc/plots/sweep.png (needs matplotlib) |
-| `make ripple-phases` | code shift against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
+| `make blocks` | block benches at every corner: switch resistance from 0.5 to 1.5 V, comparator offset, decision time and kick (plain inputs, and through the CDAC and the replica array), phase widths and dead time |
+| `make crossed` | shortest block benches at the crossed corners, written to doc/crossed_corners.md |
+| `make mismatch` | the mismatch record, doc/mismatch.md and doc/mismatch.csv |
+| `make sweep` | MAC error against each switch width with the extracted parasitics lumped in, written to doc/sweep/ and doc/plots/sweep.png (needs matplotlib) |
+| `make ripple-phases` | disturbance against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
+| `make picture` | doc/plots/mac_core.png from the GDS |
+| `make summary` | the results table above, from the last `make test` |
 
-`make test` in a clean clone with an empty HOME took 2398 s (40 minutes, 186 CPU-minutes) on 8 cores on 2026-12-20. The three ripple transients (37 frames each) and the 30 offset samples take most of it.
+CPU_RECORD
 
-The project needs ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with its flow scripts, Magic, netgen, KLayout, Python 3 with numpy and pytest, the sky130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with its flow scripts, Magic, netgen, KLayout with its Python module, Python 3 with numpy and pytest, the sky130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Where things are
 ----------------
@@ -99,13 +119,14 @@ Where things are
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: mac_core, phase_generator, buffer, cdac, comparator; column.sp (luzsum_column); sar_logic_cosim.sp (logic in Icarus) |
+| layout/ | mac_core.py, the klayout.db script that draws the core; picture.py |
 | rtl/ | sar_logic.sv |
-| bench/ | ngspice testbenches; sar_logic_cosim.sv wraps the logic for d_cosim |
+| bench/ | ngspice testbenches; crossed.toml, the crossed corners; sar_logic_cosim.sv wraps the logic for d_cosim |
 | luzsum/ | Python measurement code run by the benches, and the command benches |
 | flow/ | Yosys script that maps the logic to sky130_fd_sc_hd for the power bench |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations and the pending list |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table, design notes, sweep record and plots |
+| doc/ | design review table, design notes, records and plots |
 
 Ports
 -----
