@@ -121,3 +121,33 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: code_error_margin misses at ss_cold (1.11 LSB) and ff_hot (1.06 LSB) on the directed set.
 - Cause: three terms add on the binding frames. On ss_cold's frame 4 (1.0126 V) the buffer gives -3.1 mV, the summing node -1.3 mV and the comparator about -1.6 mV. On ff_hot's frame 1 (1.222 V) they are +3.1, +1.5 and +1.6 mV. The buffer term is the five-transistor limit above.
 - Fix: none that holds the other rows. Three attempts are recorded in doc/readout_attempts.md.
+
+## Analog ripple figure missed the comparator's share
+- Symptom: a ripple figure built from the column's decision inputs (top minus replica, and the sampled buffer output) against a quiet run, plus a comparator block deck with the square wave, read 1.10 LSB at ss_cold. A bisection of the code-32 threshold at ss_cold moved it by 0.50 LSB, while top minus replica had moved only 0.14 LSB and the block deck's trip point 0.009 LSB.
+- Cause: inside the column the comparator decides with errors of several mV that depend on the earlier decisions and on the reference bounce, which a block deck does not see. The sampled buffer output is read at the track edge, where the wave's own edge also falls, so that term overstated.
+- Fix: bench ripple bisects the thresholds of codes 4, 32 and 60 with and without the wave, one short ngspice process a step, to 1/16 LSB.
+
+## Offset steps ran at the transient's print step
+- Symptom: each offset step took 17.6 s of CPU.
+- Cause: ngspice's largest time step defaults to the step of the tran line, 0.1 ns, so quiet stretches were simulated finely.
+- Fix: a 0.5 ns step, which moved top minus replica by under 0.01 mV and cut a step to 12.1 s, and each step stops 2.2 ns after the clock edge that takes the MSB decision.
+
+## A step rerun by hand decided otherwise
+- Symptom: an offset step deck rerun by hand in its run folder cleared the MSB where signoff's run had kept it.
+- Cause: signoff runs ngspice with its own init file, which sets the compatibility mode and so the mismatch draw.
+- Fix: steps are only rerun through signoff.
+
+## Ripple square wave with two edges at one instant
+- Symptom: the first ripple stimulus put a falling and a rising edge at the same instant where the two phases met.
+- Cause: a wave rising 56.25 ns into a frame is still high 6.25 ns into the next, where the other phase rose.
+- Fix: one phase a run, with a test that the wave's points never go back in time.
+
+## Top-plate gain read from a small difference
+- Symptom: the phase sweep's conversion from decision inputs to LSB at the summing node jumped between runs.
+- Cause: the top-plate gain was taken from the code-32 MSB trial, where the CDAC and the sample differ by a few mV and the switch pedestal does not cancel.
+- Fix: the gain is read from the quiet frames at codes 8 and 56.
+
+## Extracted wiring loads lumped into the schematic did not match the drawn core
+- Symptom: the width sweep on the schematic with the extracted wiring capacitors lumped on each row node and on the summing node gave 0.71% at tt for the 0.84 um charge switch, where the extracted core itself gives 0.24% (bench core).
+- Cause: Magic's extraction gives the summing net larger junction areas than the schematic's per-device estimates, so the lumped schematic's ratio of parasitics was about 15, not 20, and its gain error was the drawn core's plus about 1.5%.
+- Fix: `make sweep` also lumps in the difference between the extracted core's probed Cp and Cx and the schematic's (bench core at tt), which keeps the drawn core's ratio.
