@@ -50,15 +50,16 @@ Drawn core
 
 layout/mac_core.py draws mac_core in 240.2 x 158.5 um (38,080 um2). The row cell (gating, charge switch, transfer switch and its half-size dummies) is drawn once and placed 16 times along the left edge. The 36 MIM units (16 row capacitors interleaved with 20 summing units in a 6 x 6 common-centroid pattern) sit inside a ring of dummy units, on met3 strips tied to vss, one strip for each row of units, so the met4 leads run over field. Each row capacitor has its own met4 lead to its row, with grounded shields between the leads, and the summing units join on a met4 bus. The reset switches sit where the bus leaves for the buffer.
 
-The gain errors of the row nodes and the summing node cancel while the summing node's parasitic Cp stays 20 times each row node's Cx. The leads give each row node about 34 fF of wiring, so each row node carries a met4 matching plate sized from an estimate of its lead plus a length fitted to the extraction, and the summing node carries a 40 x 75 um plate. The core bench (signoff/mac_core.toml, extracted, 2026-12-20) reads them with AC probes at 1 MHz:
+The gain errors of the row nodes and the summing node cancel while the summing node's parasitic Cp stays 20 times each row node's Cx. The leads give each row node about 34 fF of wiring, so each row node carries a met4 matching plate sized from an estimate of its lead plus a length fitted to the extraction, and the summing node carries a 40 x 75 um plate. The core bench (`signoff sim signoff/mac_core.toml core`, extracted, 2026-12-20, final circuits) reads them with AC probes at 1 MHz:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cp (fF) | 740.3 | 746.1 | 728.4 |
+| Cp (fF) | 740.1 | 746.2 | 728.2 |
 | Cx, mean of 16 rows (fF) | 37.02 | 36.74 | 36.95 |
-| ratio Cp / Cx | 20.00 | 20.31 | 19.71 |
+| spread of Cx over the rows (%) | 0.15 | 0.15 | 0.15 |
+| ratio Cp / Cx | 19.99 | 20.31 | 19.71 |
 | worst row-to-summing-node coupling (fF) | 0.081 | 0.081 | 0.082 |
-| MAC error of the core alone (% of full scale) | 0.235 | 0.232 | 0.463 |
+| MAC error of the core alone (% of full scale) | 0.235 | 0.248 | 0.462 |
 
 The junctions on the two nodes move differently with the corner (the wide reset switches on the summing node, small switch junctions and overlaps on the row nodes), which a metal plate cannot follow, so the plates are trimmed for equal gain at tt. A floating row's coupling to the summing node acts as extra Cp that depends on how many weights are clear. It is held under 0.1 fF by vss guard tracks beside the summing track, a vss fence over each transfer gate, and shields on both sides of every lead channel.
 
