@@ -77,7 +77,19 @@ The core keeps 0.84 um, which gives the lower worst corner. `make sweep` repeats
 
 ![MAC error against switch width](doc/plots/sweep.png)
 
-SWEEP_TABLE
+Worst MAC error over five directed frames, schematic with the extracted core's probed parasitics lumped in (`make sweep`, tt, 2026-12-20, doc/sweep/tt_effective_loads.csv):
+
+| Charge switch (um) | Transfer switch (um) | MAC error (% of full scale) |
+|---|---|---|
+| 0.42 | 0.84 | 0.74 |
+| 0.84 | 0.84 | 0.38 |
+| 1.1 | 0.84 | 0.15 |
+| 1.5 | 0.84 | 0.39 |
+| 2.2 | 0.84 | 1.15 |
+| 0.84 | 1.68 | 0.95 |
+| 0.84 | 3.36 | 2.11 |
+
+On this record the minimum lies at 1.1 um, between the two drawn widths, while the lumped schematic reads 0.38% at 0.84 um where the extracted core itself gives 0.235%. The wiring-only records at ss_cold and ff_hot rise with the width from 0.42 um on, and ff_hot is the core's worst corner. A core redrawn at 1.1 um has not been drawn or extracted yet, so it stays in signoff/pending.
 
 Records
 -------
