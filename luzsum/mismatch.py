@@ -85,7 +85,7 @@ def markdown(table, command, day):
         "Mismatch record",
         "===============",
         "",
-        "Every sample is a fixed-seed mismatch draw of the schematic, run by `signoff sim` with `--samples`.",
+        "Every sample is a fixed-seed mismatch draw, run by `signoff sim` with `--samples`. The column runs mac_core as extracted from its layout and the other blocks as their schematics; the buffer and comparator runs are schematics.",
         "The column offset is the 31/32 transition of the whole column found by the offset bench, in LSB at the summing node.",
         "The buffer offset is its output minus its input in unity feedback at 1.0 V, loaded by the tracking CDAC (bench/buffer_offset.sp).",
         "The comparator offset is the trip point found by the search in bench/comparator.sp.",
