@@ -6,7 +6,7 @@ The offset bench finds the column's 31/32 transition by a bisection on one row's
 What was run
 ------------
 
-Both reads ran on the schematic at tt on 2026-12-20, with the same five mismatch draws (seeds 1 to 5) and the bracket check at both ends of the span:
+Both reads ran on the first cut's schematic (before the readout changes and the drawn core) at tt on 2026-12-20, with the same five mismatch draws (seeds 1 to 5) and the bracket check at both ends of the span:
 
     signoff sim signoff/luzsum.toml offset offset_later_frame --corner tt --samples 5 -j 2 --out build/offset_frames
 
