@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The channel charge of a minimum gate varies with the signal; at ff_hot the transfer switches alone leave about 0.5% of full scale, and the charge switches add more.
      - blocking
      - Switch resistance set by settling only, minimum LVT switches, half-size dummies on the summing side, parasitics of the row and summing nodes kept in ratio. See S1 for the bottom-plate sampling that this fix first carried.
-     - ``make sweep`` (MAC error against each switch width, recorded in doc/sweep.csv); the mac_error row at every corner.
+     - ``make sweep`` (MAC error against each switch width, recorded in doc/sweep/); the mac_error row at every corner.
    * - R5
      - Rerunning a transient in one ngspice process reinitialises the Icarus library, which holds unique symbols and is never unloaded.
      - blocking

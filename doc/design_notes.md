@@ -30,7 +30,7 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## Signal-dependent switch charge
 - Symptom: with the parasitics matched, a full-scale vector still read about 1% of the span short at tt (0.59% of full scale with the charge switch at 1.1 um).
 - Cause: each closed transfer switch holds channel charge that grows with the summing-node voltage (the PMOS at L = 0.35 um dominates), and that charge is taken from the shared charge. The charge switch works the other way: its injection at the end of phi1 spreads each row node by about 10 mV per 0.5 V of input.
-- Fix: the transfer switch stays at 0.84 um, the least that meets 35 kOhm at ss_cold with a half-size dummy, and the charge switch is widened to 1.5 um, where its spread cancels the transfer switch's loss. `make sweep` at tt (doc/sweep.csv) gives 0.14% of full scale there, against 0.59% at 1.1 um and 1.03% at 2.2 um.
+- Fix: the transfer switch stays at 0.84 um, the least that meets 35 kOhm at ss_cold with a half-size dummy, and the charge switch is widened to 1.5 um, where its spread cancels the transfer switch's loss. `make sweep` at tt (doc/sweep/tt.csv, schematic with estimated wire loads) gives 0.14% of full scale there, against 0.59% at 1.1 um and 1.03% at 2.2 um. The drawn core's row nodes carry about 37 fF instead of 4 fF, which moved the best width again (see the drawn-core notes below and the README).
 
 ## Buffer gain short of 46 dB
 - Symptom: the buffer bench (schematic) gives 32 to 37 dB of loop gain over the corners and temperatures against the 46 dB planned. A three-frame column run at tt showed a follower error of +5 mV at 0.78 V and -1.3 mV at 1.22 V.
