@@ -143,13 +143,13 @@ Use
 | `make picture` | doc/plots/mac_core.png from the GDS |
 | `make summary` | the results table above, from the last `make test` |
 
-`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores) took 2383 s of wall time and 226 CPU-minutes (13,323 s user, 233 s system). Its first 18 minutes shared the machine with the mismatch and ripple-phase records, which inflates the CPU time by an amount that was not measured. That is over the 180 CPU-minutes allowed, and on a two-core machine it would take about 115 minutes against CI's 120, so the cut is listed in signoff/pending. The CPU of each bench, as far as it was timed alone:
+`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores) took 2383 s of wall time and 226 CPU-minutes (13,323 s user, 233 s system). Its first 18 minutes shared the machine with the mismatch and ripple-phase records, which inflates the CPU time by an amount that was not measured. That is over the 180 CPU-minutes allowed, and on a two-core machine it would take about 115 minutes against CI's 120, so the cut is listed in signoff/pending. The CPU of each bench:
 
 | Bench | In make test | CPU | Run that timed it |
 |---|---|---|---|
 | column | 3 corners | 22.7 CPU-min | `signoff sim` column at 3 corners, extracted core, shared machine |
-| offset | 30 samples at tt | not timed alone; 87 and 84 CPU-min for 30 samples at ss_cold and ff_hot | `make mismatch`, shared machine |
-| ripple | 3 corners | not timed alone on the final circuits; 14 to 15 CPU-min a corner on the first cut | bench ripple, first cut, shared machine |
+| offset | 30 samples at tt | 104 CPU-min of ngspice (3.5 a sample) | the bench's own log in that `make test` |
+| ripple | 3 corners | 73 CPU-min of ngspice (23.8 to 24.8 a corner) | the bench's own log in that `make test` |
 | power | tt | 4.3 CPU-min | `signoff sim` power |
 | buffer | 3 corners, 2 temperatures | 0.2 CPU-min | `signoff sim` buffer |
 | core | 3 corners | 6.6 CPU-min | `signoff sim signoff/mac_core.toml core` |
