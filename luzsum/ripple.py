@@ -12,9 +12,10 @@ from . import deck, directed, offset, transfer, waves
 # The shift grows with the code (0.26, 0.49 and 0.77 LSB at codes 8, 32 and 56 at ss_cold),
 # so the ends of the directed set's range (codes 3 to 60) are searched.
 LEVELS = (4, 32, 60)                       # codes whose lower threshold is searched
-# The phase of make ripple-phases with the largest disturbance at every corner
-# (doc/ripple_phases), a rising edge on the sample instant. The second, 6.25 ns, moved
-# no threshold by more than 0.07 LSB at ss_cold.
+# A rising edge on the sample instant. It had the largest disturbance of make
+# ripple-phases at every corner on the first cut, and at tt on the final circuits, where
+# 50 ns lies within 0.03 LSB of it at ss_cold and ff_hot (doc/ripple_phases). The
+# first cut's second phase, 6.25 ns, moved no threshold by more than 0.07 LSB at ss_cold.
 PHASES_NS = (56.25,)                       # rising edge after the frame start
 RIPPLE_VOLTS = 0.05
 RIPPLE_EDGE_NS = 1.0
