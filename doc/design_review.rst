@@ -110,5 +110,5 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R18
      - The added core configuration, model bench, flow and faults would bring make test near 200 CPU-minutes, about 100 minutes on a two-core machine.
      - serious
-     - make test at most 180 CPU-minutes. The ripple bench bisects in short processes at about the old CPU, each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench.
+     - make test at most 180 CPU-minutes. The ripple bench bisects in short processes, each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench. make test in a clean clone on 2026-12-20 took 226 CPU-minutes, the ripple bench 73 of them against the 45 it had before, so both cuts are still open in signoff/pending.
      - The README's CPU record from ``make test`` in a clean clone.
