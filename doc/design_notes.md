@@ -151,3 +151,8 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: the width sweep on the schematic with the extracted wiring capacitors lumped on each row node and on the summing node gave 0.71% at tt for the 0.84 um charge switch, where the extracted core itself gives 0.24% (bench core).
 - Cause: Magic's extraction gives the summing net larger junction areas than the schematic's per-device estimates, so the lumped schematic's ratio of parasitics was about 15, not 20, and its gain error was the drawn core's plus about 1.5%.
 - Fix: `make sweep` also lumps in the difference between the extracted core's probed Cp and Cx and the schematic's (bench core at tt), which keeps the drawn core's ratio.
+
+## Column timed out in a loaded CI run
+- Symptom: a clean-clone `make test` run while the mismatch and phase-sweep records shared the machine stopped the column bench at its 20-minute time-out, and the buffer fault's patch no longer applied.
+- Cause: the extracted core slows the column transient to about 8 CPU-minutes, which a loaded machine stretched past 20 minutes of wall time, and the patch was written against the first cut's buffer.
+- Fix: 40 minutes for the column and 45 for a ripple corner, and the patch regenerated on the current buffer. The next clean-clone run on an idle machine passed.
