@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases mismatch blocks crossed picture summary clean
+.PHONY: all build test pytest signoff pending column sweep ripple-phases ripple-edges mismatch blocks crossed picture summary clean
 
 all: build column
 
@@ -77,6 +77,14 @@ sweep: build
 
 ripple-phases: build
 	$(SIGNOFF) sim signoff/luzsum.toml ripple_phases --corner tt,ss_cold,ff_hot -j 1
+
+# The table at the end of each corner's log is the record.
+ripple-edges: build
+	$(SIGNOFF) sim signoff/luzsum.toml ripple_edges --corner tt,ss_cold,ff_hot -j 1 --out build/ripple_edges
+	@{ echo "Written by make ripple-edges from the ripple bench at the edges 50.00 and 56.25 ns."; \
+	for corner in tt ss_cold ff_hot; do echo; echo "$$corner"; \
+		sed -n '/^level  quiet/,/^code_shift_lsb/p' build/ripple_edges/spec/ripple_edges/$$corner/command.log; \
+	done; } > doc/ripple_phases/edges.txt
 
 CROSSED_BENCHES := core switches phase_generator buffer comparator
 

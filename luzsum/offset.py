@@ -6,21 +6,22 @@ import resource
 import sys
 from pathlib import Path
 
-from . import deck, directed, transfer, waves
+from . import deck, directed, search, transfer, waves
 
 ROW = 0                      # the one row whose weight is set
-SPAN_LSB = 2.5               # search from -SPAN to +SPAN around the ideal transition
-STEPS = 5                    # bisection steps after the two ends
+# SEARCH
+# The search starts at the ideal transition, tries 1.25 LSB on the side its first decision
+# points to, then 2.5 LSB, and halves the interval to 5/16 LSB, so a sample takes four steps
+# as a rule. The rounding adds a spread of 0.09 LSB rms, which can only widen the 3 sigma figure.
+FIRST_LSB = 1.25
+SPAN_LSB = 2.5
+WIDTH_LSB = 0.3125
 STEP_NS = 0.5                # largest time step; 0.1 ns moved top minus replica by under 0.01 mV
 # d5 takes the MSB decision 0.6 ns after the falling clock edge at tt. It is read 2 ns
 # after that edge and the run stops just past the read, since nothing later bears on it.
 READ_AFTER_FALL_NS = 2.0
 MSB_DELAY_NS = 10.5 * 6.25 + READ_AFTER_FALL_NS
 STOP_AFTER_READ_NS = 0.2
-
-
-class BracketError(RuntimeError):
-    """The MSB decisions at the two ends of the span do not enclose a transition."""
 
 
 def msb_read_ns(frame):
@@ -64,22 +65,9 @@ def settled_bit(time, values, when):
     return value > level
 
 
-def search(step, span=SPAN_LSB, steps=STEPS):
-    """Bisection on the offset in LSB; step(offset) tells whether the MSB was kept there."""
-    # BRACKET
-    if step(-span):
-        raise BracketError(f"the MSB is kept at {-span:+.4f} LSB, so the transition lies below the span")
-    if not step(span):
-        raise BracketError(f"the MSB is cleared at {span:+.4f} LSB, so the transition lies above the span")
-
-    # BISECTION
-    low, high = -span, span
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if step(middle):
-            high = middle
-        else:
-            low = middle
+def find(step):
+    """Transition in LSB, the middle of the last interval; step(offset) tells whether the MSB was kept there."""
+    low, high = search.turn(step, 0.0, FIRST_LSB, SPAN_LSB, WIDTH_LSB)
     return (low + high) / 2
 
 
@@ -105,7 +93,7 @@ def main(argv=None):
         return kept
 
     try:
-        transition = search(step)
+        transition = find(step)
         if args.repeat:
             # Each step is its own ngspice process, so a repeat must see the same mismatch draw.
             offset_lsb, kept = decisions[-1]

@@ -7,28 +7,30 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import deck, directed, offset, transfer, waves
+from . import deck, directed, offset, search, transfer, waves
 
 # The shift grows with the code (0.26, 0.49 and 0.77 LSB at codes 8, 32 and 56 at ss_cold),
 # so the ends of the directed set's range (codes 3 to 60) are searched.
 LEVELS = (4, 32, 60)                       # codes whose lower threshold is searched
-# A rising edge on the sample instant. It had the largest disturbance of make
-# ripple-phases at every corner on the first cut, and at tt on the final circuits, where
-# 50 ns lies within 0.03 LSB of it at ss_cold and ff_hot (doc/ripple_phases). The
-# first cut's second phase, 6.25 ns, moved no threshold by more than 0.07 LSB at ss_cold.
-PHASES_NS = (56.25,)                       # rising edge after the frame start
+# Rising edges on the opening of the transfer switches and on the sample instant, the
+# two largest disturbances of make ripple-phases on the final circuits. Bisected, the edge
+# at 50 ns moved the code-60 threshold three times as far as the one at 56.25 ns at ss_cold
+# (doc/ripple_phases/edges.txt).
+PHASES_NS = (50.0, 56.25)                  # rising edge after the frame start
 RIPPLE_VOLTS = 0.05
 RIPPLE_EDGE_NS = 1.0
 CYCLE_NS = 6.25
 FIRST_DECISION_CYCLE = 10
 
 # SEARCHES
-# The quiet threshold is searched around the ideal one, and each threshold under the wave
-# around the quiet one. Each estimate is within span / 2**steps, so a shift is within 1/16 LSB.
-QUIET_SPAN_LSB = 2.5
-QUIET_STEPS = 6
-SHIFT_SPAN_LSB = 1.5
-SHIFT_STEPS = 6
+# Both searches step on one grid of 1/16 LSB. The quiet threshold is found from the ideal
+# one outward (1, 2 then 4 LSB), and the threshold under the wave from the quiet one
+# outward (1/16 LSB doubling to 2 LSB), so the shift is a whole number of grid steps
+# within one step of the truth.
+GRID_LSB = 1 / 16
+QUIET_FIRST_LSB = 1.0
+QUIET_SPAN_LSB = 4.0
+SHIFT_SPAN_LSB = 2.0
 WORKERS = 2
 
 
@@ -97,21 +99,22 @@ def run_step(folder, header, netlist, level, position, phase):
 
 
 def quiet_threshold(step, level):
-    """Threshold in LSB from the ideal one without the wave; step(level, position, phase) runs one step."""
-    return offset.search(lambda position: step(level, position, None), QUIET_SPAN_LSB, QUIET_STEPS)
+    """(low, high) grid interval of the threshold from the ideal one without the wave; step(level, position, phase) runs one step."""
+    return search.turn(lambda position: step(level, position, None), 0.0, QUIET_FIRST_LSB, QUIET_SPAN_LSB, GRID_LSB)
 
 
 def shaken_threshold(step, level, phase, quiet):
-    return quiet + offset.search(lambda shift: step(level, quiet + shift, phase), SHIFT_SPAN_LSB, SHIFT_STEPS)
+    """(low, high) grid interval of the threshold under the wave, searched from the quiet interval."""
+    return search.turn(lambda position: step(level, position, phase), quiet[1], GRID_LSB, SHIFT_SPAN_LSB, GRID_LSB)
 
 
-def thresholds(step, level):
-    """{None or phase: threshold in LSB from the ideal} of one level."""
+def thresholds(step, level, phases=PHASES_NS):
+    """{None or phase: (low, high) interval of the threshold in LSB from the ideal} of one level."""
     quiet = quiet_threshold(step, level)
-    return {None: quiet} | {phase: shaken_threshold(step, level, phase, quiet) for phase in PHASES_NS}
+    return {None: quiet} | {phase: shaken_threshold(step, level, phase, quiet) for phase in phases}
 
 
-def all_thresholds(step, workers=WORKERS):
+def all_thresholds(step, workers=WORKERS, phases=PHASES_NS):
     """{level: thresholds()}, with the searches under the wave started as soon as their quiet threshold is known."""
     table = {level: {} for level in LEVELS}
     with ThreadPoolExecutor(workers) as pool:
@@ -120,7 +123,7 @@ def all_thresholds(step, workers=WORKERS):
         for job in as_completed(quiet_jobs):
             level = quiet_jobs[job]
             table[level][None] = job.result()
-            for phase in PHASES_NS:
+            for phase in phases:
                 shaken_jobs[pool.submit(shaken_threshold, step, level, phase, table[level][None])] = (level, phase)
         for job, (level, phase) in shaken_jobs.items():
             table[level][phase] = job.result()
@@ -128,12 +131,12 @@ def all_thresholds(step, workers=WORKERS):
 
 
 def resolution():
-    return QUIET_SPAN_LSB / 2 ** QUIET_STEPS + SHIFT_SPAN_LSB / 2 ** SHIFT_STEPS
+    return GRID_LSB
 
 
 def code_shift(table):
     """Worst |threshold with the wave - quiet threshold| in LSB over {level: thresholds()}, and its (level, phase)."""
-    shifts = {(level, phase): found[phase] - found[None] for level, found in table.items() for phase in PHASES_NS}
+    shifts = {(level, phase): found[phase][0] - found[None][0] for level, found in table.items() for phase in found if phase is not None}
     if not shifts:
         raise ValueError("no threshold was searched")
     worst = max(shifts, key=lambda key: abs(shifts[key]))
@@ -143,6 +146,8 @@ def code_shift(table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="search the column's thresholds with and without the supply square wave")
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/ripple")))
+    parser.add_argument("--phases", type=float, nargs="+", default=list(PHASES_NS),
+                        help="rising edges of the wave after the frame start, in ns")
     args = parser.parse_args(argv)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -157,15 +162,16 @@ def main(argv=None):
         return kept
 
     try:
-        table = all_thresholds(step)
+        table = all_thresholds(step, phases=args.phases)
         worst, (level, phase) = code_shift(table)
     except (RuntimeError, ValueError, waves.WaveformError) as error:
         print(f"ripple measurement failed: {error}", file=sys.stderr)
         return 1
-    print("level  quiet threshold (LSB)  " + "  ".join(f"at {each:5.2f} ns  shift" for each in PHASES_NS))
+    print("level  quiet threshold (LSB)  " + "  ".join(f"at {each:5.2f} ns  shift" for each in args.phases))
     for each, found in table.items():
-        print(f"{each:5d}  {found[None]:+21.4f}  "
-              + "  ".join(f"{found[p]:+11.4f}  {found[p] - found[None]:+5.3f}" for p in PHASES_NS))
+        quiet = sum(found[None]) / 2
+        print(f"{each:5d}  {quiet:+21.4f}  "
+              + "  ".join(f"{sum(found[p]) / 2:+11.4f}  {found[p][0] - found[None][0]:+5.3f}" for p in args.phases))
     print(f"worst at level {level}, phase {phase:.2f} ns; each shift is within {resolution():.4f} LSB")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice CPU for this corner: {used.ru_utime + used.ru_stime:.1f} s")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from luzsum import directed, offset, transfer, waves
+from luzsum import directed, offset, search, transfer, waves
 
 
 def counted(true, kept_above=True):
@@ -14,32 +14,33 @@ def counted(true, kept_above=True):
     return step, calls
 
 
-@pytest.mark.parametrize("true", [0.73, -1.41, 0.0, 2.4, -2.4])
-def test_bisection_finds_a_known_transition(true):
+@pytest.mark.parametrize("true", [0.73, -1.41, 0.0, 2.4, -2.4, 1.25, -0.01])
+def test_search_finds_a_known_transition(true):
     step, calls = counted(true)
-    found = offset.search(step)
-    assert abs(found - true) <= 2 * offset.SPAN_LSB / 2 ** offset.STEPS / 2 + 1e-12
-    assert len(calls) == offset.STEPS + 2
+    found = offset.find(step)
+    assert abs(found - true) <= offset.WIDTH_LSB / 2 + 1e-12
+    assert len(calls) <= 5
 
 
-def test_both_ends_are_simulated_first():
+def test_transition_near_the_ideal_takes_four_steps():
     step, calls = counted(0.3)
-    offset.search(step)
-    assert calls[:2] == [-offset.SPAN_LSB, offset.SPAN_LSB]
+    offset.find(step)
+    assert calls[:2] == [0.0, offset.FIRST_LSB]
+    assert len(calls) == 4
 
 
 @pytest.mark.parametrize("true", [2.6, 7.0, -2.6, -7.0])
 def test_transition_beyond_the_span_fails(true):
     step, calls = counted(true)
-    with pytest.raises(offset.BracketError):
-        offset.search(step)
-    assert len(calls) <= 2
+    with pytest.raises(search.BracketError):
+        offset.find(step)
+    assert max(abs(lsb) for lsb in calls) == offset.SPAN_LSB
 
 
 def test_swapped_decision_fails_the_bracket():
     step, _ = counted(0.3, kept_above=False)
-    with pytest.raises(offset.BracketError):
-        offset.search(step)
+    with pytest.raises(search.BracketError):
+        offset.find(step)
 
 
 def test_input_and_offset_are_inverse():

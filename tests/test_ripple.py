@@ -1,6 +1,6 @@
 import pytest
 
-from luzsum import directed, offset, ripple, transfer
+from luzsum import directed, offset, ripple, search, transfer
 
 QUIET = {4: 0.31, 32: 0.97, 60: -1.2}
 
@@ -28,9 +28,16 @@ def test_resolution_is_a_sixteenth_of_an_lsb():
 def test_thresholds_are_found_within_their_resolution():
     calls = []
     found = ripple.thresholds(column({(32, 56.25): 0.5}, calls=calls), 32)
-    assert found[None] == pytest.approx(0.97, abs=ripple.QUIET_SPAN_LSB / 2 ** ripple.QUIET_STEPS)
-    assert found[56.25] - found[None] == pytest.approx(0.5, abs=ripple.resolution())
-    assert len(calls) == (1 + len(ripple.PHASES_NS)) * (ripple.QUIET_STEPS + 2)
+    low, high = found[None]
+    assert low < 0.97 <= high and high - low == pytest.approx(ripple.GRID_LSB)
+    assert found[56.25][0] - found[None][0] == pytest.approx(0.5, abs=ripple.resolution())
+    assert len(calls) <= 7 + 7 * len(ripple.PHASES_NS)
+
+
+def test_small_shift_takes_few_steps():
+    calls = []
+    ripple.thresholds(column({(4, 56.25): 0.12}, calls=calls), 4)
+    assert len([call for call in calls if call[1] is not None]) <= 5
 
 
 @pytest.mark.parametrize("first, second", [(0.3, -0.62), (-0.62, 0.3)])
@@ -41,15 +48,22 @@ def test_worst_shift_is_picked_in_either_order_and_either_sign(first, second):
     assert where == ((4, 56.25) if abs(first) > abs(second) else (60, 56.25))
 
 
+@pytest.mark.parametrize("first, second", [(0.56, 0.19), (0.19, -0.56)])
+def test_worst_phase_is_picked_in_either_order(first, second):
+    worst, where = ripple.code_shift(table_for(column({(60, 50.0): first, (60, 56.25): second})))
+    assert worst == pytest.approx(0.56, abs=ripple.resolution())
+    assert where == ((60, 50.0) if abs(first) > abs(second) else (60, 56.25))
+
+
 def test_shift_of_one_lsb_reads_one_not_half_or_two():
     worst, _ = ripple.code_shift(table_for(column({(32, 56.25): 1.0})))
     assert worst == pytest.approx(1.0, abs=ripple.resolution())
 
 
-@pytest.mark.parametrize("shifts, quiet", [({(32, 56.25): 1.6}, QUIET), ({(4, 56.25): -1.6}, QUIET),
-                                           ({}, {4: 0.0, 32: 2.6, 60: 0.0})])
+@pytest.mark.parametrize("shifts, quiet", [({(32, 56.25): 2.2}, QUIET), ({(4, 56.25): -2.2}, QUIET),
+                                           ({}, {4: 0.0, 32: 4.2, 60: 0.0})])
 def test_threshold_beyond_its_span_fails(shifts, quiet):
-    with pytest.raises(offset.BracketError):
+    with pytest.raises(search.BracketError):
         table_for(column(shifts, quiet))
 
 
@@ -60,7 +74,7 @@ def test_pooled_searches_match_the_sequential_ones(workers):
 
 
 def test_failed_search_in_the_pool_fails():
-    with pytest.raises(offset.BracketError):
+    with pytest.raises(search.BracketError):
         ripple.all_thresholds(column({(32, 56.25): 3.0}))
 
 
@@ -138,9 +152,9 @@ def test_wave_is_fifty_millivolts_for_half_a_frame_from_its_phase(phase):
     assert times[values.index(0.05)] - rise == pytest.approx(1.0)
 
 
-def test_worst_phases_put_an_edge_on_the_sample_instant():
-    for phase in ripple.PHASES_NS:
-        assert 9 * ripple.CYCLE_NS in {phase % 100, (phase + 50) % 100}
+def test_phases_put_an_edge_on_the_transfer_opening_and_the_sample_instant():
+    edges = {phase % directed.FRAME_NS for phase in ripple.PHASES_NS}
+    assert edges == {8 * ripple.CYCLE_NS, 9 * ripple.CYCLE_NS}
 
 
 def test_quiet_source_is_zero():

@@ -110,7 +110,7 @@ Worst MAC error over five directed frames, schematic with the extracted core's p
 | 0.84 | 1.68 | 0.95 |
 | 0.84 | 3.36 | 2.11 |
 
-On this record the minimum lies at 1.1 um, between the two drawn widths, while the lumped schematic reads 0.38% at 0.84 um where the extracted core itself gives 0.235%. The wiring-only records at ss_cold and ff_hot rise with the width from 0.42 um on, and ff_hot is the core's worst corner. A core redrawn at 1.1 um has not been drawn or extracted yet, so it stays in signoff/pending.
+On this record the minimum lies at 1.1 um, between the two drawn widths, while the lumped schematic reads 0.38% at 0.84 um where the extracted core itself gives 0.235%. The wiring-only records at ss_cold and ff_hot rise with the width from 0.42 um on, and ff_hot is the core's worst corner. A core drawn at 1.1 um and retrimmed (bench core, extracted, 2026-12-20) read 0.238%, 0.262% and 0.487% at tt, ss_cold and ff_hot, higher at every corner than the 0.84 um core, so the core stays at 0.84 um. doc/attempts.md holds that comparison.
 
 Records
 -------
@@ -122,6 +122,7 @@ These runs are too long for CI and are kept as records, failures too. Each figur
 | doc/crossed_corners.md | `make crossed` | block targets at seven crossings of process, supply, temperature and passives |
 | doc/mismatch.md | `make mismatch` | column offset over 30 samples at ss_cold and ff_hot, buffer and comparator offsets over 30 samples at tt |
 | doc/ripple_phases/ | `make ripple-phases` | analog disturbance of the decisions against the phase of the supply square wave, at every corner |
+| doc/ripple_phases/edges.txt | `make ripple-edges` | thresholds bisected with the wave's edge at 50.00 and at 56.25 ns, at every corner |
 | doc/sweep/ | `make sweep` | MAC error against each switch width |
 | doc/offset_frames.md | | the offset read in the first frame after reset against a read of frame 2, five seeds |
 | doc/attempts.md | | three recorded attempts at each target still missed |
@@ -140,6 +141,7 @@ Use
 | `make mismatch` | the mismatch record, doc/mismatch.md and doc/mismatch.csv |
 | `make sweep` | MAC error against each switch width with the extracted parasitics lumped in, written to doc/sweep/ and doc/plots/sweep.png (needs matplotlib) |
 | `make ripple-phases` | disturbance against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
+| `make ripple-edges` | the ripple bench at both edges and every corner, written to doc/ripple_phases/edges.txt |
 | `make picture` | doc/plots/mac_core.png from the GDS |
 | `make summary` | the results table above, from the last `make test` |
 

@@ -120,7 +120,7 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## Readout error above 1 LSB at the outer corners
 - Symptom: code_error_margin misses at ss_cold (1.11 LSB) and ff_hot (1.06 LSB) on the directed set.
 - Cause: three terms add on the binding frames. On ss_cold's frame 4 (1.0126 V) the buffer gives -3.1 mV, the summing node -1.3 mV and the comparator about -1.6 mV. On ff_hot's frame 1 (1.222 V) they are +3.1, +1.5 and +1.6 mV. The buffer term is the five-transistor limit above.
-- Fix: none that holds the other rows. Three attempts are recorded in doc/readout_attempts.md.
+- Fix: none that holds the other rows. Three attempts are recorded in doc/attempts.md.
 
 ## Analog ripple figure missed the comparator's share
 - Symptom: a ripple figure built from the column's decision inputs (top minus replica, and the sampled buffer output) against a quiet run, plus a comparator block deck with the square wave, read 1.10 LSB at ss_cold. A bisection of the code-32 threshold at ss_cold moved it by 0.50 LSB, while top minus replica had moved only 0.14 LSB and the block deck's trip point 0.009 LSB.
@@ -156,3 +156,8 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: a clean-clone `make test` run while the mismatch and phase-sweep records shared the machine stopped the column bench at its 20-minute time-out, and the buffer fault's patch no longer applied.
 - Cause: the extracted core slows the column transient to about 8 CPU-minutes, which a loaded machine stretched past 20 minutes of wall time, and the patch was written against the first cut's buffer.
 - Fix: 40 minutes for the column and 45 for a ripple corner, and the patch regenerated on the current buffer. The next clean-clone run on an idle machine passed.
+
+## Searches over their CPU budget
+- Symptom: make test took 226 CPU-minutes. The ripple bench took 24 CPU-minutes a corner in 48 steps, and the offset search 3.5 CPU-minutes a sample in 7 steps.
+- Cause: each search spent its first two steps on the ends of a wide span and then halved the whole span, and a step costs about 9 s of netlist expansion before its transient. Steps cannot share one process, because a second `tran` after `alter`, with or without `reset`, left d_cosim with no ports (a warning of mismatched co-simulator counts, 3/0) and froze the logic.
+- Fix: luzsum/search.py starts at the expected turn, doubles its distance outward until the decision changes and then halves. The ripple search under the wave starts from the quiet interval on the same 1/16 LSB grid, so the shift keeps its 1/16 LSB bound, and the offset search stops at 5/16 LSB. A ripple corner took 652 s of ngspice CPU at ff_hot (0.1875 LSB, against 0.211 before), and an offset sample four steps.
