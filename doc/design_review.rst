@@ -85,17 +85,17 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R13
      - The ripple figure averaged codes over positions 0.25 LSB apart, while the phase sweep showed about 1 LSB of analog disturbance at the sample instant, so the 1 LSB limit was undecided.
      - serious
-     - Bench ``ripple`` finds the thresholds of codes 4, 32 and 60 by bisection, with and without the square wave at the worst phase of the recorded sweep, one short process a step, to 1/16 LSB. The CDAC pfet wells moved to vrefp, which cut the supply's step on the buffer output from 10.3 to 2.7 mV at ss_cold.
-     - Bench ``ripple`` at every corner (row supply_ripple); ``make ripple-phases`` rerun on the final circuits (doc/ripple_phases/).
+     - Bench ``ripple`` finds the thresholds of codes 4, 32 and 60 with and without the square wave rising at 50 ns, one short process a step, on a 1/16 LSB grid. The phase sweep put that edge level with one at 56.25 ns, and both bisected at every corner showed the 50 ns edge moving every threshold at least as far. The CDAC pfet wells moved to vrefp, which cut the supply's step on the buffer output from 10.3 to 2.7 mV at ss_cold.
+     - Bench ``ripple`` at every corner (row supply_ripple); ``make ripple-phases`` rerun on the final circuits (doc/ripple_phases/); ``make ripple-edges`` (doc/ripple_phases/edges.txt, 0.31 / 0.56 / 0.38 LSB at 50 ns against 0.13 / 0.19 / 0.19 LSB at 56.25 ns).
    * - R14
      - The offset search worked within 2.5 LSB of the ideal transition without checking its bracket, so a larger offset read as 2.34 LSB. The first-frame read had never been compared with a later frame.
      - serious
-     - The search decides both ends of its span first and fails unless they bracket the transition.
-     - tests/test_offset_search.py (transitions at plus and minus 2.6 and 7 LSB, and a swapped sign, fail); doc/offset_frames.md (frame 0 against frame 2 for five seeds, equal within 0.156 LSB).
+     - The search starts at the ideal transition and steps outward, 1.25 and then 2.5 LSB, until the MSB decision changes, and fails if it does not change within 2.5 LSB. Every interval that it halves has opposite decisions at its ends (luzsum/search.py).
+     - tests/test_offset_search.py and tests/test_search.py (transitions at plus and minus 2.6 and 7 LSB, a decision that never changes and a swapped sign fail); doc/offset_frames.md (frame 0 against frame 2 for five seeds, equal within 0.156 LSB).
    * - R15
      - The width sweep ran at tt only, could not run on the extracted core, and the chosen width sat in a steep minimum.
      - serious
-     - ``make sweep`` lumps the extracted wiring loads of every row node and of the summing node into the schematic and sweeps at tt, ss_cold and ff_hot. With those loads the minimum moved from 1.5 to 0.84 um, and the core was redrawn at 0.84 um, which gave the lower worst corner on the extracted core (0.463% against 0.507%, bench core).
+     - ``make sweep`` lumps the extracted wiring loads of every row node and of the summing node into the schematic and sweeps at tt, ss_cold and ff_hot. With those loads the minimum moved from 1.5 to 0.84 um, and the core was redrawn at 0.84 um, which gave the lower worst corner on the extracted core (0.463% against 0.507%, bench core). The effective-load record then put the minimum at 1.1 um. A core drawn and retrimmed at 1.1 um read higher at every corner (0.487% against 0.462% at ff_hot, bench core), so 0.84 um stays (doc/attempts.md).
      - doc/sweep/ (the first cut's records and the extracted-load records); bench ``core`` at every corner.
    * - R16
      - A two-flop reset synchroniser moves frame 0 by two cycles, and the column, ripple and offset benches would read the wrong frames.

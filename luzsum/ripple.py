@@ -12,11 +12,11 @@ from . import deck, directed, offset, search, transfer, waves
 # The shift grows with the code (0.26, 0.49 and 0.77 LSB at codes 8, 32 and 56 at ss_cold),
 # so the ends of the directed set's range (codes 3 to 60) are searched.
 LEVELS = (4, 32, 60)                       # codes whose lower threshold is searched
-# Rising edges on the opening of the transfer switches and on the sample instant, the
-# two largest disturbances of make ripple-phases on the final circuits. Bisected, the edge
-# at 50 ns moved the code-60 threshold three times as far as the one at 56.25 ns at ss_cold
-# (doc/ripple_phases/edges.txt).
-PHASES_NS = (50.0, 56.25)                  # rising edge after the frame start
+# A rising edge on the opening of the transfer switches. make ripple-phases put it level
+# with an edge on the sample instant (56.25 ns), and bisected at every corner it moved
+# every level's threshold at least as far, up to three times as far at ss_cold
+# (make ripple-edges, doc/ripple_phases/edges.txt).
+PHASES_NS = (50.0,)                        # rising edge after the frame start
 RIPPLE_VOLTS = 0.05
 RIPPLE_EDGE_NS = 1.0
 CYCLE_NS = 6.25
@@ -53,8 +53,9 @@ def square_wave(rises):
 def wave_source(phase):
     """The wave locked to frame 0, or a quiet supply for phase None.
 
-    At 56.25 ns the wave would still be high from the frame before during the first 6.25 ns
-    of frame 0. That stretch holds no sampling edge, so the run starts low.
+    A running wave would also be high from the frame before, and fall at the start of frame 0
+    (50 ns) or 6.25 ns into it (56.25 ns). Both lie early in the charge phase, while the resets
+    hold the summing node and far from any sampling edge, so the run starts low.
     """
     if phase is None:
         return "vripple vdda_source vdda_supply 0\n"

@@ -27,40 +27,41 @@ def test_resolution_is_a_sixteenth_of_an_lsb():
 
 def test_thresholds_are_found_within_their_resolution():
     calls = []
-    found = ripple.thresholds(column({(32, 56.25): 0.5}, calls=calls), 32)
+    found = ripple.thresholds(column({(32, 50.0): 0.5}, calls=calls), 32)
     low, high = found[None]
     assert low < 0.97 <= high and high - low == pytest.approx(ripple.GRID_LSB)
-    assert found[56.25][0] - found[None][0] == pytest.approx(0.5, abs=ripple.resolution())
+    assert found[50.0][0] - found[None][0] == pytest.approx(0.5, abs=ripple.resolution())
     assert len(calls) <= 7 + 7 * len(ripple.PHASES_NS)
 
 
 def test_small_shift_takes_few_steps():
     calls = []
-    ripple.thresholds(column({(4, 56.25): 0.12}, calls=calls), 4)
+    ripple.thresholds(column({(4, 50.0): 0.12}, calls=calls), 4)
     assert len([call for call in calls if call[1] is not None]) <= 5
 
 
 @pytest.mark.parametrize("first, second", [(0.3, -0.62), (-0.62, 0.3)])
 def test_worst_shift_is_picked_in_either_order_and_either_sign(first, second):
-    shifts = {(4, 56.25): first, (60, 56.25): second}
+    shifts = {(4, 50.0): first, (60, 50.0): second}
     worst, where = ripple.code_shift(table_for(column(shifts)))
     assert worst == pytest.approx(0.62, abs=ripple.resolution())
-    assert where == ((4, 56.25) if abs(first) > abs(second) else (60, 56.25))
+    assert where == ((4, 50.0) if abs(first) > abs(second) else (60, 50.0))
 
 
 @pytest.mark.parametrize("first, second", [(0.56, 0.19), (0.19, -0.56)])
 def test_worst_phase_is_picked_in_either_order(first, second):
-    worst, where = ripple.code_shift(table_for(column({(60, 50.0): first, (60, 56.25): second})))
+    step = column({(60, 50.0): first, (60, 56.25): second})
+    worst, where = ripple.code_shift({level: ripple.thresholds(step, level, (50.0, 56.25)) for level in ripple.LEVELS})
     assert worst == pytest.approx(0.56, abs=ripple.resolution())
     assert where == ((60, 50.0) if abs(first) > abs(second) else (60, 56.25))
 
 
 def test_shift_of_one_lsb_reads_one_not_half_or_two():
-    worst, _ = ripple.code_shift(table_for(column({(32, 56.25): 1.0})))
+    worst, _ = ripple.code_shift(table_for(column({(32, 50.0): 1.0})))
     assert worst == pytest.approx(1.0, abs=ripple.resolution())
 
 
-@pytest.mark.parametrize("shifts, quiet", [({(32, 56.25): 2.2}, QUIET), ({(4, 56.25): -2.2}, QUIET),
+@pytest.mark.parametrize("shifts, quiet", [({(32, 50.0): 2.2}, QUIET), ({(4, 50.0): -2.2}, QUIET),
                                            ({}, {4: 0.0, 32: 4.2, 60: 0.0})])
 def test_threshold_beyond_its_span_fails(shifts, quiet):
     with pytest.raises(search.BracketError):
@@ -69,13 +70,13 @@ def test_threshold_beyond_its_span_fails(shifts, quiet):
 
 @pytest.mark.parametrize("workers", [1, 2])
 def test_pooled_searches_match_the_sequential_ones(workers):
-    step = column({(60, 56.25): -0.4, (4, 56.25): 0.7})
+    step = column({(60, 50.0): -0.4, (4, 50.0): 0.7})
     assert ripple.all_thresholds(step, workers) == table_for(step)
 
 
 def test_failed_search_in_the_pool_fails():
     with pytest.raises(search.BracketError):
-        ripple.all_thresholds(column({(32, 56.25): 3.0}))
+        ripple.all_thresholds(column({(32, 50.0): 3.0}))
 
 
 def test_no_threshold_fails():
@@ -152,9 +153,8 @@ def test_wave_is_fifty_millivolts_for_half_a_frame_from_its_phase(phase):
     assert times[values.index(0.05)] - rise == pytest.approx(1.0)
 
 
-def test_phases_put_an_edge_on_the_transfer_opening_and_the_sample_instant():
-    edges = {phase % directed.FRAME_NS for phase in ripple.PHASES_NS}
-    assert edges == {8 * ripple.CYCLE_NS, 9 * ripple.CYCLE_NS}
+def test_phase_puts_an_edge_on_the_transfer_opening():
+    assert [phase % directed.FRAME_NS for phase in ripple.PHASES_NS] == [8 * ripple.CYCLE_NS]
 
 
 def test_quiet_source_is_zero():

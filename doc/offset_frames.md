@@ -10,7 +10,7 @@ Both reads ran on the first cut's schematic (before the readout changes and the 
 
     signoff sim signoff/luzsum.toml offset offset_later_frame --corner tt --samples 5 -j 2 --out build/offset_frames
 
-The bench offset_later_frame is the offset search with `--frame 2`. Each search takes two steps at the ends of the span (plus and minus 2.5 LSB) and five bisection steps, so a transition is known to 5/32 LSB (0.156 LSB), and the printed value is the middle of its last interval. Seed 1 repeats its last step, as the first sample of the offset row does.
+The bench offset_later_frame is the offset search with `--frame 2`. When this record was made, each search took two steps at the ends of the span (plus and minus 2.5 LSB) and five bisection steps, so a transition was known to 5/32 LSB (0.156 LSB), and the printed value was the middle of its last interval. Seed 1 repeated its last step, as the first sample of the offset row does. The offset bench has since moved to a search that starts at the ideal transition and stops at 5/16 LSB (luzsum/search.py), and this record was not rerun with it.
 
 Results
 -------
