@@ -104,8 +104,9 @@ mismatch: build
 picture: build/gds/mac_core.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< doc/plots/mac_core.png
 
-summary:
+summary: build/gds/mac_core.gds
 	$(PYTHON) -m luzsum.summary
+	$${PYTHON_EXE:-python3} -m luzsum.area
 
 clean:
 	rm -rf build

@@ -93,20 +93,48 @@ def estimates(spice_folder, drawn_core_um2):
     return [(block, rule[block], rule[block] * scale) for block in BLOCKS], scale
 
 
+BEGIN = "<!-- area: written by make summary (python3 -m luzsum.area) from spice/ and the drawn core -->"
+END = "<!-- end of area -->"
+
+
+def drawn_um2(gds):
+    """Area of the top cell's bounding box in um2."""
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    return box.width() * box.height()
+
+
+def table(rows, drawn, scale):
+    lines = [f"The drawn core's ratio of drawn area to device footprint is {scale:.1f}.", "",
+             "| Block | Device footprint (um2) | Estimate (um2) |", "|---|---|---|"]
+    for block, rule, estimate in rows:
+        shown = f"{drawn:,.0f} (drawn)" if block == "mac_core" else f"{estimate:,.0f}"
+        lines.append(f"| {block} | {rule:,.0f} | {shown} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="print area estimates of the blocks")
+    parser = argparse.ArgumentParser(description="write area estimates of the blocks into the datasheet")
     parser.add_argument("--spice", type=Path, default=Path("spice"))
-    parser.add_argument("--drawn-core-um2", type=float, required=True)
+    parser.add_argument("--gds", type=Path, default=Path("build/gds/mac_core.gds"))
+    parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args(argv)
     try:
-        rows, scale = estimates(args.spice, args.drawn_core_um2)
-    except (OSError, NetlistError, KeyError) as error:
+        drawn = drawn_um2(args.gds)
+        rows, scale = estimates(args.spice, drawn)
+        text = args.datasheet.read_text()
+    except (OSError, ImportError, NetlistError, KeyError) as error:
         print(f"area estimate failed: {error}", file=sys.stderr)
         return 1
-    print(f"| Block | Footprint rule (um2) | Estimate (um2) |\n|---|---|---|")
-    for block, rule, estimate in rows:
-        print(f"| {block} | {rule:,.0f} | {estimate:,.0f} |")
-    print(f"\nscale = {scale:.3f}")
+    if BEGIN not in text or END not in text:
+        print(f"{args.datasheet} has no area markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    args.datasheet.write_text(head + BEGIN + "\n" + table(rows, drawn, scale) + "\n" + END + tail)
     return 0
 
 

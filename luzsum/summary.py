@@ -9,6 +9,21 @@ from pathlib import Path
 BEGIN = "<!-- results: written by make summary from each configuration's spec/values.csv -->"
 END = "<!-- end of results -->"
 
+# What each bench simulates. signoff's own netlist column reads "schematic" for every
+# bench of the models configuration, although the drawn core is extracted in all of them.
+SOURCES = {
+    "column": "extracted core, other blocks schematic",
+    "offset": "extracted core, other blocks schematic",
+    "ripple": "extracted core, other blocks schematic",
+    "power": "extracted core, other blocks schematic, logic as kit cells",
+    "buffer": "schematic",
+    "core": "extracted core",
+    "model": "model against extracted core and schematics",
+    "model_fit": "model, parameters from schematic and extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic, OpenROAD",
+}
+
 
 def read_limits(paths):
     """{row: (about, bound text, min, max, unit, stretch)} from the [[spec]] rows of the files, in order."""
@@ -17,12 +32,13 @@ def read_limits(paths):
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
             low, high = spec.get("min"), spec.get("max")
             bound = " ".join(f"{word} {value}" for word, value in (("at least", low), ("at most", high)) if value is not None)
-            limits[spec["name"]] = (spec.get("about", ""), bound, low, high, spec.get("unit", ""), spec.get("stretch", False))
+            limits[spec["name"]] = (spec.get("about", ""), bound, low, high, spec.get("unit", ""), spec.get("stretch", False),
+                                    spec["figure"].split(".")[0])
     return limits
 
 
 def worst_rows(values_path, limits_paths):
-    """[(row, about, limit, worst, unit, where, netlist)] with each row's worst value."""
+    """[(row, about, limit, worst, unit, where, source)] with each row's worst value."""
     if isinstance(limits_paths, (str, Path)):
         limits_paths = [limits_paths]
     found = {}
@@ -30,7 +46,9 @@ def worst_rows(values_path, limits_paths):
         for record in csv.DictReader(stream):
             found.setdefault(record["row"], []).append(record)
     rows = []
-    for name, (about, bound, low, high, unit, stretch) in read_limits(limits_paths).items():
+    for name, (about, bound, low, high, unit, stretch, bench) in read_limits(limits_paths).items():
+        if bench not in SOURCES:
+            raise KeyError(f"no source recorded for bench {bench}")
         records = found.get(name, [])
         if not records:
             rows.append((name + " (stretch)" * stretch, about, bound, "not measured", unit, "", ""))
@@ -41,36 +59,39 @@ def worst_rows(values_path, limits_paths):
             return min(([value - low] if low is not None else []) + ([high - value] if high is not None else []), default=0)
 
         worst = min(records, key=margin)
-        rows.append((name + " (stretch)" * stretch, about, bound, f"{float(worst['value']):.4g}", unit, worst["where"], worst["netlist"]))
+        rows.append((name + " (stretch)" * stretch, about, bound, f"{float(worst['value']):.4g}", unit, worst["where"], SOURCES[bench]))
     return rows
 
 
 def table(rows):
-    lines = ["| Row | About | Limit | Worst | Unit | Where | Netlist |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | About | Limit | Worst | Unit | Where | Source |", "|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the results table into the README")
+    parser = argparse.ArgumentParser(description="write the results table into the README and the datasheet")
     parser.add_argument("--config", nargs=2, action="append", metavar=("VALUES", "LIMITS"),
                         help="a configuration's values.csv and a comma-separated list of the files holding its rows")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args(argv)
     configs = args.config or [("build/signoff/luzsum/spec/values.csv", "signoff/luzsum.limits.toml,signoff/luzsum.toml"),
                               ("build/signoff/mac_core/spec/values.csv", "signoff/mac_core.limits.toml")]
     try:
         rows = [row for values, limits in configs for row in worst_rows(values, limits.split(","))]
+        documents = {path: path.read_text() for path in (args.readme, args.datasheet)}
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"summary failed: {error}", file=sys.stderr)
         return 1
-    text = args.readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"{args.readme} has no results markers", file=sys.stderr)
-        return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    args.readme.write_text(head + BEGIN + "\n" + table(rows) + "\n" + END + tail)
+    for path, text in documents.items():
+        if BEGIN not in text or END not in text:
+            print(f"{path} has no results markers", file=sys.stderr)
+            return 1
+    for path, text in documents.items():
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        path.write_text(head + BEGIN + "\n" + table(rows) + "\n" + END + tail)
     return 0
 
 

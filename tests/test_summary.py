@@ -5,19 +5,19 @@ from luzsum import summary
 LIMITS = """kind = "models"
 [[spec]]
 name = "gain"
-figure = "b.gain"
+figure = "buffer.gain"
 min = 60.0
 unit = "deg"
 about = "phase margin"
 [[spec]]
 name = "error"
-figure = "b.error"
+figure = "column.error"
 max = 1.0
 unit = "%"
 about = "error"
 [[spec]]
 name = "later"
-figure = "c.x"
+figure = "column.x"
 max = 1.0
 """
 
@@ -41,24 +41,42 @@ def test_readme_without_markers_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "README.md").write_text("no markers\n")
+    (tmp_path / "datasheet.md").write_text(f"{summary.BEGIN}\n{summary.END}\n")
     assert summary.main(["--config", str(tmp_path / "values.csv"), str(tmp_path / "limits.toml"),
-                         "--readme", str(tmp_path / "README.md")]) == 1
+                         "--readme", str(tmp_path / "README.md"), "--datasheet", str(tmp_path / "datasheet.md")]) == 1
+
+
+def test_missing_datasheet_fails(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "README.md").write_text(f"{summary.BEGIN}\n{summary.END}\n")
+    assert summary.main(["--config", str(tmp_path / "values.csv"), str(tmp_path / "limits.toml"),
+                         "--readme", str(tmp_path / "README.md"), "--datasheet", str(tmp_path / "none.md")]) == 1
+
+
+def test_bench_without_a_source_fails(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "x"\nfigure = "unknown.x"\nmax = 1.0\n')
+    with pytest.raises(KeyError):
+        summary.worst_rows(tmp_path / "values.csv", [tmp_path / "limits.toml"])
 
 
 def test_rows_of_several_files_and_configurations(tmp_path):
     (tmp_path / "limits.toml").write_text(LIMITS)
-    (tmp_path / "own.toml").write_text('[[spec]]\nname = "margin"\nfigure = "b.error"\nmax = 0.5\nstretch = true\n')
+    (tmp_path / "own.toml").write_text('[[spec]]\nname = "margin"\nfigure = "column.error"\nmax = 0.5\nstretch = true\n')
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nmargin,tt,0.7,%,extracted\n")
-    (tmp_path / "core.toml").write_text('[[spec]]\nname = "core"\nfigure = "c.e"\nmax = 1.0\n')
+    (tmp_path / "core.toml").write_text('[[spec]]\nname = "core"\nfigure = "core.e"\nmax = 1.0\n')
     (tmp_path / "core.csv").write_text("row,where,value,unit,netlist\ncore,ss_cold,0.4,%,extracted\ncore,ff_hot,0.6,%,extracted\n")
-    (tmp_path / "README.md").write_text(f"top\n{summary.BEGIN}\nold\n{summary.END}\nbottom\n")
+    for name in ("README.md", "datasheet.md"):
+        (tmp_path / name).write_text(f"top\n{summary.BEGIN}\nold\n{summary.END}\nbottom\n")
     assert summary.main(["--config", str(tmp_path / "values.csv"), f"{tmp_path / 'limits.toml'},{tmp_path / 'own.toml'}",
                          "--config", str(tmp_path / "core.csv"), str(tmp_path / "core.toml"),
-                         "--readme", str(tmp_path / "README.md")]) == 0
-    text = (tmp_path / "README.md").read_text()
-    assert "| margin (stretch) |  | at most 0.5 | 0.7 |  | tt | extracted |" in text
-    assert "| core |  | at most 1.0 | 0.6 |  | ff_hot | extracted |" in text
-    assert "| later |" in text and "\nold\n" not in text and text.endswith("bottom\n")
+                         "--readme", str(tmp_path / "README.md"), "--datasheet", str(tmp_path / "datasheet.md")]) == 0
+    for name in ("README.md", "datasheet.md"):
+        text = (tmp_path / name).read_text()
+        assert f"| margin (stretch) |  | at most 0.5 | 0.7 |  | tt | {summary.SOURCES['column']} |" in text
+        assert f"| core |  | at most 1.0 | 0.6 |  | ff_hot | {summary.SOURCES['core']} |" in text
+        assert "| later |" in text and "\nold\n" not in text and text.endswith("bottom\n")
 
 
 def test_garbled_value_fails(tmp_path):

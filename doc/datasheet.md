@@ -1,0 +1,104 @@
+luzsum datasheet
+================
+
+luzsum is one column of an analog compute-in-memory array for edge inference, in SKY130 (sky130A). It forms the dot product of 16 analog inputs with 16 one-bit weights as charge on a shared summing node and converts the result to a 6-bit code, one result every 100 ns from a 160 MHz clock.
+
+Each row whose weight is set samples its input on a 100 fF MIM capacitor during phi1, and during phi2 the sampled rows share their charge with a 2 pF summing capacitor reset to 1.0 V. The summing node therefore settles at the charge-weighted mean of the reset level and the weighted inputs. A unity-gain five-transistor buffer copies the summing node onto a 6-bit binary CDAC, which samples it at the end of phi2. A StrongARM comparator and the SAR logic then take six decisions, one per clock cycle, and the code appears on the outputs at the next frame boundary.
+
+Block diagram
+-------------
+
+```
+  in0..in15 (1 kOhm sources)   w0..w15
+        |                         |
+  +-----v-------------------------v-----+  sum   +--------+  buffered  +------+  top, replica  +------------+
+  | mac_core: 16 rows, Cu = 100 fF,     |------->| buffer |----------->| cdac |--------------->| comparator |
+  | Csum = 20 Cu, resets to vcm (drawn) |        +--------+            +------+                +-----+------+
+  +-----^-------------------------------+                                  ^ track, d[5:0]            | dec
+        | phi1, phi2, resets                                               |                          v
+  +-----+-----------+   win1, win2, rstw                           +------+------------------------------+
+  | phase_generator |<-----------------------------------------------| sar_logic (synchronised reset)      |
+  +-----^-----------+                                              +------+------------------------------+
+        | clk 160 MHz                                                     | code[5:0], valid
+```
+
+Pins
+----
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in0 to in15 | analog input | 0.5 to 1.5 V | row inputs, settled from the start of the frame until the end of phi1 |
+| w0 to w15 | digital input | vddd | row weights, stable from the start of the frame until the sample instant |
+| clk | digital input | vddd, 160 MHz | the only clock, 16 cycles a frame |
+| rst_n | digital input | vddd | asserted low asynchronously, released through a two-flop synchroniser |
+| vcm | reference | 1.0 V | reset level of the summing node, CDAC top plate and replica |
+| vrefp, vrefn | reference | 1.25 V, 0.75 V | CDAC references, 7.8125 mV a code |
+| ibias | bias | 10 uA into the pin | buffer tail current |
+| code0 to code5 | digital output | vddd | code of the previous frame |
+| valid | digital output | vddd | set once a whole conversion has passed since reset |
+| vdda | supply | 1.62 to 1.98 V | array gating, phase generator, buffer, CDAC, comparator |
+| vddd | supply | 1.62 to 1.98 V | SAR logic |
+| vss | ground | 0 V | substrate and both supplies' return |
+
+Operating conditions
+--------------------
+
+| Condition | Range |
+|---|---|
+| analog and logic supply | 1.62 to 1.98 V |
+| temperature | -20 to 100 C |
+| clock | 160 MHz, 10 MS/s results |
+| input range | 0.5 to 1.5 V |
+
+Every row of the specification is held at three corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 100 C, resistors and capacitors low). The ideal result is the charge-conservation voltage of the drawn capacitors at the corner, `V = (Csum vcm + sum w_i Cu V_i) / (Csum + sum w_i Cu)`, and the ideal code counts from vrefn in steps of 7.8125 mV. Code error is measured from the bin centre, so a perfect converter reads 0.5 LSB.
+
+Specification
+-------------
+
+The table holds the worst value of each row over its corners, as `signoff run` measured it in `make test`. Source says what each bench simulates: in every column bench mac_core is the netlist extracted by Magic from its drawn layout, and the other blocks are schematics.
+
+<!-- results: written by make summary from each configuration's spec/values.csv -->
+<!-- end of results -->
+
+Area
+----
+
+mac_core is drawn in 240.25 x 158.5 um (38,080 um2, layout/mac_core.py). The other analog blocks are not drawn. Their estimates add each device's footprint from the schematics (gate and contacted diffusion with their margins, MIM plate and spacing) and scale it by the drawn core's ratio of drawn area to footprint. The core carries the fan-out of 16 leads with their shields and matching plates, so the scaled figures are upper estimates for blocks without such wiring.
+
+<!-- area: written by make summary (python3 -m luzsum.area) from spice/ and the drawn core -->
+The drawn core's ratio of drawn area to device footprint is 12.6.
+
+| Block | Device footprint (um2) | Estimate (um2) |
+|---|---|---|
+| mac_core | 3,034 | 38,080 (drawn) |
+| phase_generator | 323 | 4,059 |
+| buffer | 711 | 8,924 |
+| cdac | 6,919 | 86,854 |
+| comparator | 230 | 2,887 |
+<!-- end of area -->
+
+Records
+-------
+
+These runs are too long for CI. Each is a make target, and each record names its runs.
+
+| Record | Target | Source |
+|---|---|---|
+| doc/mismatch.md | `make mismatch` | column offset over 30 samples at ss_cold and ff_hot on the extracted core, buffer and comparator pair offsets over 30 samples at tt on the schematic |
+| doc/crossed_corners.md | `make crossed` | each block's shortest bench at seven crossings of process, supply, temperature and passives |
+| doc/ripple_phases/ | `make ripple-phases`, `make ripple-edges` | disturbance against the phase of the supply square wave, and the two worst edges bisected |
+| doc/sweep/ | `make sweep` | MAC error against switch width with the extracted parasitics lumped into the schematic |
+| doc/attempts.md | | targets still missed after three attempts |
+
+Mismatch at the outer corners (`make mismatch`, 30 samples, extracted core): column offset -0.40 to +1.34 LSB at ss_cold and -1.49 to +0.27 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB. Buffer offset -2.35 to +5.13 mV and comparator offset -2.68 to +2.42 mV at tt (schematic). No sample failed.
+
+At the crossed corners (`make crossed`) no block stopped working. The charge switch reads 21.8 kOhm at ss_rc_low against the plan's 20 kOhm, the buffer's loop gain misses the plan's 46 dB at every crossing (30.7 to 38.3 dB), and the comparator decides 2 mV in 1.99 ns at ss_hot_low against 2 ns.
+
+The supply square wave moves the code thresholds most when its rising edge falls on the opening of the transfer switches, 50 ns into the frame (`make ripple-edges`): 0.31, 0.56 and 0.38 LSB at tt, ss_cold and ff_hot, against 1 LSB.
+
+Plots
+-----
+
+![mac_core layout](plots/mac_core.png)
+
+mac_core as drawn by layout/mac_core.py (`make picture`).
