@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from . import markers
+
 BLOCKS = ["mac_core", "phase_generator", "buffer", "cdac", "comparator"]
 
 # FOOTPRINT RULE
@@ -129,12 +131,11 @@ def main(argv=None):
     except (OSError, ImportError, NetlistError, KeyError) as error:
         print(f"area estimate failed: {error}", file=sys.stderr)
         return 1
-    if BEGIN not in text or END not in text:
-        print(f"{args.datasheet} has no area markers", file=sys.stderr)
+    try:
+        args.datasheet.write_text(markers.replace_block(text, BEGIN, END, table(rows, drawn, scale)))
+    except ValueError as error:
+        print(f"{args.datasheet}: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    args.datasheet.write_text(head + BEGIN + "\n" + table(rows, drawn, scale) + "\n" + END + tail)
     return 0
 
 

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import markers
+
 BEGIN = "<!-- crossed: written by make crossed from build/crossed/spec/values.csv -->"
 END = "<!-- end of crossed -->"
 
@@ -71,11 +73,11 @@ def main(argv=None):
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"crossed-corner table failed: {error}", file=sys.stderr)
         return 1
-    if BEGIN not in record or END not in record:
-        print(f"{args.record} has no table markers", file=sys.stderr)
+    try:
+        args.record.write_text(markers.replace_block(record, BEGIN, END, text))
+    except ValueError as error:
+        print(f"{args.record}: {error}", file=sys.stderr)
         return 1
-    head, rest = record.split(BEGIN, 1)
-    args.record.write_text(head + BEGIN + "\n" + text + "\n" + END + rest.split(END, 1)[1])
     for name, corner, worst in failed:
         print(f"crossed: {name} at {corner}: " + ("not measured" if worst is None else f"missed with {worst:.4g}"))
     print(f"crossed_misses = {len(failed)}")

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import markers
+
 BEGIN = "<!-- results: written by make summary from each configuration's spec/values.csv -->"
 END = "<!-- end of results -->"
 
@@ -84,14 +86,13 @@ def main(argv=None):
     except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"summary failed: {error}", file=sys.stderr)
         return 1
-    for path, text in documents.items():
-        if BEGIN not in text or END not in text:
-            print(f"{path} has no results markers", file=sys.stderr)
-            return 1
-    for path, text in documents.items():
-        head, rest = text.split(BEGIN, 1)
-        _, tail = rest.split(END, 1)
-        path.write_text(head + BEGIN + "\n" + table(rows) + "\n" + END + tail)
+    try:
+        written = {path: markers.replace_block(text, BEGIN, END, table(rows)) for path, text in documents.items()}
+    except ValueError as error:
+        print(f"summary failed: {error}", file=sys.stderr)
+        return 1
+    for path, text in written.items():
+        path.write_text(text)
     return 0
 
 
