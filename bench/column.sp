@@ -7,13 +7,17 @@ luzsum column, directed set, logic in Icarus
 .include $ROOT/bench/column_fixture.sp
 vdda vdda_supply 0 {vdd}
 
+* STOP
+* The last frame's code is loaded where track rises in the frame after it, about 7.3 ns in.
+.csparam stop_time={frame0+frames*frame_period+10n}
+
 .control
 set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
 save xcolumn.sum xcolumn.track xcolumn.phi1 xcolumn.phi2 valid code0 code1 code2 code3 code4 code5
-tran 0.1n 1720n
+tran 0.1n $&stop_time
 let sum = v(xcolumn.sum)
 let track = v(xcolumn.track)
 let phi1 = v(xcolumn.phi1)

@@ -13,9 +13,10 @@ vrefn vrefn_source 0 0.75
 rrefn vrefn_source vrefn 100
 
 * CLOCK, RESET AND BIAS
-vclk clk_source 0 pulse(0 {vddd} 10n 0.1n 0.1n 3.025n 6.25n)
+* The times come from the stimulus, written by luzsum.directed.
+vclk clk_source 0 pulse(0 {vddd} {clock_start} {clock_edge} {clock_edge} 3.025n 6.25n)
 rclk clk_source clk 50
-vreset rst_n 0 pwl(0 0 5n 0 5.1n {vddd})
+vreset rst_n 0 pwl(0 0 {reset_release} 0 {reset_release+reset_edge} {vddd})
 ibias 0 ibias 10u
 rbias ibias 0 1meg
 

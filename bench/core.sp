@@ -5,8 +5,13 @@ luzsum mac_core alone, directed inputs and frame phases, buffer and tracking CDA
 
 * The weights and phases swing to vdd, since the core has no logic supply.
 .param vddd={vdd}
-.param frame0=10.05n
 .param probe=0
+
+* FRAMES
+* frame0 and frame_period come from the stimulus. The run stops 3.75 ns after the
+* sample instant of frame 10.
+.param core_frames=11
+.csparam stop_time={frame0+(core_frames-1)*frame_period+60n}
 
 * SUPPLY AND REFERENCES
 vdda vdda_source 0 {vdd}
@@ -132,7 +137,7 @@ wrdata core_off.txt v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(in
 alterparam probe=0
 reset
 save sum phi1 phi2 rstc
-tran 0.1n 1070n
+tran 0.1n $&stop_time
 wrdata core.txt v(sum) v(phi1) v(phi2) v(rstc)
 .endc
 .end

@@ -14,6 +14,8 @@ PORT_ORDER = (
 )
 SUPPLY_PINS = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
+# hilomap uses one output of a tie cell and leaves the other out of the netlist.
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 
 
 class MappingError(Exception):
@@ -96,6 +98,9 @@ def build_netlist(netlist, kit_ports):
         for pin in kit_ports[cell_type]:
             if pin in SUPPLY_PINS:
                 nodes.append(SUPPLY_PINS[pin])
+                continue
+            if pin not in connections and pin in TIE_OUTPUTS.get(cell_type, ()):
+                nodes.append(f"open{index}_{pin.lower()}")
                 continue
             if pin not in connections:
                 raise MappingError(f"pin {pin} of {cell_name} ({cell_type}) is not connected")

@@ -6,7 +6,19 @@ from pathlib import Path
 
 ROWS = 16
 FRAME_NS = 100.0
-FIRST_FRAME_NS = 10.05      # first rising clock edge after reset, mid-swing
+CYCLE_NS = 6.25
+
+# FRAME TIMING
+# rst_n rises 1 ns before the first clock edge, and the logic's two-flop synchroniser
+# lets the frame counter start on the third rising edge. Every deck and command bench
+# takes these times from the stimulus, so frame 0 moves only here.
+RESET_RELEASE_NS = 0.5      # rst_n starts to rise
+RESET_EDGE_NS = 0.1
+CLOCK_START_NS = 1.5        # first rising clock edge starts
+CLOCK_EDGE_NS = 0.1
+SYNCHRONISER_CYCLES = 2
+FIRST_FRAME_NS = CLOCK_START_NS + CLOCK_EDGE_NS / 2 + SYNCHRONISER_CYCLES * CYCLE_NS   # mid-swing, 14.05 ns
+
 INPUT_LEAD_NS = 1.5         # inputs move this long before their frame starts
 INPUT_EDGE_NS = 1.0
 WEIGHT_EDGE_NS = 0.1
@@ -45,9 +57,16 @@ def _points(levels, edge_ns):
     return points
 
 
+def timing(frames):
+    """Parameters of the clock and reset sources in bench/column_fixture.sp, and of the stop times."""
+    return (f".param reset_release={RESET_RELEASE_NS:g}n reset_edge={RESET_EDGE_NS:g}n"
+            f" clock_start={CLOCK_START_NS:g}n clock_edge={CLOCK_EDGE_NS:g}n\n"
+            f".param frame0={FIRST_FRAME_NS:g}n frame_period={FRAME_NS:g}n frames={frames}\n")
+
+
 def stimulus(vectors, offset_row=None, offset_volts=0.0):
-    """SPICE sources for in0..in15 (1 kOhm each) and w0..w15 (50 Ohm each)."""
-    lines = []
+    """Frame timing, and SPICE sources for in0..in15 (1 kOhm each) and w0..w15 (50 Ohm each)."""
+    lines = [timing(len(vectors)).rstrip("\n")]
     for row in range(ROWS):
         levels = [inputs[row] + (offset_volts if row == offset_row else 0.0) for _, _, inputs in vectors]
         pwl = " ".join(f"{time:.4f}n {volts:.6f}" for time, volts in _points(levels, INPUT_EDGE_NS))

@@ -3,7 +3,7 @@
 
 module sar_logic (
     input  logic       clk,      // 160 MHz, 16 cycles a frame
-    input  logic       rst_n,    // asynchronous, active low
+    input  logic       rst_n,    // asserted asynchronously, active low
     input  logic       dec,      // comparator: top plate above replica
     output logic       win1,     // cycles 0-3
     output logic       win2,     // cycles 4-7
@@ -15,14 +15,29 @@ module sar_logic (
     output logic       valid
 );
 
+    // RESET SYNCHRONISER
+    // rst_n asserts at once and is released on the second rising edge after it goes
+    // high, so every flip-flop leaves reset together wherever the release falls.
+    logic [1:0] reset_stages;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_stages <= 2'b00;
+        else
+            reset_stages <= {reset_stages[0], 1'b1};
+    end
+
+    assign reset_n = reset_stages[1];
+
     logic [3:0] cycle;
     logic [3:0] next;
 
     assign next = cycle + 4'd1;
 
     // FRAME COUNTER AND WINDOWS
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             cycle <= 4'd15;
             win1  <= 1'b0;
             win2  <= 1'b0;
@@ -40,8 +55,8 @@ module sar_logic (
     // SAR REGISTER
     // Decisions are taken on the falling edge, while the comparator holds its
     // latched result, so the CDAC settles in the low half before the next firing.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             en <= 1'b0;
             d  <= 6'd0;
         end else begin
@@ -63,8 +78,8 @@ module sar_logic (
     // RESULT
     logic converted;  // a whole conversion since reset
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             converted <= 1'b0;
             code      <= 6'd0;
             valid     <= 1'b0;
