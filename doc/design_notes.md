@@ -166,3 +166,8 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: with the reset synchroniser in the RTL, `make build` stopped in luzsum.cells_netlist with "pin LO of ... sky130_fd_sc_hd__conb_1 is not connected".
 - Cause: the synchroniser's first stage loads a constant 1. Yosys ties it with one conb_1 and leaves the cell's unused LO output out of its netlist, and the netlister refused any pin without a net.
 - Fix: an unused output of a tie cell gets a net of its own (open<N>_lo). Any other unconnected pin still fails. The netlist now has 93 cells against 76 before, because ABC restructured the logic around the new reset net.
+
+## Reset pulse that no flip-flop saw
+- Symptom: in the first run of the logic bench every output stayed X, with rst_n low from time 0 and released before the first clock edge.
+- Cause: a variable initialised in its declaration starts at that value without an event, so no `negedge rst_n` occurred, and no clock edge came while rst_n was low.
+- Fix: the benches start rst_n high and assert it after time 0. In the column decks d_cosim passes the operating point's low rst_n to Icarus as a change, so the logic resets there.
