@@ -165,7 +165,7 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## Kit-cell netlist stopped at a tie cell
 - Symptom: with the reset synchroniser in the RTL, `make build` stopped in luzsum.cells_netlist with "pin LO of ... sky130_fd_sc_hd__conb_1 is not connected".
 - Cause: the synchroniser's first stage loads a constant 1. Yosys ties it with one conb_1 and leaves the cell's unused LO output out of its netlist, and the netlister refused any pin without a net.
-- Fix: an unused output of a tie cell gets a net of its own (open<N>_lo). Any other unconnected pin still fails. The netlist now has 93 cells against 76 before, because ABC restructured the logic around the new reset net.
+- Fix: an unused output of a tie cell gets a net of its own (open<N>_lo). Any other unconnected pin still fails. The netlist now has 93 cells against 76. Two flip-flops, the tie cell and a buffer are new, and ABC mapped the unchanged next-state logic into 13 more cells (21 nand2_1 against 3). The power bench at tt read 0.1216 mW from vddd against 0.1156 mW before, and 0.4285 mW in all against 0.4207 mW.
 
 ## Reset pulse that no flip-flop saw
 - Symptom: in the first run of the logic bench every output stayed X, with rst_n low from time 0 and released before the first clock edge.
