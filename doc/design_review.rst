@@ -100,8 +100,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R16
      - A two-flop reset synchroniser moves frame 0 by two cycles, and the column, ripple and offset benches would read the wrong frames.
      - blocking
-     - One frame start for every stimulus and stop times derived from the frame count, with the synchroniser.
-     - To come with the synchroniser and the logic bench: the column, ripple and offset benches after it lands.
+     - rst_n is released through a two-flop synchroniser in rtl/sar_logic.sv. The benches release it at 0.5 ns and start the clock at 1.5 ns, so frame 0 starts at 14.05 ns. luzsum/directed.py writes the reset, clock and frame times into every stimulus, and every deck takes its stop time and windows from them (``.csparam``, read as ``$&name``).
+     - Bench ``column`` at tt gave the same 17 codes as before the synchroniser; two offset samples the same transitions; ripple steps read their bits after the decisions; tests/test_frame_timing.py (no literal stop time in any deck, frame 0 after the synchroniser); bench ``logic`` (reset test at ten release phases).
    * - R17
      - A buffer modelled as ``V A/(1+A) + Vos`` counts its error from 0 V and sits 1.4 to 2.2 LSB low, the comparator offset of the plain-capacitor bench misses the in-column kick, and Ron appears in no equation.
      - blocking

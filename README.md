@@ -170,7 +170,7 @@ Where things are
 | spice/ | one subcircuit a block: mac_core, phase_generator, buffer, cdac, comparator; column.sp (luzsum_column); sar_logic_cosim.sp (logic in Icarus) |
 | layout/ | mac_core.py, the klayout.db script that draws the core; picture.py |
 | rtl/ | sar_logic.sv |
-| bench/ | ngspice testbenches; crossed.toml, the crossed corners; sar_logic_cosim.sv wraps the logic for d_cosim |
+| bench/ | ngspice testbenches; crossed.toml, the crossed corners; sar_logic_cosim.sv wraps the logic for d_cosim; sar_logic_bench.sv and sar_logic_reset.sv, the logic bench and reset test in Icarus |
 | luzsum/ | Python measurement code run by the benches, and the command benches |
 | flow/ | Yosys script that maps the logic to sky130_fd_sc_hd for the power bench |
 | signoff/ | the locked limits, the configurations and the pending list |
@@ -185,7 +185,7 @@ Ports
 | in0..in15 | analog in | 0.5 to 1.5 V | settled by the start of cycle 0, held until cycle 9 |
 | w0..w15 | digital in | vddd | stable from cycle 0 until the sample instant |
 | clk | digital in | vddd, 160 MHz | the only clock |
-| rst_n | digital in | vddd | asynchronous, active low; the first frame after release is discarded |
+| rst_n | digital in | vddd | asserted low asynchronously and released through a two-flop synchroniser, so frame 0 starts on the third rising clock edge after release (14.05 ns in the benches); the first frame is discarded |
 | vcm | reference | 1.0 V | reset level of the summing node, CDAC top plate and replica |
 | vrefp, vrefn | reference | 1.25 V, 0.75 V | CDAC references |
 | ibias | bias | 10 uA into the pin | buffer tail reference |
