@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases ripple-edges mismatch blocks crossed picture summary clean
+.PHONY: all build test pytest signoff pending column flow sweep ripple-phases ripple-edges mismatch blocks crossed picture summary clean
 
 all: build column
 
@@ -63,7 +63,10 @@ pending:
 	@cat signoff/pending
 
 blocks: build
-	$(SIGNOFF) sim signoff/luzsum.toml switches comparator phase_generator --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim signoff/luzsum.toml switches comparator phase_generator cdac_settling --corner tt,ss_cold,ff_hot
+
+flow:
+	bash flow/run.sh
 
 # The first cut's records (doc/sweep/tt.csv, ss_cold.csv, ff_hot.csv) came from the schematic with
 # estimated wire loads, which left it when the core was drawn; the sweep now lumps the extracted loads in.

@@ -37,6 +37,34 @@ module sar_logic (
         end
     end
 
+    // SAR CONTROL
+    // Decoded on the rising edge for the falling edge that follows. Decoding the cycle
+    // count in the half cycle itself left the SAR register 1.2 ns short at the slow
+    // Liberty corner. The reset values are the decode of cycle 15.
+    logic       conversion;   // en for this cycle
+    logic       first_trial;  // cycle 9
+    logic       clear;        // cycle 2
+    logic [5:0] decide;       // bit that takes dec
+    logic [5:0] trial;        // bit set for its trial
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            conversion  <= 1'b0;
+            first_trial <= 1'b0;
+            clear       <= 1'b0;
+            decide      <= 6'b000001;
+            trial       <= 6'b000000;
+        end else begin
+            conversion  <= next >= 4'd9 && next <= 4'd14;
+            first_trial <= next == 4'd9;
+            clear       <= next == 4'd2;
+            for (int bit_index = 0; bit_index < 6; bit_index++) begin
+                decide[bit_index] <= next >= 4'd10 && bit_index == 15 - next;
+                trial[bit_index]  <= next >= 4'd10 && bit_index == 14 - next;
+            end
+        end
+    end
+
     // SAR REGISTER
     // Decisions are taken on the falling edge, while the comparator holds its
     // latched result, so the CDAC settles in the low half before the next firing.
@@ -45,18 +73,13 @@ module sar_logic (
             en <= 1'b0;
             d  <= 6'd0;
         end else begin
-            en <= cycle >= 4'd9 && cycle <= 4'd14;
-            if (cycle == 4'd9)
+            en <= conversion;
+            if (first_trial)
                 d <= 6'b100000;
-            else if (cycle >= 4'd10) begin
-                for (int bit_index = 0; bit_index < 6; bit_index++) begin
-                    if (bit_index == 15 - cycle)
-                        d[bit_index] <= !dec;
-                    else if (bit_index == 14 - cycle)
-                        d[bit_index] <= 1'b1;
-                end
-            end else if (cycle == 4'd2)
+            else if (clear)
                 d <= 6'd0;
+            else
+                d <= (d & ~decide & ~trial) | (decide & {6{!dec}}) | trial;
         end
     end
 

@@ -161,3 +161,18 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: make test took 226 CPU-minutes. The ripple bench took 24 CPU-minutes a corner in 48 steps, and the offset search 3.5 CPU-minutes a sample in 7 steps.
 - Cause: each search spent its first two steps on the ends of a wide span and then halved the whole span, and a step costs about 9 s of netlist expansion before its transient. Steps cannot share one process, because a second `tran` after `alter`, with or without `reset`, left d_cosim with no ports (a warning of mismatched co-simulator counts, 3/0) and froze the logic.
 - Fix: luzsum/search.py starts at the expected turn, doubles its distance outward until the decision changes and then halves. The ripple search under the wave starts from the quiet interval on the same 1/16 LSB grid, so the shift keeps its 1/16 LSB bound, and the offset search stops at 5/16 LSB. A ripple corner took 652 s of ngspice CPU at ff_hot (0.1875 LSB, against 0.211 before), and an offset sample four steps.
+
+## Detailed routing stuck on met3 spacing at the core edge
+- Symptom: the first run of flow/run.sh kept four met3 spacing violations between VDD and the pins d[5], d[4], rstw and code[1] through 20 stubborn-tile iterations of detailed routing.
+- Cause: with the default core margin of about 1.2 um, the pins on met3 sat at the die edge beside the via stack of the met4 stripe at the core's right edge.
+- Fix: CORE_MARGIN of 4 um in flow/config.mk. Detailed routing then ends with no violations.
+
+## SAR register decoded the cycle count in half a cycle
+- Symptom: after the tree, the paths from the frame counter to the SAR register missed setup by 1.23 ns at the slow Liberty corner, and repair_timing recovered almost none of it.
+- Cause: the register is taken on the falling edge but decoded `cycle`, which changes on the rising edge, through four gates, with a set flop's 1.5 ns clock-to-output in front.
+- Fix: rtl/sar_logic.sv decodes the trial, the decision, the first trial, the clear and the enable from `next` on the rising edge, so the SAR register sees a flop and a multiplexer in its half cycle. The reset values are the decode of cycle 15, so the outputs are unchanged. An Icarus run of the old and new logic side by side (200,000 checks half a cycle apart, random decisions and random reset pulses, testbench not kept) found no difference.
+
+## Trial code late at the CDAC
+- Symptom: flow/run.sh gives -0.53 ns of setup slack on d[5] at the slow Liberty corner, which is also the worst path of the logic. The other d ports miss by 0.28 to 0.45 ns and en by 0.22 ns.
+- Cause: the comparator and the CDAC are clocked from the net that drives clk, so the logic's clock tree sits in the low half. From the falling edge at clk, d[5] takes 0.73 ns of tree (two levels of clkbuf_16, which TritonCTS builds for 35 sinks whatever its clustering options), 1.0 ns of dfrtn_1 clock-to-output and 0.41 ns of buf_12 into 90 fF, all with the 5% derate. That is 2.15 ns, where the plan allowed 1.43.
+- Fix, partial: the CDAC's share of the low half is 1.5 ns instead of 1.7, because bench cdac_settling settles the largest trial step (MSB up) to 0.15 LSB in 1.47 ns at ss_cold, 1.26 at tt and 1.13 at ff_hot. Faster select drivers did not help, because after the first 0.3 ns the settling follows vrefp's recovery through its 100 Ohm (77 mV of droop, about 0.35 ns time constant). Doubling the last select inverters gave 1.57 ns at ss_cold. Doubling every select stage gave 1.42 ns, but it doubled the load on d[5] and the edge reached the CDAC 80 ps later, so d[5] settled no earlier. The remaining 0.53 ns is open.
