@@ -40,8 +40,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R6
      - A falling-edge flip-flop's clock-to-output at the slow Liberty leaves the CDAC 1.7 to 2.2 ns of the low clock half, not 3 ns.
      - blocking
-     - The CDAC settles to 0.15 LSB in 1.7 ns, and the logic in d_cosim carries 0.9 ns of clock-to-output at every corner.
-     - spice/sar_logic_cosim.sp (d_cosim delay of 0.45 ns each way); the column bench at ss_cold. The flow's slack rows are listed in signoff/pending.
+     - The logic in d_cosim carries 0.9 ns of clock-to-output at every corner. Bench cdac_settling settles the largest trial step to 0.15 LSB in 1.47 ns at ss_cold, so the flow gives the CDAC 1.5 ns of the low half. The flow still misses setup on d[5] by 0.53 ns, because the logic's clock tree (0.73 ns) is spent inside the low half. Four attempts are recorded in doc/attempts.md, and the row stays in signoff/pending.
+     - spice/sar_logic_cosim.sp (d_cosim delay of 0.45 ns each way); the column bench at ss_cold; bench ``flow`` (rows logic_setup_slack, logic_hold_slack, logic_routing); bench ``cdac_settling`` in ``make blocks``.
    * - R7
      - A 10 MHz square wave locked to the frame has two edges 50 ns apart, so one phase cannot stress every sensitive instant, and integer codes hide shifts under 1 LSB.
      - serious

@@ -136,7 +136,8 @@ Use
 |---|---|
 | `make` | column bench at tt, codes against ideal |
 | `make test` | build, pytest, `signoff run` on every configuration, pending list |
-| `make blocks` | block benches at every corner: switch resistance from 0.5 to 1.5 V, comparator offset, decision time and kick (plain inputs, and through the CDAC and the replica array), phase widths and dead time |
+| `make blocks` | block benches at every corner: switch resistance from 0.5 to 1.5 V, comparator offset, decision time and kick (plain inputs, and through the CDAC and the replica array), phase widths and dead time, CDAC settling after a trial code change |
+| `make flow` | the stock OpenROAD flow on sky130hd for the SAR logic, in build/flow/ |
 | `make crossed` | shortest block benches at the crossed corners, written to doc/crossed_corners.md |
 | `make mismatch` | the mismatch record, doc/mismatch.md and doc/mismatch.csv |
 | `make sweep` | MAC error against each switch width with the extracted parasitics lumped in, written to doc/sweep/ and doc/plots/sweep.png (needs matplotlib) |
@@ -172,7 +173,7 @@ Where things are
 | rtl/ | sar_logic.sv |
 | bench/ | ngspice testbenches; crossed.toml, the crossed corners; sar_logic_cosim.sv wraps the logic for d_cosim; sar_logic_bench.sv and sar_logic_reset.sv, the logic bench and reset test in Icarus |
 | luzsum/ | Python measurement code run by the benches, and the command benches |
-| flow/ | Yosys script that maps the logic to sky130_fd_sc_hd for the power bench |
+| flow/ | Yosys script that maps the logic to sky130_fd_sc_hd for the power bench; run.sh, config.mk, constraint.sdc and the Tcl steps of the OpenROAD flow for the logic |
 | signoff/ | the locked limits, the configurations and the pending list |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | design review table, design notes, records and plots |

@@ -43,3 +43,16 @@ The plan bounds the charge switch at 20 kOhm over 0.5 to 1.5 V at ss_cold, and n
 | 3 | 1.1 um, the effective-load sweep's minimum, row plates and summing plate (40 x 83.15 um) retrimmed | 16.1 kOhm | 0.238 / 0.262 / 0.487% | bench core and bench switches |
 
 All from runs on 2026-12-20 on the extracted core (bench switches on the schematic). Attempt 3 was drawn by layout/mac_core.py with CHARGE_WIDTH = 1.1, TRIM_BASE = 1.36, the row plates 0.04 um shorter on average and SUM_PLATE = (40, 83.15). Its ratio was 20.00 at tt and its worst coupling 0.083 fF, and `signoff run signoff/mac_core.toml` ended SIGNOFF PASS. It read 0.2616% at tt in bench column, against 0.263% for attempt 2, so the stretch row mac_error_fine (0.25%) stays missed either way. The wider switch adds 1.4 fF to each row node. At ff_hot the full-scale-high frames and the eight-weights frame grew, while the ratio was back at 20.00 and the spread of the row nodes fell from 0.15% to 0.04%, so the matching is not the cause. Every corner's MAC error is higher at 1.1 um, so the core stays at 0.84 um and the Ron bound stays unmet.
+
+## Setup slack of the logic (logic_setup_slack)
+
+The row asks for no negative setup slack at the slow and fast Liberty corners with a 5% derate. The binding path is the trial code d[5], launched on the falling edge and due at the CDAC before the comparator fires on the next rising edge. The comparator and the CDAC are clocked from the net that drives the logic's clk, so the logic's clock tree is spent inside the low half.
+
+| Attempt | Change | Setup slack | Run |
+|---|---|---|---|
+| 1 | stock flow, SAR register decoding the cycle count in the low half | -1.23 ns | bench flow, 2026-12-20 |
+| 2 | controls decoded on the rising edge for the falling edge that follows | -0.53 ns on d[5] | bench flow, 2026-12-20 |
+| 3 | as 2, last select inverters of the CDAC doubled | CDAC settling 1.57 ns at ss_cold, against 1.47 | bench cdac_settling |
+| 4 | as 2, every select stage of the CDAC doubled | CDAC settling 1.42 ns at ss_cold, but the d[5] edge 80 ps later, so no gain | bench cdac_settling |
+
+From the falling edge at clk, d[5] takes 0.73 ns of clock tree (two levels, which the tree builder makes for 35 sinks), 1.0 ns of clock-to-output and 0.41 ns of port buffer into the 90 fF of the select gates, 2.15 ns in all. The CDAC needs 1.47 ns at ss_cold (bench cdac_settling), and after its first 0.3 ns it follows vrefp's recovery through the bench's 100 Ohm, so faster drivers do not shorten it. The low half is 3.125 ns, and even a CDAC of 0.97 ns would leave no slack. The row stays unmet at -0.53 ns. Closing it needs a change of architecture, such as clocking the comparator from a leaf of the logic's own clock tree, which was not attempted. Attempts 3 and 4 were not kept.
