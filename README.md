@@ -63,6 +63,7 @@ The block benches have no row of their own. These figures are from `make blocks`
 | comparator decision time at 2 mV, plain 600 fF inputs (ns) | 1.31 | 1.75 | 1.09 |
 | phase generator dead time (ns) | 2.07 | 3.13 | 1.56 |
 | phi1 width (ns) | 22.9 | 21.8 | 23.4 |
+| CDAC settling of the largest trial step to 0.15 LSB (ns, bench cdac_settling) | 1.26 | 1.47 | 1.13 |
 
 Drawn core
 ----------
