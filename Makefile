@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
 
-.PHONY: all build test pytest signoff pending column sweep ripple-phases ripple-edges mismatch blocks crossed picture summary clean
+.PHONY: all build test pytest signoff pending column sweep ripple-phases ripple-edges mismatch blocks crossed linearity picture summary clean
 
 all: build column
 
@@ -100,6 +100,16 @@ mismatch: build
 	-$(SIGNOFF) sim signoff/luzsum.toml buffer_offset --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/buffer_offset_tt
 	-$(SIGNOFF) sim signoff/luzsum.toml comparator --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/comparator_tt
 	$(PYTHON) -m luzsum.mismatch --runs build/mismatch --samples $(MISMATCH_SAMPLES) --output doc/mismatch.md
+
+# Each corner's parameters come from its own model_fit run. The plot needs matplotlib.
+LINEARITY_CORNERS := tt ss_cold ff_hot
+LINEARITY_FRAMES ?= 100000
+linearity: build
+	for corner in $(LINEARITY_CORNERS); do \
+		$(SIGNOFF) sim signoff/luzsum.toml model_fit --corner $$corner --out build/linearity/$$corner || exit 1; \
+	done
+	$(PYTHON) -m luzsum.linearity --runs build/linearity --corners $(LINEARITY_CORNERS) --frames $(LINEARITY_FRAMES) --seed 1 \
+		--record doc/linearity.md --plot doc/plots/linearity.png
 
 picture: build/gds/mac_core.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< doc/plots/mac_core.png

@@ -4,7 +4,9 @@ luzsum row switches, resistance over the input range
 vdda vdda 0 {vdd}
 vlevel level 0 1.0
 * 10 mV across the row with both switches closed
-ein in 0 level 0 1.0 10m
+* A fifth number on an E line is read as a polynomial, so the drop is a source of its own.
+ein in_level 0 level 0 1.0
+vdrop in in_level 10m
 esum sum 0 level 0 1.0
 vsense in drive 0
 xrow drive vdda vdda vdda sum vdda 0 mac_row

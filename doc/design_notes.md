@@ -161,3 +161,23 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: make test took 226 CPU-minutes. The ripple bench took 24 CPU-minutes a corner in 48 steps, and the offset search 3.5 CPU-minutes a sample in 7 steps.
 - Cause: each search spent its first two steps on the ends of a wide span and then halved the whole span, and a step costs about 9 s of netlist expansion before its transient. Steps cannot share one process, because a second `tran` after `alter`, with or without `reset`, left d_cosim with no ports (a warning of mismatched co-simulator counts, 3/0) and froze the logic.
 - Fix: luzsum/search.py starts at the expected turn, doubles its distance outward until the decision changes and then halves. The ripple search under the wave starts from the quiet interval on the same 1/16 LSB grid, so the shift keeps its 1/16 LSB bound, and the offset search stops at 5/16 LSB. A ripple corner took 652 s of ngspice CPU at ff_hot (0.1875 LSB, against 0.211 before), and an offset sample four steps.
+
+## Switch resistance bench drove the row from about 1.0 V
+- Symptom: bench switches gave the charge and transfer switches, both 0.84 um, resistances up to 1.8 times apart, and its figures agreed with the model's DC sweep of the same row only at 1.0 V (ff_hot at 1.5 V: 2.7 kOhm against 6.2 kOhm).
+- Cause: the deck set the row's input with `ein in 0 level 0 1.0 10m`. ngspice reads the numbers after the controlling nodes as polynomial coefficients, so the input sat at 1.0 V plus 1% of the level while the summing node swept 0.5 to 1.5 V, and the figures were large-signal ratios.
+- Fix: the 10 mV is a source of its own in series with a unity E source. The corrected worst over 0.5 to 1.5 V (`signoff sim signoff/luzsum.toml switches`, schematic) is 9.79, 28.04 and 6.39 kOhm for the charge switch and 9.80, 27.76 and 6.38 kOhm for the transfer switch at tt, ss_cold and ff_hot, peaking near 0.85 V at ss_cold. The charge switch is therefore further over the plan's 20 kOhm at ss_cold than recorded, and the model's characterisation on the extracted core gives the same figures.
+
+## Model ran one vector ahead
+- Symptom: the first Icarus run of the model printed, for each frame, the code of the next frame's vector.
+- Cause: reset takes track from unknown to 0, which `@(negedge track)` sees as a fall, so the testbench handed over a second vector at time 0. The windows' falls at reset would likewise have run a charge or transfer phase.
+- Fix: the model ends a phase only on the fall of a window it has seen high, and the testbench hands over vectors only after the first frame has started. pytest compares the model's codes and summing node frame by frame with the Python copy of its equations.
+
+## Capacitance probe expanded three cores
+- Symptom: the model's capacitance deck took 28 s of CPU, more than the three-frame transient of the whole column without its logic.
+- Cause: the deck held one extracted core for each probe configuration, and ngspice's subcircuit and parameter expansion grows faster than the netlist (2.4 s for one core, 32 s for three).
+- Fix: one core, with the probe currents, weights and phi1 changed by `alter` between three AC runs, which costs one expansion. The deck now takes about 7 s of CPU at tt.
+
+## Capacitance probe returned its current through the reference
+- Symptom: the first capacitance deck gave row-node parasitics of -67 fF.
+- Cause: the 1 kOhm input resistors went to the vcm pin, which sits behind 100 Ohm, so the 16 probe currents added on it and each input read about 4 kV.
+- Fix: the input resistors and the summing node's 1 MOhm go to the ideal side of the vcm source, as in the core bench.
