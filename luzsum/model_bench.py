@@ -26,7 +26,7 @@ SHOWN = {
 
 
 def run_column(folder, header, netlist, vectors, outcome):
-    """The transistor column over the vectors, one transient; its records or its failure go into outcome."""
+    """The transistor column over the vectors, one transient; its waveform or its failure goes into outcome."""
     try:
         stop = directed.frame_start_ns(len(vectors)) + COLUMN_TAIL_NS
         path = deck.run(folder, "luzsum column beside the real-number model", header, netlist,
@@ -82,8 +82,9 @@ def main(argv=None):
             if transistors:
                 transistors.join()
         path = folder / PARAMETER_FILE
+        runs = os.path.relpath(folder / "characterisation")
         model.write_parameters(path, parameters, f"Written by python3 -m luzsum.model_bench at corner {corner} from the "
-                                                 f"characterisation runs in {folder / 'characterisation'}; do not edit.")
+                                                 f"characterisation runs in {runs}; do not edit.")
         results = model.run(program, path, vectors, folder)
         codes = [code for code, _, _ in results]
         errors = model.code_errors(codes, vectors, unit, summing)

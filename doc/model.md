@@ -55,4 +55,4 @@ The frames deck runs the phase generator, extracted core, buffer, tracking CDAC 
 | model_fit | characterisation, then the model on the directed set | model_code_error_lsb and every parameter |
 | model | the same, with the transistor column on the directed set beside it | also code_mismatch_lsb and column_code_error_lsb |
 
-Both are command benches (`python3 -m luzsum.model_bench`, with `--column` for model) that list the five blocks in `cell`, so the decks take their header and extracted core from signoff. Each deck is one ngspice process with one analysis, one thread, and only its measured nodes saved, and at most two run at once. The parameter file is written to the run folder as model_parameters.txt. The first frame of the directed set is discarded, as in the column bench. The `model_code_error` row (at most 2 LSB at every corner) and the fault tests/faults/buffer_mirror_standard_vt.patch rest on model_fit.
+Both are command benches (`python3 -m luzsum.model_bench`, with `--column` for model) that list the five blocks in `cell`, so the decks take their header and extracted core from signoff. Each deck is one ngspice process with at most one transient, one thread and only its measured nodes saved, and at most two run at once (one beside the transistor column in bench model). The parameter file is written to the run folder as model_parameters.txt. The first frame of the directed set is discarded, as in the column bench. The `model_code_error` row (at most 2 LSB at every corner) and the fault tests/faults/buffer_mirror_standard_vt.patch rest on model_fit.
