@@ -186,3 +186,23 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: flow/run.sh gives -0.53 ns of setup slack on d[5] at the slow Liberty corner, which is also the worst path of the logic. The other d ports miss by 0.28 to 0.45 ns and en by 0.22 ns.
 - Cause: the comparator and the CDAC are clocked from the net that drives clk, so the logic's clock tree sits in the low half. From the falling edge at clk, d[5] takes 0.73 ns of tree (two levels of clkbuf_16, which TritonCTS builds for 35 sinks whatever its clustering options), 1.0 ns of dfrtn_1 clock-to-output and 0.41 ns of buf_12 into 90 fF, all with the 5% derate. That is 2.15 ns, where the plan allowed 1.43.
 - Fix, partial: the CDAC's share of the low half is 1.5 ns instead of 1.7, because bench cdac_settling settles the largest trial step (MSB up) to 0.15 LSB in 1.47 ns at ss_cold, 1.26 at tt and 1.13 at ff_hot. Faster select drivers did not help, because after the first 0.3 ns the settling follows vrefp's recovery through its 100 Ohm (77 mV of droop, about 0.35 ns time constant). Doubling the last select inverters gave 1.57 ns at ss_cold. Doubling every select stage gave 1.42 ns, but it doubled the load on d[5] and the edge reached the CDAC 80 ps later, so d[5] settled no earlier. The remaining 0.53 ns is open.
+
+## Switch resistance bench drove the row from about 1.0 V
+- Symptom: bench switches gave the charge and transfer switches, both 0.84 um, resistances up to 1.8 times apart, and its figures agreed with the model's DC sweep of the same row only at 1.0 V (ff_hot at 1.5 V: 2.7 kOhm against 6.2 kOhm).
+- Cause: the deck set the row's input with `ein in 0 level 0 1.0 10m`. ngspice reads the numbers after the controlling nodes as polynomial coefficients, so the input sat at 1.0 V plus 1% of the level while the summing node swept 0.5 to 1.5 V, and the figures were large-signal ratios.
+- Fix: the 10 mV is a source of its own in series with a unity E source. The corrected worst over 0.5 to 1.5 V (`signoff sim signoff/luzsum.toml switches`, schematic) is 9.79, 28.04 and 6.39 kOhm for the charge switch and 9.80, 27.76 and 6.38 kOhm for the transfer switch at tt, ss_cold and ff_hot, peaking near 0.85 V at ss_cold. The charge switch is therefore further over the plan's 20 kOhm at ss_cold than recorded, and the model's characterisation on the extracted core gives the same figures.
+
+## Model ran one vector ahead
+- Symptom: the first Icarus run of the model printed, for each frame, the code of the next frame's vector.
+- Cause: reset takes track from unknown to 0, which `@(negedge track)` sees as a fall, so the testbench handed over a second vector at time 0. The windows' falls at reset would likewise have run a charge or transfer phase.
+- Fix: the model ends a phase only on the fall of a window it has seen high, and the testbench hands over vectors only after the first frame has started. pytest compares the model's codes and summing node frame by frame with the Python copy of its equations.
+
+## Capacitance probe expanded three cores
+- Symptom: the model's capacitance deck took 28 s of CPU, more than the three-frame transient of the whole column without its logic.
+- Cause: the deck held one extracted core for each probe configuration, and ngspice's subcircuit and parameter expansion grows faster than the netlist (2.4 s for one core, 32 s for three).
+- Fix: one core, with the probe currents, weights and phi1 changed by `alter` between three AC runs, which costs one expansion. The deck now takes about 7 s of CPU at tt.
+
+## Capacitance probe returned its current through the reference
+- Symptom: the first capacitance deck gave row-node parasitics of -67 fF.
+- Cause: the 1 kOhm input resistors went to the vcm pin, which sits behind 100 Ohm, so the 16 probe currents added on it and each input read about 4 kV.
+- Fix: the input resistors and the summing node's 1 MOhm go to the ideal side of the vcm source, as in the core bench.
