@@ -106,7 +106,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - A buffer modelled as ``V A/(1+A) + Vos`` counts its error from 0 V and sits 1.4 to 2.2 LSB low, the comparator offset of the plain-capacitor bench misses the in-column kick, and Ron appears in no equation.
      - blocking
      - The model takes ``Vbuf = V + e(V)`` from closed-loop runs, Vcmp from the comparator fed through the CDAC and replica array, and Ron in the settling terms.
-     - To come with the model: the model_agreement row. The comparator bench's column case, which the model will read, is built.
+     - Bench ``model`` at tt (row model_agreement: 1 LSB, four frames one code apart); bench ``model_fit`` at every corner (row model_code_error); the fault tests/faults/buffer_mirror_standard_vt.patch, which fails model_code_error (7.9 LSB at tt, 32.9 at ss_cold); doc/model.md.
    * - R18
      - The added core configuration, model bench, flow and faults would bring make test near 200 CPU-minutes, about 100 minutes on a two-core machine.
      - serious

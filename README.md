@@ -51,12 +51,12 @@ The table is the worst value of each row in `make test`, run by `bash .ci/run` i
 
 Rows that are not met, stretch rows that miss, and parts not built yet are listed in signoff/pending. Three of them were worked on three times each (doc/attempts.md): the readout's 1 LSB margin at ss_cold and ff_hot, the buffer's 46 dB, and the parasitic ratio within 1% of 20 at the outer corners.
 
-The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic:
+The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic. The switch resistances were rerun on the same day after the switches bench was corrected (it had held the row near 1.0 V, which read 21.8 kOhm for the charge switch at ss_cold):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| charge switch resistance, worst over 0.5 to 1.5 V (kOhm) | 8.5 | 21.8 | 2.7 |
-| transfer switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.6 | 25.2 | 4.9 |
+| charge switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.8 | 28.0 | 6.4 |
+| transfer switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.8 | 27.8 | 6.4 |
 | comparator offset at the top plate, fed through the CDAC and the replica array, no mismatch (mV) | -0.97 | -1.31 | -1.25 |
 | comparator decision time at 2 mV, fed through the CDAC (ns) | 1.32 | 1.76 | 1.12 |
 | comparator kick difference between its inputs, fed through the CDAC (mV) | 11.3 | 8.1 | 15.5 |
@@ -127,6 +127,7 @@ These runs are too long for CI and are kept as records, failures too. Each figur
 | doc/sweep/ | `make sweep` | MAC error against each switch width |
 | doc/offset_frames.md | | the offset read in the first frame after reset against a read of frame 2, five seeds |
 | doc/attempts.md | | three recorded attempts at each target still missed |
+| doc/linearity.md | `make linearity` | code error histogram, INL, DNL and compute SNDR of the real-number model over 100,000 random frames at every corner |
 
 Use
 ---
@@ -144,8 +145,9 @@ Use
 | `make sweep` | MAC error against each switch width with the extracted parasitics lumped in, written to doc/sweep/ and doc/plots/sweep.png (needs matplotlib) |
 | `make ripple-phases` | disturbance against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
 | `make ripple-edges` | the ripple bench at both edges and every corner, written to doc/ripple_phases/edges.txt |
+| `make linearity` | the model over 100,000 random frames at every corner, written to doc/linearity.md and doc/plots/linearity.png (needs matplotlib) |
 | `make picture` | doc/plots/mac_core.png from the GDS |
-| `make summary` | the results table above, from the last `make test` |
+| `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 
 `make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores) took 2383 s of wall time and 226 CPU-minutes (13,323 s user, 233 s system). Its first 18 minutes shared the machine with the mismatch and ripple-phase records, which inflates the CPU time by an amount that was not measured. That is over the 180 CPU-minutes allowed, and on a two-core machine it would take about 115 minutes against CI's 120, so the cut is listed in signoff/pending. The CPU of each bench:
 
@@ -172,12 +174,13 @@ Where things are
 | spice/ | one subcircuit a block: mac_core, phase_generator, buffer, cdac, comparator; column.sp (luzsum_column); sar_logic_cosim.sp (logic in Icarus) |
 | layout/ | mac_core.py, the klayout.db script that draws the core; picture.py |
 | rtl/ | sar_logic.sv |
+| model/ | column_model.sv, the real-number model of the analog path, and column_bench.sv, which runs it with the logic on a vector set |
 | bench/ | ngspice testbenches; crossed.toml, the crossed corners; sar_logic_cosim.sv wraps the logic for d_cosim; sar_logic_bench.sv and sar_logic_reset.sv, the logic bench and reset test in Icarus |
 | luzsum/ | Python measurement code run by the benches, and the command benches |
 | flow/ | Yosys script that maps the logic to sky130_fd_sc_hd for the power bench; run.sh, config.mk, constraint.sdc and the Tcl steps of the OpenROAD flow for the logic |
 | signoff/ | the locked limits, the configurations and the pending list |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table, design notes, records and plots |
+| doc/ | datasheet, design review table, design notes, model notes, records and plots |
 
 Ports
 -----

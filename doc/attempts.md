@@ -34,15 +34,15 @@ All from bench core on the extracted core, 2026-12-20. The summing node's device
 
 ## Charge switch resistance of 20 kOhm at ss_cold
 
-The plan bounds the charge switch at 20 kOhm over 0.5 to 1.5 V at ss_cold, and no wider. Bench switches reads 21.8 kOhm for the drawn 0.84 um switch. The settling that the bound stands for is inside the MAC error, which the core and column benches measure on the extracted core.
+The plan bounds the charge switch at 20 kOhm over 0.5 to 1.5 V at ss_cold, and no wider. Bench switches reads 28.0 kOhm for the drawn 0.84 um switch. The settling that the bound stands for is inside the MAC error, which the core and column benches measure on the extracted core.
 
 | Attempt | Charge switch | Ron at ss_cold | Core MAC error tt / ss_cold / ff_hot | Run |
 |---|---|---|---|---|
 | 1 | 1.5 um, first drawn core | not run at this width | 0.507% at ff_hot | bench core, extracted |
-| 2 | 0.84 um, the lumped-load sweep's minimum, plates retrimmed | 21.8 kOhm | 0.235 / 0.248 / 0.462% | bench core and bench switches |
-| 3 | 1.1 um, the effective-load sweep's minimum, row plates and summing plate (40 x 83.15 um) retrimmed | 16.1 kOhm | 0.238 / 0.262 / 0.487% | bench core and bench switches |
+| 2 | 0.84 um, the lumped-load sweep's minimum, plates retrimmed | 28.0 kOhm | 0.235 / 0.248 / 0.462% | bench core and bench switches |
+| 3 | 1.1 um, the effective-load sweep's minimum, row plates and summing plate (40 x 83.15 um) retrimmed | 20.4 kOhm | 0.238 / 0.262 / 0.487% | bench core and bench switches |
 
-All from runs on 2026-12-20 on the extracted core (bench switches on the schematic). Attempt 3 was drawn by layout/mac_core.py with CHARGE_WIDTH = 1.1, TRIM_BASE = 1.36, the row plates 0.04 um shorter on average and SUM_PLATE = (40, 83.15). Its ratio was 20.00 at tt and its worst coupling 0.083 fF, and `signoff run signoff/mac_core.toml` ended SIGNOFF PASS. It read 0.2616% at tt in bench column, against 0.263% for attempt 2, so the stretch row mac_error_fine (0.25%) stays missed either way. The wider switch adds 1.4 fF to each row node. At ff_hot the full-scale-high frames and the eight-weights frame grew, while the ratio was back at 20.00 and the spread of the row nodes fell from 0.15% to 0.04%, so the matching is not the cause. Every corner's MAC error is higher at 1.1 um, so the core stays at 0.84 um and the Ron bound stays unmet.
+All from runs on 2026-12-20 on the extracted core (bench switches on the schematic). Attempt 3 was drawn by layout/mac_core.py with CHARGE_WIDTH = 1.1, TRIM_BASE = 1.36, the row plates 0.04 um shorter on average and SUM_PLATE = (40, 83.15). Its ratio was 20.00 at tt and its worst coupling 0.083 fF, and `signoff run signoff/mac_core.toml` ended SIGNOFF PASS. It read 0.2616% at tt in bench column, against 0.263% for attempt 2, so the stretch row mac_error_fine (0.25%) stays missed either way. The wider switch adds 1.4 fF to each row node. At ff_hot the full-scale-high frames and the eight-weights frame grew, while the ratio was back at 20.00 and the spread of the row nodes fell from 0.15% to 0.04%, so the matching is not the cause. Every corner's MAC error is higher at 1.1 um, so the core stays at 0.84 um and the Ron bound stays unmet. The Ron figures are from the corrected switches bench (its 10 mV drop is now a source of its own, see doc/design_notes.md), run at ss_cold on 2026-12-20 for both widths. Before that fix the bench held the row near 1.0 V and read 21.8 and 16.1 kOhm.
 
 ## Setup slack of the logic (logic_setup_slack)
 
