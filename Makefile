@@ -112,7 +112,7 @@ linearity: build
 		$(SIGNOFF) sim signoff/luzsum.toml model_fit --corner $$corner --out build/linearity/$$corner || exit 1; \
 	done
 	$(PYTHON) -m luzsum.linearity --runs build/linearity --corners $(LINEARITY_CORNERS) --frames $(LINEARITY_FRAMES) --seed 1 \
-		--record doc/linearity.md --plot doc/plots/linearity.png
+		--record doc/linearity.md --plot doc/plots/linearity.png --transfer-plot doc/plots/transfer.png
 
 picture: build/gds/mac_core.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< doc/plots/mac_core.png

@@ -208,6 +208,28 @@ def plot(found, path):
     figure.savefig(path, dpi=80)
 
 
+def plot_transfer(found, path):
+    """Code against the ideal analog code from the measured transitions, one line a corner; needs matplotlib."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner, each in found.items():
+        codes = sorted(each["inl"])
+        edges = [code + each["inl"][code] for code in codes]
+        axis.step(edges, codes, where="post", label=corner, linewidth=1)
+    ideal = sorted(next(iter(found.values()))["inl"])
+    axis.step(ideal, ideal, where="post", color="black", linestyle=":", linewidth=1, label="ideal")
+    axis.set_xlabel("ideal analog code x (LSB)")
+    axis.set_ylabel("output code")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    axis.set_title("Real-number model, make linearity", fontsize=9)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="linearity of the real-number model at each corner's parameters")
     parser.add_argument("--runs", type=Path, default=Path("build/linearity"))
@@ -216,6 +238,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--record", type=Path, default=Path("doc/linearity.md"))
     parser.add_argument("--plot", type=Path, default=Path("doc/plots/linearity.png"))
+    parser.add_argument("--transfer-plot", type=Path, default=Path("doc/plots/transfer.png"))
     args = parser.parse_args(argv)
     if args.frames < 100_000:
         print("the linearity record takes at least 100,000 frames", file=sys.stderr)
@@ -232,6 +255,7 @@ def main(argv=None):
                   f"{max(each['inl'].values()):+.3f}, DNL {min(each['dnl'].values()):+.3f} to {max(each['dnl'].values()):+.3f}, "
                   f"SNDR {each['sndr']:.2f} dB (ideal quantiser {each['ideal_sndr']:.2f} dB)")
         plot(found, args.plot)
+        plot_transfer(found, args.transfer_plot)
     except (OSError, ValueError, RuntimeError, ImportError) as error:
         print(f"linearity failed: {error}", file=sys.stderr)
         return 1

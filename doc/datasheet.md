@@ -88,6 +88,7 @@ These runs are too long for CI. Each is a make target, and each record names its
 | doc/crossed_corners.md | `make crossed` | each block's shortest bench at seven crossings of process, supply, temperature and passives |
 | doc/ripple_phases/ | `make ripple-phases`, `make ripple-edges` | disturbance against the phase of the supply square wave, and the two worst edges bisected |
 | doc/sweep/ | `make sweep` | MAC error against switch width with the extracted parasitics lumped into the schematic |
+| doc/linearity.md | `make linearity` | the real-number model over 100,000 random frames at every corner |
 | doc/attempts.md | | targets still missed after three attempts |
 
 Mismatch at the outer corners (`make mismatch`, 30 samples, extracted core): column offset -0.40 to +1.34 LSB at ss_cold and -1.49 to +0.27 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB. Buffer offset -2.35 to +5.13 mV and comparator offset -2.68 to +2.42 mV at tt (schematic). No sample failed.
@@ -96,8 +97,18 @@ At the crossed corners (`make crossed`) no block stopped working. The charge swi
 
 The supply square wave moves the code thresholds most when its rising edge falls on the opening of the transfer switches, 50 ns into the frame (`make ripple-edges`): 0.31, 0.56 and 0.38 LSB at tt, ss_cold and ff_hot, against 1 LSB.
 
+Linearity of the real-number model (`make linearity`, 100,000 random frames a corner, each corner's parameters from its own model_fit run on 2026-12-20): worst code error 0.88, 1.54 and 1.36 LSB, INL -0.36 to +0.24, +0.09 to +1.03 and -0.86 to -0.52 LSB, DNL within 0.03 LSB, and a compute SNDR of 33.7, 27.8 and 26.9 dB at tt, ss_cold and ff_hot, against 35.1 dB for an ideal 6-bit quantiser on the same frames. The INL is mostly a gain slope from the buffer's follower error. doc/model.md gives the model's equations and how each parameter is measured.
+
 Plots
 -----
+
+![Transfer of the model](plots/transfer.png)
+
+Output code against the ideal analog code, from the transitions of the real-number model at each corner (`make linearity`).
+
+![INL and DNL of the model](plots/linearity.png)
+
+INL and DNL of the real-number model at each corner (`make linearity`).
 
 ![mac_core layout](plots/mac_core.png)
 
