@@ -17,8 +17,8 @@ The skewed corners (sf and fs) are taken at the low supply and cold, where one d
 <!-- crossed: written by make crossed from build/crossed/spec/values.csv -->
 | Target | Limit | ss_hot_low | ff_cold_high | ff_hot_low | sf_cold_low | fs_cold_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|
-| charge switch resistance, worst over 0.5 to 1.5 V | at most 20 kOhm | 16.44 | 2.42 | 9.008 | 17.85 | 12.06 | 2.675 | **21.79** missed |
-| transfer switch resistance, worst over 0.5 to 1.5 V | at most 35 kOhm | 16.77 | 4.897 | 9.221 | 17.89 | 13.18 | 4.881 | 25.23 |
+| charge switch resistance, worst over 0.5 to 1.5 V | at most 20 kOhm | 17.01 | 5.952 | 9.259 | 17.85 | 14.12 | 6.389 | **28.04** missed |
+| transfer switch resistance, worst over 0.5 to 1.5 V | at most 35 kOhm | 17.03 | 5.963 | 9.259 | 17.89 | 14.12 | 6.38 | 27.76 |
 | MAC error of the extracted core alone | at most 1 % | 0.2559 | 0.4047 | 0.4567 | 0.2149 | 0.1773 | 0.3616 | 0.2951 |
 | dead time between phi1 and phi2 | at least 1 ns | 3.277 | 1.38 | 2.341 | 3.145 | 2.432 | 1.564 | 3.133 |
 | phi1 width | at least 21 ns | 21.66 | 23.59 | 22.61 | 21.8 | 22.52 | 23.4 | 21.8 |
@@ -29,9 +29,9 @@ The skewed corners (sf and fs) are taken at the low supply and cold, where one d
 | comparator decision time at 2 mV, fed through the CDAC and the replica array | at most 2 ns | 1.991 | 0.9566 | 1.379 | 1.375 | 1.636 | 1.087 | 1.801 |
 <!-- end of crossed -->
 
-The table above is from `make crossed` on 2026-12-20, on the final circuits with the charge switch at 0.84 um (core bench on the extracted core, the other benches on the schematic).
+The table above is from `make crossed` on 2026-12-20 (rerun after the switches bench was corrected), on the final circuits with the charge switch at 0.84 um (core bench on the extracted core, the other benches on the schematic).
 
 - No block stopped working at any crossing, and the extracted core's MAC error stays at or under 0.46% of full scale.
-- The charge switch measures 21.8 kOhm at ss_rc_low against the plan's 20 kOhm. The same figure holds at the locked ss_cold corner, since the passives do not enter the switch bench. The 20 kOhm target came from settling through (1 kOhm + Ron) into 100 fF in 22 ns, and the core bench, which includes that settling, gives 0.30% at ss_rc_low and 0.21% at ss_cold (column bench). The miss is listed in signoff/pending as plan:charge_ron.
+- The charge switch measures 28.0 kOhm at ss_rc_low against the plan's 20 kOhm. The same figure holds at the locked ss_cold corner, since the passives do not enter the switch bench. The switch rows were rerun on the same day after the switches bench was corrected; before, it held the row near 1.0 V and read 21.8 kOhm. The 20 kOhm target came from settling through (1 kOhm + Ron) into 100 fF in 22 ns, and the core bench, which includes that settling, gives 0.30% at ss_rc_low and 0.21% at ss_cold (column bench). The miss is listed in signoff/pending as plan:charge_ron.
 - The buffer's loop gain misses the plan's 46 dB at every crossing, as at the locked corners (plan:buffer_gain in signoff/pending, doc/attempts.md).
 - The comparator decides 2 mV in 1.99 ns at ss_hot_low through the CDAC, against 2 ns. It meets the target with 10 ps to spare, because the 1.0 um tail that removed the in-column kick also slows the decision. The clock's high half is 3.1 ns, so the conversion itself still has about 1 ns of room at that crossing.
