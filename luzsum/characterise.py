@@ -122,22 +122,9 @@ wrdata switches.txt level charge_ohms transfer_ohms
 def read_table(path, names):
     """Columns of a wrdata file by name, the scale first; fails unless every name is there and finite."""
     try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            table = np.loadtxt(stream, ndmin=2)
-    except OSError as error:
-        raise CharacterisationError(f"cannot read {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise CharacterisationError(f"{path} is garbled: {error}") from None
-    if table.shape[0] < 1 or table.shape[1] != len(header):
-        raise CharacterisationError(f"{path} has {table.shape[1]} columns under {len(header)} names")
-    if not np.all(np.isfinite(table)):
-        raise CharacterisationError(f"{path} holds values that are not finite")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in columns]
-    if missing:
-        raise CharacterisationError(f"{path} lacks {', '.join(missing)}")
-    return {name: columns[name.lower()] for name in names}
+        return waves.columns(path, names)
+    except waves.WaveformError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def switch_resistance(table):

@@ -9,8 +9,8 @@ class WaveformError(Exception):
     """The waveform file is missing, garbled or shorter than the measurement needs."""
 
 
-def read(path, names, until=None):
-    """{name: array} with 'time' for the named vectors; fails unless all are there and span 0..until."""
+def columns(path, names, rows=1):
+    """{name: array} of the named vectors of a wrdata file, scale included; fails unless all are there and finite."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -19,22 +19,28 @@ def read(path, names, until=None):
         raise WaveformError(f"cannot read {path}: {error.strerror}") from None
     except ValueError as error:
         raise WaveformError(f"{path} is garbled: {error}") from None
-    if not header or header[0].lower() != "time":
+    if not header:
         raise WaveformError(f"{path} has no header of vector names")
-    if table.shape[0] < 2 or table.shape[1] != len(header):
+    if table.shape[0] < rows or table.shape[1] != len(header):
         raise WaveformError(f"{path} has {table.shape[1]} columns under {len(header)} names, in {table.shape[0]} rows")
     if not np.all(np.isfinite(table)):
         raise WaveformError(f"{path} holds values that are not finite")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in columns]
+    found = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in found]
     if missing:
         raise WaveformError(f"{path} lacks {', '.join(missing)}")
-    time = columns["time"]
+    return {name: found[name.lower()] for name in names}
+
+
+def read(path, names, until=None):
+    """{name: array} with 'time' for the named vectors; fails unless all are there and span 0..until."""
+    table = columns(path, ["time", *names], rows=2)
+    time = table["time"]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     if until is not None and time[-1] < until * (1 - 1e-9):
         raise WaveformError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before {until * 1e9:.3f} ns")
-    return {"time": time} | {name: columns[name.lower()] for name in names}
+    return table
 
 
 def threshold(values):
