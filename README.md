@@ -113,6 +113,18 @@ Worst MAC error over five directed frames, schematic with the extracted core's p
 
 On this record the minimum lies at 1.1 um, between the two drawn widths, while the lumped schematic reads 0.38% at 0.84 um where the extracted core itself gives 0.235%. The wiring-only records at ss_cold and ff_hot rise with the width from 0.42 um on, and ff_hot is the core's worst corner. A core drawn at 1.1 um and retrimmed (bench core, extracted, 2026-12-20) read 0.238%, 0.262% and 0.487% at tt, ss_cold and ff_hot, higher at every corner than the 0.84 um core, so the core stays at 0.84 um. doc/attempts.md holds that comparison.
 
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project, and each patch begins by saying that it is a deliberate test bug. A fault counts as caught when the row it names fails.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| buffer_inputs_swapped | the buffer's feedback wired to the non-inverting gate | buffer_phase_margin |
+| buffer_mirror_standard_vt | the buffer mirror drawn as pfet_01v8, which leaves the input pair in triode near 1.22 V and moves the model's e(V) | model_code_error |
+| code_register_without_reset | the code register left out of the reset, because valid qualifies it | logic_reset |
+| row_capacitor_via3_missing (signoff/mac_core.toml) | one row capacitor drawn without its via3 array | LVS of mac_core |
+
 Records
 -------
 
