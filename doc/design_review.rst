@@ -65,7 +65,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R11
      - The plan's ceilings add to about 131 CPU-minutes, half of it in the offset bisection.
      - serious
-     - Each offset step runs from reset to the MSB decision of the first frame (78 ns), which alone places the 31/32 transition. Reset leaves the array in the state that ends every frame, with the CDAC's previous code at 0.
+     - Each offset step runs from reset to the MSB decision of the first frame (about 82 ns with the reset synchroniser), which alone places the 31/32 transition. Reset leaves the array in the state that ends every frame, with the CDAC's previous code at 0.
      - The CI log's time, recorded in the README.
    * - S1
      - All 16 weights set at ff_hot: the bottom-plate switch opens while the input still drives the top plate, so the charge it freezes on the bottom plate reappears on the top plate, which alone is shared. About 0.4% of full scale was unbudgeted.

@@ -25,11 +25,13 @@ FIRST_DECISION_CYCLE = 10
 # SEARCHES
 # Both searches step on one grid of 1/16 LSB. The quiet threshold is found from the ideal
 # one outward (1, 2 then 4 LSB), and the threshold under the wave from the quiet one
-# outward (1/16 LSB doubling to 2 LSB), so the shift is a whole number of grid steps
-# within one step of the truth.
+# outward (1/4 LSB doubling to 2 LSB, since the wave moved every threshold by 1/4 to
+# 9/16 LSB in make ripple-edges), so the shift is a whole number of grid steps within one
+# step of the truth.
 GRID_LSB = 1 / 16
 QUIET_FIRST_LSB = 1.0
 QUIET_SPAN_LSB = 4.0
+SHIFT_FIRST_LSB = 0.25
 SHIFT_SPAN_LSB = 2.0
 WORKERS = 2
 
@@ -106,7 +108,7 @@ def quiet_threshold(step, level):
 
 def shaken_threshold(step, level, phase, quiet):
     """(low, high) grid interval of the threshold under the wave, searched from the quiet interval."""
-    return search.turn(lambda position: step(level, position, phase), quiet[1], GRID_LSB, SHIFT_SPAN_LSB, GRID_LSB)
+    return search.turn(lambda position: step(level, position, phase), quiet[1], SHIFT_FIRST_LSB, SHIFT_SPAN_LSB, GRID_LSB)
 
 
 def thresholds(step, level, phases=PHASES_NS):

@@ -157,7 +157,7 @@ Use
 | `make sweep` | MAC error against each switch width with the extracted parasitics lumped in, written to doc/sweep/ and doc/plots/sweep.png (needs matplotlib) |
 | `make ripple-phases` | disturbance against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
 | `make ripple-edges` | the ripple bench at both edges and every corner, written to doc/ripple_phases/edges.txt |
-| `make linearity` | the model over 100,000 random frames at every corner, written to doc/linearity.md and doc/plots/linearity.png (needs matplotlib) |
+| `make linearity` | the model over 100,000 random frames at every corner, written to doc/linearity.md, doc/plots/linearity.png and doc/plots/transfer.png (needs matplotlib) |
 | `make picture` | doc/plots/mac_core.png from the GDS |
 | `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 

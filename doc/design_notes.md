@@ -160,7 +160,7 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## Searches over their CPU budget
 - Symptom: make test took 226 CPU-minutes. The ripple bench took 24 CPU-minutes a corner in 48 steps, and the offset search 3.5 CPU-minutes a sample in 7 steps.
 - Cause: each search spent its first two steps on the ends of a wide span and then halved the whole span, and a step costs about 9 s of netlist expansion before its transient. Steps cannot share one process, because a second `tran` after `alter`, with or without `reset`, left d_cosim with no ports (a warning of mismatched co-simulator counts, 3/0) and froze the logic.
-- Fix: luzsum/search.py starts at the expected turn, doubles its distance outward until the decision changes and then halves. The ripple search under the wave starts from the quiet interval on the same 1/16 LSB grid, so the shift keeps its 1/16 LSB bound, and the offset search stops at 5/16 LSB. A ripple corner took 652 s of ngspice CPU at ff_hot (0.1875 LSB, against 0.211 before), and an offset sample four steps.
+- Fix: luzsum/search.py starts at the expected turn, doubles its distance outward until the decision changes and then halves. The ripple search under the wave starts from the quiet interval on the same 1/16 LSB grid, first 1/4 LSB out, so the shift keeps its 1/16 LSB bound, and the offset search stops at 5/16 LSB. A ripple corner took 652 s of ngspice CPU at ff_hot (0.1875 LSB, against 0.211 before), and an offset sample four steps.
 
 ## Kit-cell netlist stopped at a tie cell
 - Symptom: with the reset synchroniser in the RTL, `make build` stopped in luzsum.cells_netlist with "pin LO of ... sky130_fd_sc_hd__conb_1 is not connected".
