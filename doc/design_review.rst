@@ -110,5 +110,5 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R18
      - The added core configuration, model bench, flow and faults would bring make test near 200 CPU-minutes, about 100 minutes on a two-core machine.
      - serious
-     - make test at most 180 CPU-minutes. The ripple bench bisects in short processes, each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench. make test in a clean clone on 2026-12-20 took 226 CPU-minutes, the ripple bench 73 of them against the 45 it had before, so both cuts are still open in signoff/pending.
+     - make test at most 180 CPU-minutes. The ripple and offset benches search in short processes from the expected turn outward (luzsum/search.py), each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench. make test in a clean clone took 153 CPU-minutes at commit 1225dd9 (226 before the searches changed), the ripple bench 44.9 of them and the offset bench 48.9, on a machine whose speed drifted by about 1.5 times between runs that day.
      - The README's CPU record from ``make test`` in a clean clone.

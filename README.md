@@ -23,33 +23,34 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
 Results
 -------
 
-The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-20 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml). Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics. signoff's Netlist column reads "schematic" for those rows, although each run's cells.spice holds mac_core as extracted by Magic; core_mac_error is the extracted core alone. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
+The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-20 at commit 1225dd9 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml). Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics. The Source column says what each bench simulates. signoff's own netlist label reads "schematic" for the column rows, although each run's cells.spice holds mac_core as extracted by Magic, and core_mac_error is the extracted core alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
-| Row | About | Limit | Worst | Unit | Where | Netlist |
+| Row | About | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|---|
-| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5162 | % | ff_hot | schematic |
-| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2629 | % | tt | schematic |
-| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.11 | LSB | ss_cold | schematic |
-| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.9444 | LSB | tt | schematic |
-| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | -0.9208 | LSB | tt, 3sigma of 30 samples | schematic |
-| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.2109 | LSB | ff_hot | schematic |
-| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4207 | mW | tt | schematic |
-| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4207 | mW | tt | schematic |
+| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5158 | % | ff_hot | extracted core, other blocks schematic |
+| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2629 | % | tt | extracted core, other blocks schematic |
+| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
+| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.9444 | LSB | tt | extracted core, other blocks schematic |
+| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | -0.9234 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
+| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.5625 | LSB | ss_cold | extracted core, other blocks schematic |
+| power | power from both supplies at 10 MS/s | at most 0.8 | 0.454 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
+| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.454 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
 | buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.48 | deg | ff_hot temp=-20 | schematic |
-| model_agreement | real-number model code against transistors, directed set | at most 1.0 | not measured | LSB |  |  |
-| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2629 | % | tt | schematic |
-| logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | not measured |  |  |  |
-| logic_reset | outputs left unknown after reset in Icarus | at most 0 | not measured |  |  |  |
-| logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | not measured | ns |  |  |
-| logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | not measured | ns |  |  |
-| logic_routing | violations left after detailed routing | at most 0 | not measured |  |  |  |
-| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3742 | % | ff_hot | schematic |
-| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 1.11 | LSB | ss_cold | schematic |
-| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4617 | % | ff_hot | layout |
+| model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and schematics |
+| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2629 | % | tt | extracted core, other blocks schematic |
+| logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | 0 |  | tt | RTL in Icarus |
+| logic_reset | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus |
+| logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | -0.523 | ns | tt | routed logic, OpenROAD |
+| logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.162 | ns | tt | routed logic, OpenROAD |
+| logic_routing | violations left after detailed routing | at most 0 | 0 |  | tt | routed logic, OpenROAD |
+| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3742 | % | ff_hot | extracted core, other blocks schematic |
+| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
+| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.9444 | LSB | ss_cold | model, parameters from schematic and extracted core |
+| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4617 | % | ff_hot | extracted core |
 <!-- end of results -->
 
-Rows that are not met, stretch rows that miss, and parts not built yet are listed in signoff/pending. Three of them were worked on three times each (doc/attempts.md): the readout's 1 LSB margin at ss_cold and ff_hot, the buffer's 46 dB, and the parasitic ratio within 1% of 20 at the outer corners.
+Rows that are not met and stretch rows that miss are listed in signoff/pending, and every part of the specification is built. The one binding row that is not met is logic_setup_slack (-0.52 ns on d[5] at the slow Liberty corner), after four recorded attempts. The other targets in doc/attempts.md, each worked on three times, are the readout's 1 LSB margin at ss_cold and ff_hot, the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
 
 The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic. The switch resistances were rerun on the same day after the switches bench was corrected (it had held the row near 1.0 V, which read 21.8 kOhm for the charge switch at ss_cold):
 
@@ -161,20 +162,24 @@ Use
 | `make picture` | doc/plots/mac_core.png from the GDS |
 | `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 
-`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores) took 2383 s of wall time and 226 CPU-minutes (13,323 s user, 233 s system). Its first 18 minutes shared the machine with the mismatch and ripple-phase records, which inflates the CPU time by an amount that was not measured. That is over the 180 CPU-minutes allowed, and on a two-core machine it would take about 115 minutes against CI's 120, so the cut is listed in signoff/pending. The CPU of each bench:
+`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores, commit 1225dd9) took 1417 s of wall time and 153 CPU-minutes (9,002 s user, 190 s system), against the 180 CPU-minutes allowed. On a two-core machine that is about 80 minutes. The machine's speed drifted between runs: the same 121 offset steps took 33, 35 and 49 CPU-minutes of ngspice in three clean-clone runs that day, and the whole of make test 116, 134 and 153 CPU-minutes (the last two with the model fault added). The CPU of each bench in the last run:
 
-| Bench | In make test | CPU | Run that timed it |
+| Bench | In make test | CPU | Where it was read |
 |---|---|---|---|
-| column | 3 corners | 22.7 CPU-min | `signoff sim` column at 3 corners, extracted core, shared machine |
-| offset | 30 samples at tt | 104 CPU-min of ngspice (3.5 a sample) | the bench's own log in that `make test` |
-| ripple | 3 corners | 73 CPU-min of ngspice (23.8 to 24.8 a corner) | the bench's own log in that `make test` |
-| power | tt | 4.3 CPU-min | `signoff sim` power |
+| offset | 30 samples at tt, 121 steps | 48.9 CPU-min of ngspice | the bench's own log |
+| ripple | 3 corners, 33 or 34 steps each | 44.9 CPU-min of ngspice (14.4 to 15.5 a corner) | the bench's own log |
+| column | 3 corners | 9.0 CPU-min at tt; the corners were not timed apart in make test | `signoff sim` column at tt, extracted core, 2026-12-20 |
+| model | tt, with the transistor column | 10.0 CPU-min of ngspice, Icarus and vvp | the bench's own log |
+| model_fit | 3 corners, and again under the buffer mirror fault | 4.1 CPU-min, twice | the bench's own log |
+| power | tt | 4.1 CPU-min | `signoff sim` power, 2026-12-20 |
+| flow | no corners | 2.7 CPU-min (240 s wall) | the flow's own log |
+| core | 3 corners | 1.7 CPU-min at tt | `signoff sim signoff/mac_core.toml core` at tt, 2026-12-20 |
 | buffer | 3 corners, 2 temperatures | 0.2 CPU-min | `signoff sim` buffer |
-| core | 3 corners | 6.6 CPU-min | `signoff sim signoff/mac_core.toml core` |
-| DRC, LVS and extraction of mac_core | | 11 s wall | the CI log |
-| planted faults (buffer, layout) | | 6 s wall | the CI log |
+| logic | no corners | 2 s of Icarus | the bench's own log |
+| DRC, LVS and extraction of mac_core | | 10 s wall | the CI log |
+| planted faults (buffer, model, logic, layout) | | 64 s wall | the CI log |
 
-The offset search and the ripple bisection, one ngspice process a step on the extracted core, take most of it.
+The offset search and the ripple searches, one ngspice process a step on the extracted core, take most of it. Before the searches started from the expected turn (luzsum/search.py), the same run took 226 CPU-minutes, 104 of them in the offset search and 73 in the ripple bench.
 
 The project needs ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with its flow scripts, Magic, netgen, KLayout with its Python module, Python 3 with numpy and pytest, the sky130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
