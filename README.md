@@ -71,7 +71,7 @@ Drawn core
 
 ![mac_core layout](doc/plots/mac_core.png)
 
-layout/mac_core.py draws mac_core in 240.2 x 158.5 um (38,080 um2). The row cell (gating, charge switch, transfer switch and its half-size dummies) is drawn once and placed 16 times along the left edge. The 36 MIM units (16 row capacitors interleaved with 20 summing units in a 6 x 6 common-centroid pattern) sit inside a ring of dummy units, on met3 strips tied to vss, one strip for each row of units, so the met4 leads run over field. Each row capacitor has its own met4 lead to its row, with grounded shields between the leads, and the summing units join on a met4 bus. The reset switches sit where the bus leaves for the buffer.
+layout/mac_core.py draws mac_core in 240.25 x 158.5 um (38,080 um2). The row cell (gating, charge switch, transfer switch and its half-size dummies) is drawn once and placed 16 times along the left edge. The 36 MIM units (16 row capacitors interleaved with 20 summing units in a 6 x 6 common-centroid pattern) sit inside a ring of dummy units, on met3 strips tied to vss, one strip for each row of units, so the met4 leads run over field. Each row capacitor has its own met4 lead to its row, with grounded shields between the leads, and the summing units join on a met4 bus. The reset switches sit where the bus leaves for the buffer.
 
 The gain errors of the row nodes and the summing node cancel while the summing node's parasitic Cp stays 20 times each row node's Cx. The leads give each row node about 34 fF of wiring, so each row node carries a met4 matching plate sized from an estimate of its lead plus a length fitted to the extraction, and the summing node carries a 40 x 75 um plate. The core bench (`signoff sim signoff/mac_core.toml core`, extracted, 2026-12-20, final circuits) reads them with AC probes at 1 MHz:
 
