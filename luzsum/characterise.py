@@ -11,7 +11,7 @@ import numpy as np
 from . import column, core, directed, model, search, transfer, waves
 
 ROWS = directed.ROWS
-CYCLE_NS = 6.25
+CYCLE_NS = directed.CYCLE_NS
 # The column's logic outputs follow the clock edge by about 0.95 ns (d_cosim's delay in and out).
 LOGIC_DELAY_NS = 0.95
 LOGIC_EDGE_NS = 0.1

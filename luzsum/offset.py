@@ -20,7 +20,7 @@ STEP_NS = 0.5                # largest time step; 0.1 ns moved top minus replica
 # d5 takes the MSB decision 0.6 ns after the falling clock edge at tt. It is read 2 ns
 # after that edge and the run stops just past the read, since nothing later bears on it.
 READ_AFTER_FALL_NS = 2.0
-MSB_DELAY_NS = 10.5 * 6.25 + READ_AFTER_FALL_NS
+MSB_DELAY_NS = 10.5 * directed.CYCLE_NS + READ_AFTER_FALL_NS
 STOP_AFTER_READ_NS = 0.2
 
 

@@ -19,7 +19,7 @@ LEVELS = (4, 32, 60)                       # codes whose lower threshold is sear
 PHASES_NS = (50.0,)                        # rising edge after the frame start
 RIPPLE_VOLTS = 0.05
 RIPPLE_EDGE_NS = 1.0
-CYCLE_NS = 6.25
+CYCLE_NS = directed.CYCLE_NS
 FIRST_DECISION_CYCLE = 10
 
 # SEARCHES
