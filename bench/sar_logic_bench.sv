@@ -8,10 +8,10 @@ module sar_logic_bench;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
-    logic       win1, win2, track, rstw, en, dec, valid;
+    logic       win1, win2, track, rstw, en, clk_cmp, dec, valid;
     logic [5:0] d, code;
 
-    sar_logic logic_under_test (.clk, .rst_n, .dec, .win1, .win2, .track, .rstw, .en, .d, .code, .valid);
+    sar_logic logic_under_test (.clk, .rst_n, .dec, .win1, .win2, .track, .rstw, .en, .clk_cmp, .d, .code, .valid);
     column_model model (.clk, .win1, .win2, .track, .rstw, .en, .d, .dec);
 
     always #(HALF_CYCLE) clk = !clk;
@@ -66,6 +66,7 @@ module sar_logic_bench;
         if (track !== expect_track) fail($sformatf("track is %b, expected %b", track, expect_track));
         if (rstw !== expect_rstw) fail($sformatf("rstw is %b, expected %b", rstw, expect_rstw));
         if (en !== expect_en) fail($sformatf("en is %b, expected %b", en, expect_en));
+        if (clk_cmp !== clk) fail($sformatf("clk_cmp is %b while clk is %b", clk_cmp, clk));
     endtask
 
     // Phases that overlap anywhere in a cycle, not only at the sampling point.

@@ -12,7 +12,8 @@ module sar_logic_cosim (
 
     sar_logic logic_core (
         .clk(inputs[2]), .rst_n(inputs[1]), .dec(inputs[0]),
-        .win1, .win2, .track, .rstw, .en, .d, .code, .valid
+        .win1, .win2, .track, .rstw, .en, .d, .code, .valid,
+        .clk_cmp()  // spice/sar_logic_cosim.sp passes the clock on itself
     );
 
     assign outputs = {win1, win2, track, rstw, en, d[0], d[1], d[2], d[3], d[4], d[5],

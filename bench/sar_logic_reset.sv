@@ -5,7 +5,7 @@ module sar_logic_reset_bench;
 
     localparam real HALF_CYCLE = 3.125;
     localparam int  PHASES = 10;
-    localparam int  OUTPUTS = 18;
+    localparam int  OUTPUTS = 19;
     localparam int  FRAMES_AFTER_RELEASE = 3;
 
     // RELEASE PHASES
@@ -16,10 +16,10 @@ module sar_logic_reset_bench;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       dec = 1'b0;
-    logic       win1, win2, track, rstw, en, valid;
+    logic       win1, win2, track, rstw, en, clk_cmp, valid;
     logic [5:0] d, code;
 
-    sar_logic logic_under_test (.clk, .rst_n, .dec, .win1, .win2, .track, .rstw, .en, .d, .code, .valid);
+    sar_logic logic_under_test (.clk, .rst_n, .dec, .win1, .win2, .track, .rstw, .en, .clk_cmp, .d, .code, .valid);
 
     always #(HALF_CYCLE) clk = !clk;
 
@@ -28,8 +28,8 @@ module sar_logic_reset_bench;
     // The comparator's answer changes in the high half and holds over the falling edge.
     always @(posedge clk) dec <= #(1.0) $random(seed);
 
-    wire [OUTPUTS-1:0] outputs = {win1, win2, track, rstw, en, d, code, valid};
-    string names [OUTPUTS] = '{"win1", "win2", "track", "rstw", "en", "d5", "d4", "d3", "d2", "d1", "d0",
+    wire [OUTPUTS-1:0] outputs = {win1, win2, track, rstw, en, clk_cmp, d, code, valid};
+    string names [OUTPUTS] = '{"win1", "win2", "track", "rstw", "en", "clk_cmp", "d5", "d4", "d3", "d2", "d1", "d0",
                                "code5", "code4", "code3", "code2", "code1", "code0", "valid"};
 
     bit [OUTPUTS-1:0] unknown;    // outputs seen at X or Z since reset was asserted

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked concrete cases by hand. A second review of the plan followed, and its cases are entered below it as S1 and S2. The first cut and the revised plan were then reviewed again, which gave R12 to R18. Every fix is in the circuits, logic or benches named here, and no limit was eased.
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked concrete cases by hand. A second review of the plan followed, and its cases are entered below it as S1 and S2. The first cut and the revised plan were then reviewed again, which gave R12 to R18. A later change of the architecture, the comparator's clock taken from the logic's tree, was worked through against the same timing cases and is entered as A1. Every fix is in the circuits, logic or benches named here, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R6
      - A falling-edge flip-flop's clock-to-output at the slow Liberty leaves the CDAC 1.7 to 2.2 ns of the low clock half, not 3 ns.
      - blocking
-     - The logic in d_cosim carries 0.9 ns of clock-to-output at every corner. Bench cdac_settling settles the largest trial step to 0.15 LSB in 1.47 ns at ss_cold, so the flow gives the CDAC 1.5 ns of the low half. The flow still misses setup on d[5] by 0.53 ns, because the logic's clock tree (0.73 ns) is spent inside the low half. Four attempts are recorded in doc/attempts.md, and the row stays in signoff/pending.
+     - The logic in d_cosim carries 0.9 ns of clock-to-output at every corner. Bench cdac_settling settles the largest trial step to 0.15 LSB in 1.47 ns at ss_cold, so the flow gives the CDAC 1.5 ns of the low half. With the comparator clocked ahead of the logic's clock tree, the flow missed setup on d[5] by 0.53 ns. The comparator is now clocked from that tree (A1), and bench ``flow`` gives +0.084 ns of setup slack at the slow Liberty corner (five attempts in doc/attempts.md).
      - spice/sar_logic_cosim.sp (d_cosim delay of 0.45 ns each way); the column bench at ss_cold; bench ``flow`` (rows logic_setup_slack, logic_hold_slack, logic_routing); bench ``cdac_settling`` in ``make blocks``.
    * - R7
      - A 10 MHz square wave locked to the frame has two edges 50 ns apart, so one phase cannot stress every sensitive instant, and integer codes hide shifts under 1 LSB.
@@ -112,3 +112,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - serious
      - make test at most 180 CPU-minutes. The ripple and offset benches search in short processes from the expected turn outward (luzsum/search.py), each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench. make test in a clean clone took 153 CPU-minutes at commit 1225dd9 (226 before the searches changed), the ripple bench 44.9 of them and the offset bench 48.9, on a machine whose speed drifted by about 1.5 times between runs that day.
      - The README's CPU record from ``make test`` in a clean clone.
+   * - A1
+     - Clocking the comparator from the logic's tree (clk_cmp) moves its edge about 0.96 ns later at the slow Liberty corner. The column benches pass clk_cmp straight on, so they do not show that the comparator's 2.0 ns now ends that much later in the high half, nor whether a trial code or enable launched on the falling edge could reach the comparator before clk_cmp falls.
+     - serious
+     - flow/constraint.sdc makes clk_cmp a generated clock on its port once the tree is built. dec's 2.0 ns and the CDAC's 1.5 ns count from it, d and en keep their check against its falling edge, and each Liberty corner is timed in a session of its own. The decision enters the SAR register's logic at its end, and the register uses rising-edge flip-flops behind inverters (dfrtn_1 kept out). The comparator's enable gate and the CDAC see the same edges as before, one tree later.
+     - Bench ``flow`` (logic_setup_slack +0.084 ns, dec into d[1]; logic_hold_slack 0.160 ns; the falling-edge check is met by 0.234 ns on en at the fast corner); bench ``logic`` (clk_cmp follows clk at every check, and the reset test counts it among the outputs); the column, ripple and offset benches, whose comparator is clocked through sar_logic.

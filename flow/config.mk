@@ -13,6 +13,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# CELLS
+# The kit's one falling-edge flip-flop with a reset, dfrtn_1, takes 1.0 ns from clock to
+# output and 0.46 ns of setup at the slow corner. Synthesis maps the SAR register to
+# rising-edge flip-flops behind an inverter of their own instead, which take about
+# 0.1 ns less of each, and the low half needs both.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dfrtn_1
+
 # FLOORPLAN
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60

@@ -26,8 +26,10 @@ foreach {port load} {
 set_load 0.020 [get_ports {code[*] valid}]
 
 # CDAC AND COMPARATOR
-# The comparator and the CDAC are clocked from the net that drives clk, so these budgets
-# count from the clk pin and the logic's own clock tree is spent inside them.
+# The comparator is clocked by clk_cmp, a clock that leaves through this block's tree.
+# Once the tree is built, clk_cmp is a generated clock on its port, and the CDAC's and
+# the comparator's budgets count from its edges there, so the tree's latency is spent
+# on both sides of the low half alike.
 # The CDAC's share is 1.5 ns rather than the 1.7 ns first planned. Bench cdac_settling
 # settles its largest trial step to 0.15 LSB in 1.47 ns at ss_cold (1.26 at tt, 1.13 at
 # ff_hot), and the rest of that time is limited by the references' recovery, which
@@ -36,16 +38,27 @@ set_load 0.020 [get_ports {code[*] valid}]
 # first planned, because its bench measures 1.76 ns through the CDAC.
 set cdac_settling 1.5
 set decision_time 2.0
+# clk_cmp drives the comparator's enable gate (about 3 fF) and its wire.
+# check_setup lists the port as an unconstrained endpoint: it carries the clock itself,
+# which no output delay describes.
+set_load 0.010 [get_ports clk_cmp]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    create_generated_clock -name clk_cmp -source [get_ports clk] -divide_by 1 [get_ports clk_cmp]
+    set_propagated_clock [get_clocks clk_cmp]
+    set comparator_clock clk_cmp
+} else {
+    set comparator_clock clk
+}
 set cdac_ports [get_ports {d[*] en track}]
-set_output_delay -max $cdac_settling -clock clk $cdac_ports
-set_output_delay -min 0 -clock clk $cdac_ports
+set_output_delay -max $cdac_settling -clock $comparator_clock $cdac_ports
+set_output_delay -min 0 -clock $comparator_clock $cdac_ports
 
 # d and en are checked against the falling edge as well, because a trial code or enable
 # that moved before that edge reached the comparator would upset or cut its evaluation.
-set_output_delay -min 0 -clock clk -clock_fall -add_delay [get_ports {d[*] en}]
+set_output_delay -min 0 -clock $comparator_clock -clock_fall -add_delay [get_ports {d[*] en}]
 
-set_input_delay -max $decision_time -clock clk [get_ports dec]
-set_input_delay -min 0 -clock clk [get_ports dec]
+set_input_delay -max $decision_time -clock $comparator_clock [get_ports dec]
+set_input_delay -min 0 -clock $comparator_clock [get_ports dec]
 
 # PHASE GENERATOR AND RESULT
 # The windows and the result change on the rising edge and must settle within the high

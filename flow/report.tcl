@@ -1,9 +1,12 @@
-# Reads the routed layout with its extracted parasitics and times it at both corners.
+# Reads the routed layout with its extracted parasitics and times it at one corner,
+# LUZSUM_CORNER (slow or fast). Each corner has a session of its own, because with both
+# loaded the generated clock clk_cmp would take its latency from a mix of them.
 set results $::env(RESULTS_DIR)
+set corner $::env(LUZSUM_CORNER)
+set liberty [dict get [dict create slow SLOW_LIB_FILES fast FAST_LIB_FILES] $corner]
 
-define_corners slow fast
-read_liberty -corner slow $::env(SLOW_LIB_FILES)
-read_liberty -corner fast $::env(FAST_LIB_FILES)
+define_corners $corner
+read_liberty -corner $corner $::env($liberty)
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 
@@ -12,16 +15,11 @@ source $::env(LUZSUM_SDC)
 
 # REPORTS
 set reports $::env(REPORTS_DIR)
-check_setup -verbose > $reports/luzsum_check_setup.rpt
-foreach corner {slow fast} {
-    report_checks -corner $corner -path_delay max -group_path_count 10 -fields {slew cap input_pins} \
-        -digits 3 > $reports/luzsum_setup_$corner.rpt
-    report_checks -corner $corner -path_delay min -group_path_count 10 -fields {slew cap input_pins} \
-        -digits 3 > $reports/luzsum_hold_$corner.rpt
-    puts [format "%s corner: setup %.3f ns, hold %.3f ns" $corner \
-        [worst_slack -corner $corner -max] [worst_slack -corner $corner -min]]
-}
+check_setup -verbose > $reports/luzsum_check_setup_$corner.rpt
+report_checks -path_delay max -group_path_count 10 -fields {slew cap input_pins} \
+    -format full_clock_expanded -digits 3 > $reports/luzsum_setup_$corner.rpt
+report_checks -path_delay min -group_path_count 10 -fields {slew cap input_pins} \
+    -format full_clock_expanded -digits 3 > $reports/luzsum_hold_$corner.rpt
 
 # FIGURES
-puts [format "setup_slack_ns = %.3f" [worst_slack -max]]
-puts [format "hold_slack_ns = %.3f" [worst_slack -min]]
+puts [format "%s corner: setup %.3f ns, hold %.3f ns" $corner [worst_slack -max] [worst_slack -min]]

@@ -27,19 +27,24 @@ for name in RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES; do
     export "$name=$("${orfs[@]}" "print-$name" | sed -n "s/^$name: //p")"
 done
 export LUZSUM_SDC=$root/flow/constraint.sdc
-openroad -no_init -threads 1 -exit "$root/flow/report.tcl" > "$work/report.log" 2>&1 \
-    || fail "$work/report.log" "timing the routed layout failed"
-grep -E '^(slow|fast) corner:' "$work/report.log"
+for corner in slow fast; do
+    LUZSUM_CORNER=$corner openroad -no_init -threads 1 -exit "$root/flow/report.tcl" \
+        > "$work/report_$corner.log" 2>&1 || fail "$work/report_$corner.log" "timing the routed layout failed"
+    grep -E "^$corner corner: setup -?[0-9.]+ ns, hold -?[0-9.]+ ns$" "$work/report_$corner.log" \
+        || fail "$work/report_$corner.log" "no slack in the $corner corner's timing report"
+done
 
 # FIGURES
+# The worst of the two corners.
 figure() {
     local value
-    value=$(sed -n "s/^$1 = \(-\?[0-9][0-9.]*\)$/\1/p" "$work/report.log")
-    [ -n "$value" ] || fail "$work/report.log" "no $1 in the timing report"
-    echo "$1 = $value"
+    value=$(sed -n "s/^\(slow\|fast\) corner: setup \(-\?[0-9.]*\) ns, hold \(-\?[0-9.]*\) ns$/\\$1/p" \
+        "$work/report_slow.log" "$work/report_fast.log" | sort -g | head -n 1)
+    [ -n "$value" ] || fail "$work/report_slow.log" "no $2 in the timing reports"
+    echo "$2 = $value"
 }
-figure setup_slack_ns
-figure hold_slack_ns
+figure 2 setup_slack_ns
+figure 3 hold_slack_ns
 
 # The router's count is checked against its own report, which lists each violation.
 violations=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \

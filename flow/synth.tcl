@@ -31,8 +31,9 @@ synth -top sar_logic -flatten
 # TECHNOLOGY MAPPING
 # Power-gating and probe cells are kept out. They belong to switched domains,
 # and several carry a second supply pin (KAPWR, LOWLVPWR) that the logic lacks.
+# dfrtn_1 is kept out as in flow/config.mk, so the SAR register is mapped as the flow maps it.
 read_liberty -lib -ignore_miss_func $liberty
-set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*}
+set avoid {-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_* -dont_use sky130_fd_sc_hd__dfrtn_1}
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

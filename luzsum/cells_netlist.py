@@ -7,7 +7,7 @@ from pathlib import Path
 
 TOP = "sar_logic"
 PORT_ORDER = (
-    ["clk", "rst_n", "dec", "win1", "win2", "track", "rstw", "en"]
+    ["clk", "rst_n", "dec", "win1", "win2", "track", "rstw", "en", "clk_cmp"]
     + [f"d{index}" for index in range(6)]
     + [f"code{index}" for index in range(6)]
     + ["valid", "vddd", "vss"]

@@ -218,7 +218,7 @@ def frames_deck(header, netlist, vectors, nodes):
     rows = "\n".join(f"let row{row} = v({node})" for row, node in enumerate(nodes))
     return header_lines("luzsum model characterisation, frames through the core, buffer and CDAC", header, netlist) + supplies() + f"""
 * CLOCK AND LOGIC WINDOWS
-vclk clk_source 0 pulse(0 {{vddd}} 10n 0.1n 0.1n 3.025n 6.25n)
+vclk clk_source 0 pulse(0 {{vddd}} {{clock_start}} {{clock_edge}} {{clock_edge}} 3.025n 6.25n)
 rclk clk_source clk 50
 vwin1 win1 0 {window(frames, (0, 4))}
 vwin2 win2 0 {window(frames, (4, 8))}

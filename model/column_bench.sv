@@ -12,7 +12,8 @@ module column_bench;
     logic [5:0] d, code;
 
     sar_logic logic_core (
-        .clk, .rst_n, .dec, .win1, .win2, .track, .rstw, .en, .d, .code, .valid
+        .clk, .rst_n, .dec, .win1, .win2, .track, .rstw, .en, .d, .code, .valid,
+        .clk_cmp()  // the model's comparator takes clk, which clk_cmp follows
     );
 
     column_model column (

@@ -10,6 +10,7 @@ module sar_logic (
     output logic       track,    // cycles 1-8
     output logic       rstw,     // coarse reset, cycles 9-15 and 0-2
     output logic       en,       // comparator clock enable
+    output logic       clk_cmp,  // comparator clock, a leaf of this block's clock tree
     output logic [5:0] d,        // CDAC trial code
     output logic [5:0] code,     // result of the previous frame
     output logic       valid
@@ -29,6 +30,13 @@ module sar_logic (
     end
 
     assign reset_n = reset_stages[1];
+
+    // COMPARATOR CLOCK
+    // The comparator is clocked from this block's clock tree, so the low half given to
+    // the CDAC and the high half given to the comparator start and end on edges that
+    // both carry the tree's latency. The flow's tree builder drives the port from a
+    // leaf, and flow/constraint.sdc times the CDAC and dec against it.
+    assign clk_cmp = clk;
 
     logic [3:0] cycle;
     logic [3:0] next;
@@ -83,18 +91,24 @@ module sar_logic (
     // SAR REGISTER
     // Decisions are taken on the falling edge, while the comparator holds its
     // latched result, so the CDAC settles in the low half before the next firing.
+    // Both outcomes of a decision are formed from registered signals, and dec only
+    // chooses between them, so the comparator's late answer enters at the end of the
+    // logic cone rather than at its start.
+    logic [5:0] held;      // the code with this cycle's trial bit set
+    logic [5:0] if_above;  // top plate above the replica: the decided bit cleared
+    logic [5:0] if_below;  // below it: the decided bit kept
+
+    assign held     = first_trial ? 6'b100000 : clear ? 6'd0 : d | trial;
+    assign if_above = held & ~decide;
+    assign if_below = held | decide;
+
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             en <= 1'b0;
             d  <= 6'd0;
         end else begin
             en <= conversion;
-            if (first_trial)
-                d <= 6'b100000;
-            else if (clear)
-                d <= 6'd0;
-            else
-                d <= (d & ~decide & ~trial) | (decide & {6{!dec}}) | trial;
+            d  <= dec ? if_above : if_below;
         end
     end
 

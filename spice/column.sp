@@ -15,9 +15,11 @@ xmac in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 * READOUT
 xbuffer sum buffered buffered ibias vdda vss buffer
 xcdac buffered vcm vrefp vrefn track d0 d1 d2 d3 d4 d5 top replica vdda vss cdac
-xcomparator top replica clock en dec vdda vss comparator
+xcomparator top replica clk_cmp en dec vdda vss comparator
 
 * LOGIC
-xlogic clock rst_n dec win1 win2 track rstw en d0 d1 d2 d3 d4 d5
+* The comparator is clocked through the logic (clk_cmp), so that in the layout its edges
+* carry the same clock tree as the registers that drive the CDAC and take its decision.
+xlogic clock rst_n dec win1 win2 track rstw en clk_cmp d0 d1 d2 d3 d4 d5
 + code0 code1 code2 code3 code4 code5 valid vddd vss sar_logic
 .ends luzsum_column

@@ -77,7 +77,7 @@ def test_parameters_reach_the_model(tmp_path, capsys):
 
 
 def test_logic_with_the_other_polarity_fails_the_bench(tmp_path, capsys):
-    swapped = faulty_logic(tmp_path, "{6{!dec}}", "{6{dec}}")
+    swapped = faulty_logic(tmp_path, "d  <= dec ? if_above : if_below;", "d  <= dec ? if_below : if_above;")
     status, printed = run(tmp_path, capsys, "--logic", str(swapped), "--model", str(STANDIN), "--frames", "20")
     assert status == 0
     failures = logic.count(printed.out, "failures")

@@ -10,7 +10,7 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
  +------------------ mac_core ---------------+  sum  +--------+ buffered +------+ top, replica +------------+
  | 16 rows: LVT charge switch (phi1 & w),    |------>| buffer |--------->| cdac |------------->| comparator |--dec--+
  | Cu to vss, LVT transfer switch (phi2 & w),|       +--------+          +------+              +------------+       |
- | half-size dummies; Csum = 20 Cu;          |              ^ ibias         ^ track, d[5:0]     ^ clock, en         |
+ | half-size dummies; Csum = 20 Cu;          |              ^ ibias         ^ track, d[5:0]     ^ clk_cmp, en       |
  | coarse and fine reset to vcm              |                              |                   |                   |
  +-------------------------------------------+                              |                   |                   |
         ^ phi1 phi2 rstc rstf (and complements)                             |                   |                   v
@@ -50,7 +50,7 @@ The table is the worst value of each row in `make test`, run by `bash .ci/run` i
 | core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4617 | % | ff_hot | extracted core |
 <!-- end of results -->
 
-Rows that are not met and stretch rows that miss are listed in signoff/pending, and every part of the specification is built. The one binding row that is not met is logic_setup_slack (-0.52 ns on d[5] at the slow Liberty corner), after four recorded attempts. The other targets in doc/attempts.md, each worked on three times, are the readout's 1 LSB margin at ss_cold and ff_hot, the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
+Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree (doc/attempts.md). The targets in doc/attempts.md, each worked on three times, are the readout's 1 LSB margin at ss_cold and ff_hot, the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
 
 The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic. The switch resistances were rerun on the same day after the switches bench was corrected (it had held the row near 1.0 V, which read 21.8 kOhm for the charge switch at ss_cold):
 

@@ -46,7 +46,7 @@ All from runs on 2026-12-20 on the extracted core (bench switches on the schemat
 
 ## Setup slack of the logic (logic_setup_slack)
 
-The row asks for no negative setup slack at the slow and fast Liberty corners with a 5% derate. The binding path is the trial code d[5], launched on the falling edge and due at the CDAC before the comparator fires on the next rising edge. The comparator and the CDAC are clocked from the net that drives the logic's clk, so the logic's clock tree is spent inside the low half.
+The row asks for no negative setup slack at the slow and fast Liberty corners with a 5% derate. The binding paths are the trial code d[5], launched on the falling edge and due at the CDAC 1.5 ns before the comparator fires on the next rising edge, and the decision dec, due at the SAR register 2.0 ns after the comparator fires. Attempts 1 to 4 clocked the comparator and the CDAC from the net that drives the logic's clk, so the logic's clock tree was spent inside the low half.
 
 | Attempt | Change | Setup slack | Run |
 |---|---|---|---|
@@ -54,5 +54,23 @@ The row asks for no negative setup slack at the slow and fast Liberty corners wi
 | 2 | controls decoded on the rising edge for the falling edge that follows | -0.53 ns on d[5] | bench flow, 2026-12-20 |
 | 3 | as 2, last select inverters of the CDAC doubled | CDAC settling 1.57 ns at ss_cold, against 1.47 | bench cdac_settling |
 | 4 | as 2, every select stage of the CDAC doubled | CDAC settling 1.42 ns at ss_cold, but the d[5] edge 80 ps later, so no gain | bench cdac_settling |
+| 5 | as 2, comparator clocked from the logic's tree (clk_cmp), dec entering at the end of the SAR register's logic, rising-edge flip-flops behind inverters in place of dfrtn_1 | +0.084 ns (dec into d[1]); d[5] +0.096 ns | bench flow, 2026-12-20 |
 
-From the falling edge at clk, d[5] takes 0.73 ns of clock tree (two levels, which the tree builder makes for 35 sinks), 1.0 ns of clock-to-output and 0.41 ns of port buffer into the 90 fF of the select gates, 2.15 ns in all. The CDAC needs 1.47 ns at ss_cold (bench cdac_settling), and after its first 0.3 ns it follows vrefp's recovery through the bench's 100 Ohm, so faster drivers do not shorten it. The low half is 3.125 ns, and even a CDAC of 0.97 ns would leave no slack. The row stays unmet at -0.53 ns. Closing it needs a change of architecture, such as clocking the comparator from a leaf of the logic's own clock tree, which was not attempted. Attempts 3 and 4 were not kept.
+Attempt 2 in numbers: from the falling edge at clk, d[5] took 0.73 ns of clock tree (two levels, which the tree builder makes for 35 sinks), 1.0 ns of clock-to-output and 0.41 ns of port buffer into the 90 fF of the select gates, 2.15 ns in all. The CDAC needs 1.47 ns at ss_cold (bench cdac_settling), and after its first 0.3 ns it follows vrefp's recovery through the bench's 100 Ohm, so faster drivers do not shorten it. Attempts 3 and 4 were not kept.
+
+Attempt 5 moves the comparator's edge instead. sar_logic passes clk on as clk_cmp, the tree builder drives that port from a leaf, and flow/constraint.sdc makes clk_cmp a generated clock on its port once the tree is built, with the CDAC's and the comparator's budgets counted from it. Each corner is timed in a session of its own, because a generated clock's latency mixes corners when both are loaded. The cycle as timed at the slow corner:
+
+- d[5]: 1.04 ns of tree, 0.09 ns of the flip-flop's own clock inverter, 0.92 ns of dfrtp_2 clock-to-output and 0.36 ns of buf_12, against clk_cmp at 0.87 ns (early derate) plus the period less 1.5 ns: +0.096 ns.
+- dec into d[1]: clk_cmp at 0.96 ns (late derate), 2.0 ns for the comparator, 0.29 ns of port and input buffer and 0.45 ns of two gates, against the register's clock at 1.02 ns less 0.36 ns of setup: +0.084 ns.
+
+The parts of attempt 5 were tried one at a time on the same flow (runs of flow/run.sh on 2026-12-20, not kept):
+
+| Variant | Setup slack |
+|---|---|
+| comparator from the tree, budgets from clk_cmp by -reference_pin, which applies no derate to the comparator's edge | -0.047 ns (dec into d[5]) |
+| as above, dec entering at the end of the logic | +0.012 ns |
+| as above, clk_cmp a generated clock with both derates, one corner a session | -0.040 ns |
+| as above, clk_cmp's buffer moved by hand onto the SAR register's leaf | -0.074 ns |
+| as the third, dfrtn_1 kept out of synthesis (attempt 5) | +0.084 ns |
+
+The row is met, with 84 ps to spare at the slow Liberty corner. The budgets it rests on are the CDAC's 1.5 ns (1.47 ns measured at ss_cold) and the comparator's 2.0 ns (1.76 ns measured through the CDAC at ss_cold). The fast corner has 0.85 ns of setup slack and 0.16 ns of hold slack.

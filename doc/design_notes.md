@@ -185,7 +185,8 @@ Failures met while building the column, each with its symptom, cause and fix.
 ## Trial code late at the CDAC
 - Symptom: flow/run.sh gives -0.53 ns of setup slack on d[5] at the slow Liberty corner, which is also the worst path of the logic. The other d ports miss by 0.28 to 0.45 ns and en by 0.22 ns.
 - Cause: the comparator and the CDAC are clocked from the net that drives clk, so the logic's clock tree sits in the low half. From the falling edge at clk, d[5] takes 0.73 ns of tree (two levels of clkbuf_16, which TritonCTS builds for 35 sinks whatever its clustering options), 1.0 ns of dfrtn_1 clock-to-output and 0.41 ns of buf_12 into 90 fF, all with the 5% derate. That is 2.15 ns, where the plan allowed 1.43.
-- Fix, partial: the CDAC's share of the low half is 1.5 ns instead of 1.7, because bench cdac_settling settles the largest trial step (MSB up) to 0.15 LSB in 1.47 ns at ss_cold, 1.26 at tt and 1.13 at ff_hot. Faster select drivers did not help, because after the first 0.3 ns the settling follows vrefp's recovery through its 100 Ohm (77 mV of droop, about 0.35 ns time constant). Doubling the last select inverters gave 1.57 ns at ss_cold. Doubling every select stage gave 1.42 ns, but it doubled the load on d[5] and the edge reached the CDAC 80 ps later, so d[5] settled no earlier. The remaining 0.53 ns is open.
+- First fix, partial: the CDAC's share of the low half is 1.5 ns instead of 1.7, because bench cdac_settling settles the largest trial step (MSB up) to 0.15 LSB in 1.47 ns at ss_cold, 1.26 at tt and 1.13 at ff_hot. Faster select drivers did not help, because after the first 0.3 ns the settling follows vrefp's recovery through its 100 Ohm (77 mV of droop, about 0.35 ns time constant). Doubling the last select inverters gave 1.57 ns at ss_cold. Doubling every select stage gave 1.42 ns, but it doubled the load on d[5] and the edge reached the CDAC 80 ps later, so d[5] settled no earlier. That left 0.53 ns.
+- Fix: the comparator is clocked from the logic's tree. sar_logic passes clk on as clk_cmp, the tree builder drives that port from a leaf, and flow/constraint.sdc times the CDAC's 1.5 ns and the comparator's 2.0 ns from clk_cmp as a generated clock, one corner a session, so the tree is spent on both edges alike. The decision now enters the SAR register's logic at its end (dec chooses between two outcomes formed from registered signals), and dfrtn_1 is kept out of synthesis, so the register is rising-edge dfrtp flip-flops behind inverters of their own (0.92 ns clock-to-output and 0.36 ns setup at the slow corner, against 1.0 and 0.46). Bench flow gives +0.084 ns of setup slack (dec into d[1]) and +0.096 ns on d[5]. The steps one at a time are in doc/attempts.md.
 
 ## Switch resistance bench drove the row from about 1.0 V
 - Symptom: bench switches gave the charge and transfer switches, both 0.84 um, resistances up to 1.8 times apart, and its figures agreed with the model's DC sweep of the same row only at 1.0 V (ff_hot at 1.5 V: 2.7 kOhm against 6.2 kOhm).
@@ -206,3 +207,8 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: the first capacitance deck gave row-node parasitics of -67 fF.
 - Cause: the 1 kOhm input resistors went to the vcm pin, which sits behind 100 Ohm, so the 16 probe currents added on it and each input read about 4 kV.
 - Fix: the input resistors and the summing node's 1 MOhm go to the ideal side of the vcm source, as in the core bench.
+
+## Model's frames deck clocked apart from its windows
+- Symptom: doc/model.md says that the frames deck drives the phase generator with windows 0.95 ns after each clock edge, but in the deck they changed about 5 ns after a rising edge.
+- Cause: the deck's clock started at a literal 10 ns, kept from before the reset synchroniser, while its windows follow frame 0 at 14.05 ns from luzsum/directed.py.
+- Fix: the clock takes clock_start and clock_edge from the stimulus that the deck includes, as bench/column_fixture.sp does. At tt the phases measure 22.894 and 22.897 ns (22.863 and 22.875 before; the column bench reads 22.879 and 22.884), the buffer error at 0.78 V is 3.66 mV (3.23 before), model_agreement stays at 1 LSB, and the model's own code error on the directed set is 0.50 LSB (0.55 before) (`signoff sim signoff/luzsum.toml model --corner tt`, extracted core, 2026-12-20). The linearity record was rerun with the corrected parameters.
