@@ -97,11 +97,12 @@ crossed: build
 
 # The dashes keep a failed run from stopping the record. luzsum.mismatch lists every failed sample and then exits non-zero.
 MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 2
 mismatch: build
-	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ss_cold --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ss_cold
-	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ff_hot --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/offset_ff_hot
-	-$(SIGNOFF) sim signoff/luzsum.toml buffer_offset --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/buffer_offset_tt
-	-$(SIGNOFF) sim signoff/luzsum.toml comparator --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/comparator_tt
+	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ss_cold --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/offset_ss_cold
+	-$(SIGNOFF) sim signoff/luzsum.toml offset --corner ff_hot --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/offset_ff_hot
+	-$(SIGNOFF) sim signoff/luzsum.toml buffer_offset --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/buffer_offset_tt
+	-$(SIGNOFF) sim signoff/luzsum.toml comparator --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/comparator_tt
 	$(PYTHON) -m luzsum.mismatch --runs build/mismatch --samples $(MISMATCH_SAMPLES) --output doc/mismatch.md
 
 # Each corner's parameters come from its own model_fit run. The plot needs matplotlib.

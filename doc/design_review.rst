@@ -110,7 +110,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R18
      - The added core configuration, model bench, flow and faults would bring make test near 200 CPU-minutes, about 100 minutes on a two-core machine.
      - serious
-     - make test at most 180 CPU-minutes. The ripple and offset benches search in short processes from the expected turn outward (luzsum/search.py), each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench. make test in a clean clone took 153 CPU-minutes at commit 1225dd9 (226 before the searches changed), the ripple bench 44.9 of them and the offset bench 48.9, on a machine whose speed drifted by about 1.5 times between runs that day.
+     - make test at most 180 CPU-minutes. The ripple and offset benches search in short processes from the expected turn outward (luzsum/search.py), each offset step stops 2.2 ns after the MSB decision with a 0.5 ns largest step, and the README records the CPU of the whole run and of each bench. make test in a clean clone took 108 CPU-minutes at commit af19d03 (226 before the searches changed), the ripple bench 32.8 of them and the offset bench 32.3, on a machine whose speed drifted by about 1.5 times between runs that day (153 CPU-minutes at commit 1225dd9).
      - The README's CPU record from ``make test`` in a clean clone.
    * - A1
      - Clocking the comparator from the logic's tree (clk_cmp) moves its edge about 0.96 ns later at the slow Liberty corner. The column benches pass clk_cmp straight on, so they do not show that the comparator's 2.0 ns now ends that much later in the high half, nor whether a trial code or enable launched on the falling edge could reach the comparator before clk_cmp falls.

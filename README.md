@@ -23,28 +23,28 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
 Results
 -------
 
-The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-20 at commit 1225dd9 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml). Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics. The Source column says what each bench simulates. signoff's own netlist label reads "schematic" for the column rows, although each run's cells.spice holds mac_core as extracted by Magic, and core_mac_error is the extracted core alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
+The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-20 at commit af19d03 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml). Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics. The Source column says what each bench simulates. signoff's own netlist label reads "schematic" for the column rows, although each run's cells.spice holds mac_core as extracted by Magic, and core_mac_error is the extracted core alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|---|
-| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5158 | % | ff_hot | extracted core, other blocks schematic |
-| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2629 | % | tt | extracted core, other blocks schematic |
+| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5163 | % | ff_hot | extracted core, other blocks schematic |
+| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2623 | % | tt | extracted core, other blocks schematic |
 | code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
 | code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.9444 | LSB | tt | extracted core, other blocks schematic |
 | offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | -0.9234 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
 | supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.5625 | LSB | ss_cold | extracted core, other blocks schematic |
-| power | power from both supplies at 10 MS/s | at most 0.8 | 0.454 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.454 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
+| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4677 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
+| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4677 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
 | buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.48 | deg | ff_hot temp=-20 | schematic |
 | model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and schematics |
-| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2629 | % | tt | extracted core, other blocks schematic |
+| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2623 | % | tt | extracted core, other blocks schematic |
 | logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_reset | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus |
-| logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | -0.523 | ns | tt | routed logic, OpenROAD |
-| logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.162 | ns | tt | routed logic, OpenROAD |
+| logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.084 | ns | tt | routed logic, OpenROAD |
+| logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.16 | ns | tt | routed logic, OpenROAD |
 | logic_routing | violations left after detailed routing | at most 0 | 0 |  | tt | routed logic, OpenROAD |
-| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3742 | % | ff_hot | extracted core, other blocks schematic |
+| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3739 | % | ff_hot | extracted core, other blocks schematic |
 | code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
 | model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.9444 | LSB | ss_cold | model, parameters from schematic and extracted core |
 | core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4617 | % | ff_hot | extracted core |
@@ -162,22 +162,22 @@ Use
 | `make picture` | doc/plots/mac_core.png from the GDS |
 | `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 
-`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores, commit 1225dd9) took 1417 s of wall time and 153 CPU-minutes (9,002 s user, 190 s system), against the 180 CPU-minutes allowed. On a two-core machine that is about 80 minutes. The machine's speed drifted between runs: the same 121 offset steps took 33, 35 and 49 CPU-minutes of ngspice in three clean-clone runs that day, and the whole of make test 116, 134 and 153 CPU-minutes (the last two with the model fault added). The CPU of each bench in the last run:
+`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores, commit af19d03) took 1038 s of wall time and 108 CPU-minutes (6,291 s user, 157 s system), against the 180 CPU-minutes allowed. On a two-core machine that is about 55 minutes. The machine's speed drifts between runs: the same 121 offset steps took 32 to 49 CPU-minutes of ngspice in four clean-clone runs that day, and the whole of make test 108 to 153 CPU-minutes. The CPU of each bench in the last run:
 
 | Bench | In make test | CPU | Where it was read |
 |---|---|---|---|
-| offset | 30 samples at tt, 121 steps | 48.9 CPU-min of ngspice | the bench's own log |
-| ripple | 3 corners, 33 or 34 steps each | 44.9 CPU-min of ngspice (14.4 to 15.5 a corner) | the bench's own log |
-| column | 3 corners | 9.0 CPU-min at tt; the corners were not timed apart in make test | `signoff sim` column at tt, extracted core, 2026-12-20 |
-| model | tt, with the transistor column | 10.0 CPU-min of ngspice, Icarus and vvp | the bench's own log |
-| model_fit | 3 corners, and again under the buffer mirror fault | 4.1 CPU-min, twice | the bench's own log |
-| power | tt | 4.1 CPU-min | `signoff sim` power, 2026-12-20 |
-| flow | no corners | 2.7 CPU-min (240 s wall) | the flow's own log |
-| core | 3 corners | 1.7 CPU-min at tt | `signoff sim signoff/mac_core.toml core` at tt, 2026-12-20 |
+| offset | 30 samples at tt, 121 steps | 32.3 CPU-min of ngspice | the bench's own log |
+| ripple | 3 corners, 33 or 34 steps each | 32.8 CPU-min of ngspice (10.4 to 11.4 a corner) | the bench's own log |
+| column | 3 corners | 9.0 CPU-min at tt; the corners were not timed apart in make test | `signoff sim` column at tt, extracted core, an earlier run on 2026-12-20 |
+| model | tt, with the transistor column | 7.1 CPU-min of ngspice, Icarus and vvp | the bench's own log |
+| model_fit | 3 corners, and again under the buffer mirror fault | 2.8 CPU-min for the three corners | the bench's own log |
+| power | tt | 4.1 CPU-min | `signoff sim` power, an earlier run on 2026-12-20 |
+| flow | no corners | 2.2 CPU-min (182 s wall) | the flow's own log |
+| core | 3 corners | 1.7 CPU-min at tt | `signoff sim signoff/mac_core.toml core` at tt, an earlier run on 2026-12-20 |
 | buffer | 3 corners, 2 temperatures | 0.2 CPU-min | `signoff sim` buffer |
-| logic | no corners | 2 s of Icarus | the bench's own log |
-| DRC, LVS and extraction of mac_core | | 10 s wall | the CI log |
-| planted faults (buffer, model, logic, layout) | | 64 s wall | the CI log |
+| logic | no corners | 1.5 s of Icarus | the bench's own log |
+| DRC, LVS and extraction of mac_core | | 7 s wall | the CI log |
+| planted faults (buffer, model, logic, layout) | | 84 s wall | the CI log |
 
 The offset search and the ripple searches, one ngspice process a step on the extracted core, take most of it. Before the searches started from the expected turn (luzsum/search.py), the same run took 226 CPU-minutes, 104 of them in the offset search and 73 in the ripple bench.
 
