@@ -113,7 +113,7 @@ These runs are too long for CI. Each is a make target, and each record names its
 | doc/linearity.md | `make linearity` | the real-number model over 100,000 random frames at every corner |
 | doc/attempts.md | | targets still missed after three attempts |
 
-Mismatch at the outer corners (`make mismatch`, 30 samples, extracted core): column offset -0.40 to +1.34 LSB at ss_cold and -1.49 to +0.27 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB. Buffer offset -2.35 to +5.13 mV and comparator offset -2.68 to +2.42 mV at tt (schematic). No sample failed.
+Mismatch at the outer corners (`make mismatch` at commit 1792e78 on 2026-12-20, 30 samples, extracted core): column offset -0.37 to +1.37 LSB at ss_cold and -1.53 to +0.30 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB. Buffer offset -2.35 to +5.13 mV and comparator offset -2.68 to +2.42 mV at tt (schematic). No sample failed.
 
 At the crossed corners (`make crossed`) no block stopped working. The charge switch reads 28.0 kOhm at ss_rc_low against the plan's 20 kOhm, the buffer's loop gain misses the plan's 46 dB at every crossing (30.7 to 38.3 dB), and the comparator decides 2 mV in 1.99 ns at ss_hot_low against 2 ns.
 

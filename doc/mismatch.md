@@ -10,8 +10,8 @@ Sigma is the sample sigma. The values of each sample are in mismatch.csv beside 
 
 | Record | Corner | Samples | Failed | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Unit |
 |---|---|---|---|---|---|---|---|---|
-| column offset | ss_cold | 30 | 0 | 0.4687 | 0.2894 | -0.3995 | 1.337 | LSB |
-| column offset | ff_hot | 30 | 0 | -0.6094 | 0.2948 | -1.494 | 0.2749 | LSB |
+| column offset | ss_cold | 30 | 0 | 0.5 | 0.2884 | -0.3652 | 1.365 | LSB |
+| column offset | ff_hot | 30 | 0 | -0.6146 | 0.3041 | -1.527 | 0.2978 | LSB |
 | buffer offset | tt | 30 | 0 | 1.39 | 1.248 | -2.353 | 5.132 | mV |
 | comparator offset | tt | 30 | 0 | -0.1318 | 0.8505 | -2.683 | 2.42 | mV |
 
