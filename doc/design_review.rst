@@ -86,7 +86,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The ripple figure averaged codes over positions 0.25 LSB apart, while the phase sweep showed about 1 LSB of analog disturbance at the sample instant, so the 1 LSB limit was undecided.
      - serious
      - Bench ``ripple`` finds the thresholds of codes 4, 32 and 60 with and without the square wave rising at 50 ns, one short process a step, on a 1/16 LSB grid. The phase sweep put that edge level with one at 56.25 ns, and both bisected at every corner showed the 50 ns edge moving every threshold at least as far. The CDAC pfet wells moved to vrefp, which cut the supply's step on the buffer output from 10.3 to 2.7 mV at ss_cold.
-     - Bench ``ripple`` at every corner (row supply_ripple); ``make ripple-phases`` rerun on the final circuits (doc/ripple_phases/); ``make ripple-edges`` (doc/ripple_phases/edges.txt, 0.31 / 0.56 / 0.38 LSB at 50 ns against 0.13 / 0.19 / 0.19 LSB at 56.25 ns).
+     - Bench ``ripple`` at every corner (row supply_ripple); ``make ripple-phases`` rerun on the final circuits (doc/ripple_phases/, run at commit fe3ec25 with the comparator clocked through the logic; at ss_cold it puts 43.75 ns 0.003 LSB of disturbance above 50 ns, far under the bench's 1/16 LSB grid, so the bench keeps the 50 ns edge); ``make ripple-edges`` (doc/ripple_phases/edges.txt, 0.31 / 0.56 / 0.38 LSB at 50 ns against 0.13 / 0.19 / 0.19 LSB at 56.25 ns).
    * - R14
      - The offset search worked within 2.5 LSB of the ideal transition without checking its bracket, so a larger offset read as 2.34 LSB. The first-frame read had never been compared with a later frame.
      - serious
