@@ -9,8 +9,9 @@ class WaveformError(Exception):
     """The waveform file is missing, garbled or shorter than the measurement needs."""
 
 
-def columns(path, names, rows=1):
-    """{name: array} of the named vectors of a wrdata file, scale included; fails unless all are there and finite."""
+def columns(path, names, rows=1, scale=None):
+    """{name: array} of the named vectors of a wrdata file, scale included; fails unless all are there and
+    finite, and, when scale is given, unless the first column is that vector."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -19,8 +20,8 @@ def columns(path, names, rows=1):
         raise WaveformError(f"cannot read {path}: {error.strerror}") from None
     except ValueError as error:
         raise WaveformError(f"{path} is garbled: {error}") from None
-    if not header:
-        raise WaveformError(f"{path} has no header of vector names")
+    if not header or (scale is not None and header[0].lower() != scale):
+        raise WaveformError(f"{path} has no header of vector names" + (f" starting with {scale}" if scale else ""))
     if table.shape[0] < rows or table.shape[1] != len(header):
         raise WaveformError(f"{path} has {table.shape[1]} columns under {len(header)} names, in {table.shape[0]} rows")
     if not np.all(np.isfinite(table)):
@@ -34,7 +35,7 @@ def columns(path, names, rows=1):
 
 def read(path, names, until=None):
     """{name: array} with 'time' for the named vectors; fails unless all are there and span 0..until."""
-    table = columns(path, ["time", *names], rows=2)
+    table = columns(path, ["time", *names], rows=2, scale="time")
     time = table["time"]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time runs backwards")
