@@ -15,6 +15,10 @@ class PhaseError(Exception):
     """The phases of a frame are not in the order phi1, phi2, sample."""
 
 
+class VectorSetError(ValueError):
+    """The vector set lacks a frame that a figure needs."""
+
+
 def capacitances(netlist_text, cap_corner):
     (width, length), summing = kit.drawn_capacitors(netlist_text)
     unit = kit.mim_farads(width, length, cap_corner)
@@ -69,9 +73,12 @@ def figures(records, discard=1):
     kept = records[discard:]
     if not kept:
         raise ValueError("no frame is left after the discarded ones")
+    all_weights = [record["mac_error_pct"] for record in kept if record["all_weights"]]
+    if not all_weights:
+        raise VectorSetError("no frame after the discarded ones sets every weight, so all_weights_mac_error_pct cannot be measured")
     return {
         "mac_error_pct": max(record["mac_error_pct"] for record in kept),
-        "all_weights_mac_error_pct": max((record["mac_error_pct"] for record in kept if record["all_weights"]), default=0.0),
+        "all_weights_mac_error_pct": max(all_weights),
         "code_error_lsb": max(record["code_error_lsb"] for record in kept),
         "phi1_ns": min(record["phi1"] for record in kept) * 1e9,
         "phi2_ns": min(record["phi2"] for record in kept) * 1e9,
@@ -100,11 +107,12 @@ def main(argv=None):
         unit, summing = capacitances(args.netlist.read_text(), args.cap_corner)
         wave = waves.read(args.wave, SIGNALS)
         records = measure(wave, vectors, unit, summing)
+        found = figures(records)
     except (OSError, ValueError, waves.WaveformError, PhaseError) as error:
         print(f"column measurement failed: {error}", file=sys.stderr)
         return 1
     print(report(records))
-    for name, value in figures(records).items():
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -72,6 +72,24 @@ def test_all_weights_error_leaves_out_partly_weighted_frames(tmp_path):
     assert sum(record["all_weights"] for record in records[1:]) == 6
 
 
+def test_vector_set_without_an_all_weights_frame_fails(tmp_path):
+    partial = [vector for vector in VECTORS if not all(vector[1])]
+    path = column_waves.write(tmp_path / "wave.txt", partial, UNIT, SUMMING)
+    records = column.measure(waves.read(path, column.SIGNALS), partial, UNIT, SUMMING)
+    with pytest.raises(column.VectorSetError):
+        column.figures(records)
+
+
+def test_post_exits_nonzero_without_an_all_weights_frame(tmp_path, capsys):
+    partial = [vector for vector in VECTORS if not all(vector[1])]
+    vectors = tmp_path / "vectors.csv"
+    lines = (ROOT / "tests/cases/directed.csv").read_text().splitlines()
+    vectors.write_text("\n".join([lines[0]] + [line for line in lines[1:] if line.split(",")[1] != "1" * 16]) + "\n")
+    wave = column_waves.write(tmp_path / "wave.txt", partial, UNIT, SUMMING)
+    assert column.main(["--wave", str(wave), "--vectors", str(vectors), "--netlist", str(ROOT / "spice/mac_core.sp")]) == 1
+    assert "sets every weight" in capsys.readouterr().err
+
+
 def test_swapped_phases_fail(tmp_path):
     with pytest.raises(column.PhaseError):
         measured(tmp_path / "wave.txt", swap=True)
