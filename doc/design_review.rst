@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked concrete cases by hand. A second review of the plan followed, and its cases are entered below it as S1 and S2. The first cut and the revised plan were then reviewed again, which gave R12 to R18. A later change of the architecture, the comparator's clock taken from the logic's tree, was worked through against the same timing cases and is entered as A1. Every fix is in the circuits, logic or benches named here, and no limit was eased.
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who worked concrete cases by hand. A second review of the plan followed, and its cases are entered below it as S1 and S2. The first cut and the revised plan were then reviewed again, which gave R12 to R18. A later change of the architecture, the comparator's clock taken from the logic's tree, was worked through against the same timing cases and is entered as A1. A third review, of the built specification and of the plan for the drawn readout and the 3-bit mode, gave R19 to R25, and each of its rows whose part is not yet built names the part that will cover it. Every fix of a built part is in the circuits, logic or benches named here, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R7
      - A 10 MHz square wave locked to the frame has two edges 50 ns apart, so one phase cannot stress every sensitive instant, and integer codes hide shifts under 1 LSB.
      - serious
-     - Four input positions 0.25 LSB apart, straddling a threshold, at a low, a middle and a high code, without and with the wave at two phases.
-     - Bench ``ripple`` (row supply_ripple) at the two worst phases of ``make ripple-phases`` (doc/ripple_phases/, every corner): the square wave's edges at 56.25 ns and 6.25 ns after the frame start, both of which put an edge on the sample instant.
+     - Bench ``ripple`` bisects the thresholds of three levels (codes 4, 32 and 60) on a 1/16 LSB grid, one short process a step, without the square wave and with its rising edge 50 ns after the frame start. The shift of each threshold is the figure (R13).
+     - Bench ``ripple`` (row supply_ripple) at every corner; ``make ripple-phases`` (doc/ripple_phases/, every corner) and ``make ripple-edges`` (doc/ripple_phases/edges.txt, thresholds bisected with the edge at 50 and 56.25 ns), kept as records.
    * - R8
      - The CDAC truncates, but the budget assumed rounding, so one weight at 1.5 V (x = 35.05) read as code 33 was 2.05 LSB from x.
      - serious
@@ -117,3 +117,38 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - serious
      - flow/constraint.sdc makes clk_cmp a generated clock on its port once the tree is built. dec's 2.0 ns and the CDAC's 1.5 ns count from it, d and en keep their check against its falling edge, and each Liberty corner is timed in a session of its own. The decision enters the SAR register's logic at its end, and the register uses rising-edge flip-flops behind inverters (dfrtn_1 kept out). The comparator's enable gate and the CDAC see the same edges as before, one tree later.
      - Bench ``flow`` (logic_setup_slack +0.084 ns, dec into d[1]; logic_hold_slack 0.160 ns; the falling-edge check is met by 0.234 ns on en at the fast corner); bench ``logic`` (clk_cmp follows clk at every check, and the reset test counts it among the outputs); the column, ripple and offset benches, whose comparator is clocked through sar_logic.
+   * - R19
+     - With mode3 low, the 3-bit hardware still loads the summing node. The 32 lower-bit transfer switches with their dummies (0.42 um, the kit's least, so not half-size) and the extension switch add about 26 fF to Cp, or about 100 fF if a dummy's channel stays on. That is 3.5 to 13.5% of the 740 fF against a ratio held to 1%, and at 100 fF the full-scale frame reads 1.2178 V against 1.2222 V, 0.99% of full scale at tt.
+     - blocking
+     - The lower bits' dummies are gated off while mode3 is low, and the summing plate gives the added Cp back. The 1-bit core then counts as redrawn, and every 1-bit row is rerun on it.
+     - Not yet built. The 3-bit mode will be covered by the 1-bit rows on the redrawn core at every corner and by the core bench's ratio in both modes.
+   * - R20
+     - The lower bits' switches cannot scale below 0.42 um, so in 3-bit mode three switches a row inject onto 3.5 pF, 1.7 times the 1-bit charge per farad. A 25 fF unit has twice the edge share of a 100 fF unit, so with every node trimmed at tt the lower-bit nodes drift from b2's at ff_hot (+0.19% on a frame of lower bits alone), and the 3-bit budget sums to about 1.07%.
+     - serious
+     - Lower-bit transfer switches of 0.84 um with 0.42 um dummies and balanced NMOS and PMOS charge, lower-bit trims centred on their corner spread, and a 3-bit budget that closes at 0.6% on the schematic before drawing.
+     - Not yet built. The 3-bit mode will be covered by mac_error_3b at every corner on the extracted core and by the core bench's ratio of every node at every corner.
+   * - R21
+     - An ideal that gated only Csum by mode3 gives 1.2917 V (x = 69.3) with mode3 low and every bit set at 1.5 V, where the circuit reads 1.2222 V. No bench set the lower-bit pins with mode3 low, so mode3 left out of the lower bits' gating would read 15.6% of full scale off and still pass.
+     - serious
+     - The ideal counts the lower bits only while mode3 is high, and every 1-bit bench drives the lower-bit pins high.
+     - Not yet built. The 3-bit mode will be covered by the 1-bit rows with the lower-bit pins high and by a planted fault of the mode's gating.
+   * - R22
+     - cdac_settling is locked at 1.5 ns and the schematic reads 1.47 ns at ss_cold. Each drawn unit's met3 square adds about 0.4 fF to its bottom plate (13 fF on the MSB island), which the kit's MIM model does not hold, and the gain unit adds 0.6%, so the drawn CDAC would settle in 1.57 to 1.60 ns.
+     - blocking
+     - Before drawing, the schematic with the gain unit and 0.4 fF a unit on the bottom plates settles in 1.3 ns or less at ss_cold, and the CDAC's settling is recorded at ss, 1.62 V and 100 C with the crossed corners.
+     - Not yet built. The drawn readout will be covered by cdac_settling on the drawn CDAC at every corner and by the crossed-corner record.
+   * - R23
+     - make test took 176.5 CPU-minutes on a slow day against 180. The drawn readout, four block configurations and the 3-bit rows with their model agreement bring it to at least 237. Each finger of a drawn switch extracts as a device of its own, so a CDAC drawn one switch per unit would carry about 800 devices where the schematic has about 60 multiplied ones.
+     - blocking
+     - A scaled budget (make test's CPU times 1.6 over the core bench's CPU at tt in the same run) of 80 CPU-minutes after the savings, 100 with the readout drawn and 110 with the 3-bit mode. Savings come before anything is added, the 3-bit frames share the 1-bit transients, each fault aims at the shortest bench, and every new part is a measured line. Each bit's CDAC switches are drawn as a few wide fingers.
+     - The README's CPU record from ``make test`` with its scaled CPU. The CDAC's fingers are part of the drawn readout, not yet built.
+   * - R24
+     - The directed set reads 1.11 LSB at ss_cold, but the model over 100,000 random frames reads 0.88 / 1.54 / 1.36 LSB at tt / ss_cold / ff_hot. The five-transistor buffer loses 1.1 / 1.7 / 0.6% of the swing from vcm and the readout's offset sits at -0.06 / +0.56 / -0.69 LSB, so with the mismatch record's 3 sigma on top a part at an outer corner misses 2 LSB on vectors that the directed set does not hold.
+     - serious
+     - A gain unit of g units in the CDAC, so that the conversion gain from the buffer output is (64 + g) / 64 with g about 0.75, and each corner's offset traced and reduced in its circuit. The aim is a worst code error of at most 1.0 LSB over the model's random frames at every corner. The model takes g, measured at the corner by the comparator search with a second trial code (doc/model.md).
+     - ``make linearity`` at every corner (doc/linearity.md); the stretch row code_error_margin on the directed set; the mismatch record at ss_cold and ff_hot (doc/mismatch.md).
+   * - R25
+     - all_weights_mac_error_pct fell back to 0 when a vector set held no frame with every weight set, so a set of frames without one printed 'met: 0 %'. A figure that could not be measured passed.
+     - serious
+     - The column measurement fails with a plain message and exits non-zero when no frame after the discarded one sets every weight.
+     - tests/test_column_measure.py (a vector set without such a frame fails, and the measurement exits non-zero).
