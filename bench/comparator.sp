@@ -37,29 +37,9 @@ xcomparator inp inn clk en dec vdda 0 comparator
 cbridge dec 0 5f
 
 * IN THE COLUMN
-* The second comparator sees the column's own source impedances: the top plate
-* through the CDAC, bottom plates on the references with the MSB trial set, and
-* the replica through its array. It has its own supply, so the power above is the
-* plain case's alone.
-vcolumnsupply columnsupply 0 {vdd}
-rcolumnsupply columnsupply vdda_column 1
-rcolumnreference reference vcm_column 100
-vrefp refpsource 0 1.25
-rrefp refpsource vrefp 100
-vrefn refnsource 0 0.75
-rrefn refnsource vrefn 100
-rcolumnclock clocksource clk_column 50
-rcolumnenable enablesource en_column 1k
-rcolumntrack tracksource track_column 50
-vmsb msbsource 0 pulse(0 {vdd} 57n 100p 100p 42.7n 100n)
-rmsb msbsource msb 50
-rlow 0 low 50
-vcolumnsearch searched_column reference dc 0
-vcolumnstep stepped_column searched_column pwl(0 0 100n 0 101n 0 200n 0 201n 0)
-rbuffered stepped_column buffered 100
-xcdac buffered vcm_column vrefp vrefn track_column low low low low low msb top replica vdda_column 0 cdac
-xcolumncomparator top replica clk_column en_column dec_column vdda_column 0 comparator
-ccolumnbridge dec_column 0 5f
+* The second comparator, fed through the CDAC and the replica array.
+.param msb_delay=57n msb_width=42.7n msb_period=100n
+.include $ROOT/bench/comparator_column.sp
 
 .control
 set num_threads=1

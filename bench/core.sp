@@ -45,38 +45,7 @@ xdut in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + phi1 phi2 rstc rstcb rstf rstfb vcm sum vdda 0 mac_core
 
-* LOAD: BUFFER AND CDAC TRACKING IT
-ibias 0 ibias 10u
-rbias ibias 0 1meg
-xbuffer sum vbuf vbuf ibias vdda 0 buffer
-vtrack track_source 0 {vdd}
-rtrack track_source track 50
-vbits bits_source 0 0
-rbits bits_source bits 50
-xcdac vbuf vcm vrefp vrefn track bits bits bits bits bits bits top rep vdda 0 cdac
-
-* AC PROBES
-* A 1 A current at 1 MHz into the summing node or every input (weights set),
-* 1 MOhm to vcm
-* biasing the summing node while the resets are open.
-isum 0 sum dc 0 ac {probe==1 ? 1 : 0}
-rprobe sum vcm {probe==1 ? 1e6 : 1e12}
-iin0 0 in0 dc 0 ac {probe>=2 ? 1 : 0}
-iin1 0 in1 dc 0 ac {probe>=2 ? 1 : 0}
-iin2 0 in2 dc 0 ac {probe>=2 ? 1 : 0}
-iin3 0 in3 dc 0 ac {probe>=2 ? 1 : 0}
-iin4 0 in4 dc 0 ac {probe>=2 ? 1 : 0}
-iin5 0 in5 dc 0 ac {probe>=2 ? 1 : 0}
-iin6 0 in6 dc 0 ac {probe>=2 ? 1 : 0}
-iin7 0 in7 dc 0 ac {probe>=2 ? 1 : 0}
-iin8 0 in8 dc 0 ac {probe>=2 ? 1 : 0}
-iin9 0 in9 dc 0 ac {probe>=2 ? 1 : 0}
-iin10 0 in10 dc 0 ac {probe>=2 ? 1 : 0}
-iin11 0 in11 dc 0 ac {probe>=2 ? 1 : 0}
-iin12 0 in12 dc 0 ac {probe>=2 ? 1 : 0}
-iin13 0 in13 dc 0 ac {probe>=2 ? 1 : 0}
-iin14 0 in14 dc 0 ac {probe>=2 ? 1 : 0}
-iin15 0 in15 dc 0 ac {probe>=2 ? 1 : 0}
+.include $ROOT/bench/core_load.sp
 
 .control
 set num_threads=1

@@ -1,14 +1,7 @@
 luzsum row switches, resistance over the input range
 .include $ROOT/spice/mac_core.sp
+.include $ROOT/bench/row_drive.sp
 
-vdda vdda 0 {vdd}
-vlevel level 0 1.0
-* 10 mV across the row with both switches closed
-* A fifth number on an E line is read as a polynomial, so the drop is a source of its own.
-ein in_level 0 level 0 1.0
-vdrop in in_level 10m
-esum sum 0 level 0 1.0
-vsense in drive 0
 xrow drive vdda vdda vdda sum vdda 0 mac_row
 
 .control

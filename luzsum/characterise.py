@@ -10,6 +10,7 @@ import numpy as np
 
 from . import column, core, directed, model, search, transfer, waves
 
+BENCH = Path(__file__).resolve().parents[1] / "bench"
 ROWS = directed.ROWS
 CYCLE_NS = directed.CYCLE_NS
 # The column's logic outputs follow the clock edge by about 0.95 ns (d_cosim's delay in and out).
@@ -24,7 +25,6 @@ BEFORE_OPENING_NS = 0.3     # row node read this long before phi1 falls
 
 # SWITCHES
 SWITCH_LEVELS = (0.5, 1.5, 0.05)
-SWITCH_DRIVE_VOLTS = 0.01
 
 # COMPARATOR SEARCH
 # The buffered input is stepped against vcm with the MSB trial set, so the CDAC sits at vcm.
@@ -90,16 +90,16 @@ def header_lines(title, header, netlist):
 
 # SWITCHES
 def switches_deck(header, netlist, node):
-    """Row 0 with both switches closed, driven 10 mV above a summing node held at each level."""
+    """Row 0 of the core with both switches closed, in the switches bench's row drive."""
     low, high, step = SWITCH_LEVELS
     others = "\n".join(f"vin{row} in{row} vcm 0" for row in range(1, ROWS))
-    inputs = " ".join(f"in{row}" for row in range(ROWS))
+    inputs = " ".join(["drive"] + [f"in{row}" for row in range(1, ROWS)])
     weights = " ".join(["vdda"] + ["0"] * (ROWS - 1))
-    return header_lines("luzsum model characterisation, row switch resistance", header, netlist) + supplies(bias=False) + f"""
+    return header_lines("luzsum model characterisation, row switch resistance", header, netlist) + f"""
+.include {BENCH / 'row_drive.sp'}
+
 * ROW 0 CLOSED
-vlevel sum 0 1.0
-vdrive drive sum {SWITCH_DRIVE_VOLTS}
-vsense drive in0 0
+vcm vcm 0 1.0
 {others}
 xcore {inputs} {weights} vdda vdda 0 vdda 0 vdda vcm sum vdda 0 mac_core
 
@@ -108,10 +108,10 @@ set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-save v(in0) v({node}) v(sum) i(vsense)
+save v(in) v({node}) v(sum) i(vsense)
 dc vlevel {low} {high} {step}
 let level = v(sum)
-let charge_ohms = (v(in0) - v({node})) / i(vsense)
+let charge_ohms = (v(in) - v({node})) / i(vsense)
 let transfer_ohms = (v({node}) - v(sum)) / i(vsense)
 wrdata switches.txt level charge_ohms transfer_ohms
 .endc
@@ -137,31 +137,23 @@ def switch_resistance(table):
 
 # CAPACITANCE
 def capacitance_deck(header, netlist, nodes):
-    """The core probed at 1 MHz with the buffer and CDAC on its summing node, as the core bench does:
-    the summing node with every switch open, then every input with the charge switches closed and open.
-    Sources are altered between the AC runs, so the netlist is expanded once."""
+    """The core probed at 1 MHz with the core bench's load and probes: the summing node with every
+    switch open, then every input with the charge switches closed and open. Sources are altered
+    between the AC runs, so the netlist is expanded once."""
     inputs = "\n".join(f"rin{row} in{row} vcm_source 1k" for row in range(ROWS))
-    probes = "\n".join(f"iin{row} 0 in{row} dc 0 ac 0" for row in range(ROWS))
     weights = " ".join(["weights"] * ROWS)
     sum_nodes = " ".join(f"v({node})" for node in nodes)
     input_nodes = " ".join(f"v(in{row})" for row in range(ROWS))
     to_inputs = "\n".join(f"alter iin{row} acmag=1" for row in range(ROWS))
-    return header_lines("luzsum model characterisation, summing-node and row-node capacitance", header, netlist) + supplies() + f"""
+    return header_lines("luzsum model characterisation, summing-node and row-node capacitance", header, netlist) + supplies(bias=False) + f"""
 * CORE
 {inputs}
 vweights weights 0 0
 vphi1 phi1 0 0
 xcore {ports('in')} {weights} phi1 0 0 vdda 0 vdda vcm sum vdda 0 mac_core
-rprobe sum vcm_source 1meg
 
-* LOAD
-xbuffer sum buffered buffered ibias vdda 0 buffer
-vtrack track 0 {{vddd}}
-xcdac buffered vcm vrefp vrefn track low low low low low low top replica vdda 0 cdac
-
-* PROBES
-isum 0 sum dc 0 ac 1
-{probes}
+.param probe=1
+.include {BENCH / 'core_load.sp'}
 
 .control
 set num_threads=1
@@ -175,6 +167,7 @@ set level = "$&supply"
 ac lin 1 1meg 1meg
 wrdata core_sum.txt v(sum) {sum_nodes}
 alter isum acmag=0
+alter rprobe 1e12
 {to_inputs}
 alter vweights dc=$level
 alter vphi1 dc=$level
@@ -305,41 +298,32 @@ def buffer_error(records):
 
 # COMPARATOR
 def comparator_deck(header, netlist, offset_mv):
-    """The column's comparator and CDAC, the buffered input offset_mv above vcm, up to the MSB decision."""
+    """The comparator bench's column case, the buffered input offset_mv above vcm, up to the MSB decision."""
     edge = DECISION_EDGE_NS
     stop = edge + DECISION_READ_NS
     track_fall = edge - CYCLE_NS + LOGIC_DELAY_NS
     msb_rise = edge - CYCLE_NS / 2 + LOGIC_DELAY_NS
-    return header_lines("luzsum model characterisation, comparator in the column", header, netlist) + supplies(bias=False) + f"""
+    return header_lines("luzsum model characterisation, comparator in the column", header, netlist) + f"""
 * CLOCK, TRACK, MSB AND ENABLE
 * Track, the MSB trial and enable follow the clock edges by the logic's delay, as in the column.
-vclk clk_source 0 pulse(0 {{vdd}} {CYCLE_NS}n 0.1n 0.1n 3.025n {CYCLE_NS}n)
-rclk clk_source clk 50
-vtrack track_source 0 pwl(0 {{vdd}} {track_fall:.4f}n {{vdd}} {track_fall + LOGIC_EDGE_NS:.4f}n 0)
-rtrack track_source track 50
-vmsb msb_source 0 pwl(0 0 {msb_rise:.4f}n 0 {msb_rise + LOGIC_EDGE_NS:.4f}n {{vdd}})
-rmsb msb_source msb 50
-ven en 0 pwl(0 0 {msb_rise:.4f}n 0 {msb_rise + LOGIC_EDGE_NS:.4f}n {{vdd}})
-
-* BUFFERED INPUT
-vbuffered buffered_source vcm_source dc {offset_mv / 1000:.7f}
-rbuffered buffered_source buffered 100
-
-* CDAC AND COMPARATOR
-xcdac buffered vcm vrefp vrefn track low low low low low msb top replica vdda 0 cdac
-xcomparator top replica clk en dec vdda 0 comparator
-cdec dec 0 5f
+vreference reference 0 1.0
+vclock clocksource 0 pulse(0 {{vdd}} {CYCLE_NS}n 0.1n 0.1n 3.025n {CYCLE_NS}n)
+vtrack tracksource 0 pwl(0 {{vdd}} {track_fall:.4f}n {{vdd}} {track_fall + LOGIC_EDGE_NS:.4f}n 0)
+venable enablesource 0 pwl(0 0 {msb_rise:.4f}n 0 {msb_rise + LOGIC_EDGE_NS:.4f}n {{vdd}})
+.param msb_delay={msb_rise:.4f}n msb_width={stop:.4f}n msb_period={2 * stop:.4f}n
+.include {BENCH / 'comparator_column.sp'}
 
 .control
 set num_threads=1
 set norefvalue
 set wr_singlescale
 set wr_vecnames
-save top replica dec vdda
+save top replica dec_column vdda_column
+alter vcolumnsearch dc={offset_mv / 1000:.7f}
 tran 5p {stop:.4f}n 0 20p
 let difference = v(top) - v(replica)
-let decision = v(dec)
-let supply = v(vdda)
+let decision = v(dec_column)
+let supply = v(vdda_column)
 wrdata comparator.txt difference decision supply
 .endc
 .end
