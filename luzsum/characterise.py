@@ -28,7 +28,11 @@ SWITCH_LEVELS = (0.5, 1.5, 0.05)
 
 # COMPARATOR SEARCH
 # The buffered input is stepped against vcm with the MSB trial set, so the CDAC sits at vcm.
-# The search runs on a 1/4 mV grid from 0 outward to 16 mV.
+# The search runs on a 1/4 mV grid from 0 outward to 16 mV. Its slope is alpha (1 + g/64),
+# and the LSB trial beside the MSB at the buffered input's first step gives alpha alone.
+MSB_TRIAL = 32
+LSB_TRIAL = 33
+GAIN_UNITS_SPAN = 8.0
 SEARCH_FIRST_MV = 1.0
 SEARCH_SPAN_MV = 16.0
 SEARCH_WIDTH_MV = 0.25
@@ -297,8 +301,27 @@ def buffer_error(records):
 
 
 # COMPARATOR
-def comparator_deck(header, netlist, offset_mv):
-    """The comparator bench's column case, the buffered input offset_mv above vcm, up to the MSB decision."""
+def column_case(trial=MSB_TRIAL):
+    """The comparator bench's column case with the CDAC at the trial code, MSB_TRIAL as the bench has it
+    or LSB_TRIAL with d0 on the MSB's drive as well."""
+    path = BENCH / "comparator_column.sp"
+    text = path.read_text()
+    lines = [line for line in text.splitlines() if line.split()[:1] == ["xcdac"]]
+    if len(lines) != 1:
+        raise CharacterisationError(f"{path} must hold one xcdac line, not {len(lines)}")
+    fields = lines[0].split()
+    if fields[6:12] != ["low"] * 5 + ["msb"]:
+        raise CharacterisationError(f"{path} no longer sets the MSB trial alone: {lines[0]}")
+    if trial == LSB_TRIAL:
+        fields[6] = "msb"
+    elif trial != MSB_TRIAL:
+        raise CharacterisationError(f"trial code {trial} is not one the search runs")
+    return text.replace(lines[0], " ".join(fields))
+
+
+def comparator_deck(header, netlist, offset_mv, trial=MSB_TRIAL):
+    """The comparator bench's column case at the trial code, the buffered input offset_mv above vcm,
+    up to the first decision."""
     edge = DECISION_EDGE_NS
     stop = edge + DECISION_READ_NS
     track_fall = edge - CYCLE_NS + LOGIC_DELAY_NS
@@ -311,7 +334,9 @@ vclock clocksource 0 pulse(0 {{vdd}} {CYCLE_NS}n 0.1n 0.1n 3.025n {CYCLE_NS}n)
 vtrack tracksource 0 pwl(0 {{vdd}} {track_fall:.4f}n {{vdd}} {track_fall + LOGIC_EDGE_NS:.4f}n 0)
 venable enablesource 0 pwl(0 0 {msb_rise:.4f}n 0 {msb_rise + LOGIC_EDGE_NS:.4f}n {{vdd}})
 .param msb_delay={msb_rise:.4f}n msb_width={stop:.4f}n msb_period={2 * stop:.4f}n
-.include {BENCH / 'comparator_column.sp'}
+
+* From {BENCH / 'comparator_column.sp'} at trial code {trial}
+{column_case(trial)}
 
 .control
 set num_threads=1
@@ -342,34 +367,46 @@ def comparator_step(wave):
 
 
 def comparator_fit(steps, bracket):
-    """(alpha, pedestal, vcmp) from the search's steps {offset_mv: (difference, dec)} and its final bracket.
+    """(slope, pedestal, vcmp) from the search's steps {offset_mv: (difference, dec)} and its final bracket.
 
-    top - replica = alpha (vcm - buffered) + pedestal with the MSB trial set; vcmp is the difference at
+    top - replica = slope (vcm - buffered) + pedestal with the MSB trial set; vcmp is the difference at
     which dec turns, the mean of the differences read at the two ends of the bracket."""
     if len(steps) < 2:
         raise CharacterisationError("the comparator search took fewer than two steps")
     offsets = sorted(steps)
     intercept, slope = fit_line([value / 1000 for value in offsets], [steps[value][0] for value in offsets])
-    alpha = -slope
-    if not 0.5 < alpha < 1.0:
-        raise CharacterisationError(f"top-plate gain {alpha:.3f} is not a CDAC's attenuation")
+    if not 0.5 < -slope < 1.5:
+        raise CharacterisationError(f"top-plate gain {-slope:.3f} from the buffered input is not a CDAC's")
     low, high = bracket
     if low not in steps or high not in steps:
         raise CharacterisationError("the bracket's ends were not both run")
     if not steps[low][1] or steps[high][1]:
         raise CharacterisationError("dec is not high below the bracket and low above it")
     vcmp = (steps[low][0] + steps[high][0]) / 2
-    return alpha, intercept, vcmp
+    return -slope, intercept, vcmp
+
+
+def gain_units(slope, msb_difference, lsb_difference):
+    """(alpha, g): alpha from the LSB trial's step at one buffered level, and g from the buffered
+    input's slope alpha (1 + g/64)."""
+    alpha = (lsb_difference - msb_difference) / transfer.LSB
+    if not 0.5 < alpha < 1.0:
+        raise CharacterisationError(f"top-plate gain {alpha:.3f} from the LSB trial is not a CDAC's attenuation")
+    g = model.UNITS * (slope / alpha - 1)
+    if abs(g) > GAIN_UNITS_SPAN:
+        raise CharacterisationError(f"gain unit of {g:.2f} units lies beyond {GAIN_UNITS_SPAN:g}")
+    return alpha, g
 
 
 def search_comparator(simulate, log=print):
-    """Search of the buffered offset at which the MSB decision turns; simulate(offset_mv) gives
-    (top minus replica, dec high) of one step."""
+    """(alpha, g, pedestal, vcmp): the search of the buffered offset at which the MSB decision turns, and
+    the LSB trial at the first step's offset; simulate(offset_mv, trial) gives (top minus replica, dec high)
+    of one step."""
     steps = {}
 
     def step(offset_mv):
         key = round(offset_mv, 6)
-        steps[key] = simulate(key)
+        steps[key] = simulate(key, MSB_TRIAL)
         log(f"comparator at {key:+.4f} mV: top - replica {steps[key][0] * 1e3:+.4f} mV, dec {'high' if steps[key][1] else 'low'}")
         return not steps[key][1]
 
@@ -377,12 +414,16 @@ def search_comparator(simulate, log=print):
         low, high = search.turn(step, 0.0, SEARCH_FIRST_MV, SEARCH_SPAN_MV, SEARCH_WIDTH_MV)
     except search.BracketError as error:
         raise CharacterisationError(f"comparator search: {error}") from None
-    return comparator_fit(steps, (round(low, 6), round(high, 6)))
+    slope, pedestal, vcmp = comparator_fit(steps, (round(low, 6), round(high, 6)))
+    lsb_difference, _ = simulate(0.0, LSB_TRIAL)
+    log(f"comparator at +0.0000 mV, trial {LSB_TRIAL}: top - replica {lsb_difference * 1e3:+.4f} mV")
+    alpha, g = gain_units(slope, steps[0.0][0], lsb_difference)
+    return alpha, g, pedestal, vcmp
 
 
-def simulate_comparator(folder, header, netlist, offset_mv):
-    place = folder / f"comparator_{offset_mv:+.4f}mV"
-    run(place, "comparator", comparator_deck(header, netlist, offset_mv))
+def simulate_comparator(folder, header, netlist, offset_mv, trial=MSB_TRIAL):
+    place = folder / (f"comparator_{offset_mv:+.4f}mV" + ("" if trial == MSB_TRIAL else f"_trial{trial}"))
+    run(place, "comparator", comparator_deck(header, netlist, offset_mv, trial))
     return comparator_step(read_table(place / "comparator.txt", ["time", "difference", "decision", "supply"]))
 
 
@@ -406,18 +447,19 @@ def characterise(folder, header, netlist, unit_farads, sum_farads, workers=2, lo
         probes = [core.read_phasors(folder / "capacitance" / name, count)
                   for name, count in (("core_sum.txt", ROWS + 1), ("core_on.txt", ROWS), ("core_off.txt", ROWS))]
         cp, cx, _ = core.capacitances(*probes, unit_farads, sum_farads)
-        comparator = search_comparator(lambda offset_mv: simulate_comparator(folder / "comparator", header, netlist, offset_mv), log)
+        comparator = search_comparator(
+            lambda offset_mv, trial: simulate_comparator(folder / "comparator", header, netlist, offset_mv, trial), log)
         return resistance, cp, cx, comparator
 
     # The frames deck takes as long as the rest together, so with two workers it runs beside them.
     if workers >= 2:
         with ThreadPoolExecutor(1) as pool:
             frames_job = pool.submit(frames)
-            (ron_c, ron_t), cp, cx, (alpha, pedestal, vcmp) = others()
+            (ron_c, ron_t), cp, cx, (alpha, g, pedestal, vcmp) = others()
             records = frames_job.result()
     else:
         records = frames()
-        (ron_c, ron_t), cp, cx, (alpha, pedestal, vcmp) = others()
+        (ron_c, ron_t), cp, cx, (alpha, g, pedestal, vcmp) = others()
 
     cx_mean = sum(cx) / len(cx)
     q0, q1 = injection(records, unit_farads)
@@ -430,7 +472,7 @@ def characterise(folder, header, netlist, unit_farads, sum_farads, workers=2, lo
     }
     parameters |= {f"buffer_level{index}": level for index, (level, _) in enumerate(levels)}
     parameters |= {f"buffer_error{index}": error for index, (_, error) in enumerate(levels)}
-    parameters |= {"alpha": alpha, "pedestal": pedestal, "vcmp": vcmp}
+    parameters |= {"alpha": alpha, "g": g, "pedestal": pedestal, "vcmp": vcmp}
     qt0, qt1 = transfer_charge(records, parameters)
     parameters |= {"qt0": qt0, "qt1": qt1}
     for name, value in parameters.items():

@@ -12,12 +12,13 @@ SOURCES = [ROOT / "rtl/sar_logic.sv", ROOT / "model/column_model.sv", ROOT / "mo
 TOP = "column_bench"
 
 ROWS = directed.ROWS
+UNITS = 2**transfer.BITS    # CDAC units beside the gain unit
 SOURCE_OHMS = 1e3
 LEVELS = 3
 PARAMETERS = (
     "cu", "csum", "cx", "cp", "ron_c", "ron_t", "t1", "t2", "q0", "q1", "qt0", "qt1",
     *[f"buffer_level{index}" for index in range(LEVELS)], *[f"buffer_error{index}" for index in range(LEVELS)],
-    "alpha", "pedestal", "vcmp",
+    "alpha", "g", "pedestal", "vcmp",
 )
 POSITIVE = ("cu", "csum", "cx", "cp", "ron_c", "ron_t", "t1", "t2", "alpha")
 
@@ -77,6 +78,8 @@ def check_parameters(parameters):
     levels = [parameters[f"buffer_level{index}"] for index in range(LEVELS)]
     if any(high <= low for low, high in zip(levels, levels[1:])):
         raise ParameterError("buffer levels must rise")
+    if 1 + parameters["g"] / UNITS <= 0:
+        raise ParameterError(f"gain unit g = {parameters['g']:g} leaves no conversion gain")
 
 
 # EQUATIONS
@@ -129,9 +132,16 @@ def trial_volts(code):
     return transfer.VREFN + code * (transfer.VREFP - transfer.VREFN) / 2**transfer.BITS
 
 
+def top_minus_replica(code, buffered, p):
+    """Top plate less replica for a trial code. The 64 units and the gain unit of g units sample the
+    buffer output, and the gain unit returns to vcm for the conversion."""
+    sampled = transfer.VCM + (1 + p["g"] / UNITS) * (buffered - transfer.VCM)
+    return p["alpha"] * (trial_volts(code) - sampled) + p["pedestal"]
+
+
 def decide(code, buffered, p):
     """Comparator output for a trial code: top plate above replica by more than its offset."""
-    return p["alpha"] * (trial_volts(code) - buffered) + p["pedestal"] > p["vcmp"]
+    return top_minus_replica(code, buffered, p) > p["vcmp"]
 
 
 def convert(buffered, p):

@@ -14,6 +14,8 @@ module column_model (
 
     localparam int  ROWS        = 16;
     localparam int  LEVELS      = 3;
+    localparam int  UNITS       = 64;       // CDAC units beside the gain unit
+    localparam int  NAMES       = 22;
     localparam real SOURCE_OHMS = 1.0e3;    // bench input source
     localparam real VCM         = 1.0;
     localparam real VREFP       = 1.25;
@@ -33,6 +35,7 @@ module column_model (
     real buffer_level [0:LEVELS-1];
     real buffer_error [0:LEVELS-1];
     real alpha;                  // top-plate attenuation of the CDAC
+    real g;                      // gain unit, in CDAC units
     real pedestal;               // top minus replica with the trial equal to the sample (V)
     real vcmp;                   // comparator trip, top minus replica (V)
     bit  loaded = 1'b0;
@@ -55,14 +58,14 @@ module column_model (
     // PARAMETER FILE
     // One "name value" pair a line in SI units; lines starting with '#' are comments. Every
     // parameter must be given exactly once, since a default would hide a failed characterisation.
-    string names [0:20] = '{
+    string names [0:NAMES-1] = '{
         "cu", "csum", "cx", "cp", "ron_c", "ron_t", "t1", "t2", "q0", "q1", "qt0", "qt1",
         "buffer_level0", "buffer_level1", "buffer_level2", "buffer_error0", "buffer_error1", "buffer_error2",
-        "alpha", "pedestal", "vcmp"
+        "alpha", "pedestal", "vcmp", "g"
     };
 
     function automatic int parameter_index(string name);
-        for (int index = 0; index < 21; index++)
+        for (int index = 0; index < NAMES; index++)
             if (name == names[index])
                 return index;
         return -1;
@@ -72,8 +75,8 @@ module column_model (
         int          file, fields, index;
         string       line, name;
         real         value;
-        real         values [0:20];
-        logic [20:0] seen = '0;
+        real              values [0:NAMES-1];
+        logic [NAMES-1:0] seen = '0;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -116,11 +119,14 @@ module column_model (
         alpha = values[18];
         pedestal = values[19];
         vcmp = values[20];
+        g = values[21];
 
         if (cu <= 0 || csum <= 0 || cx <= 0 || cp <= 0 || ron_c <= 0 || ron_t <= 0 || t1 <= 0 || t2 <= 0 || alpha <= 0)
             $fatal(1, "column_model: %s: a capacitance, resistance, time or gain is not positive", path);
         if (buffer_level[1] <= buffer_level[0] || buffer_level[2] <= buffer_level[1])
             $fatal(1, "column_model: %s: buffer levels must rise", path);
+        if (1.0 + g / UNITS <= 0)
+            $fatal(1, "column_model: %s: gain unit g leaves no conversion gain", path);
         loaded = 1'b1;
     endtask
 
@@ -194,9 +200,10 @@ module column_model (
     end
 
     // COMPARATOR
+    // The units and the gain unit sample vbuf; the gain unit returns to vcm for the conversion.
     always @(posedge clk)
         if (en) begin
-            difference = alpha * (VREFN + d * (VREFP - VREFN) / 64.0 - vbuf) + pedestal;
+            difference = alpha * (VREFN + d * (VREFP - VREFN) / UNITS - (VCM + (1.0 + g / UNITS) * (vbuf - VCM))) + pedestal;
             dec <= difference > vcmp;
         end
 

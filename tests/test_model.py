@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,7 @@ def parameters(**changes):
         "t1": 22.9e-9, "t2": 22.9e-9, "q0": -1.04e-15, "q1": 1.17e-15, "qt0": -3.9e-15, "qt1": 3.8e-15,
         "buffer_level0": 0.78, "buffer_level1": 1.0, "buffer_level2": 1.22,
         "buffer_error0": 3.7e-3, "buffer_error1": 1.5e-3, "buffer_error2": -1.1e-3,
-        "alpha": 0.912, "pedestal": 0.44e-3, "vcmp": -1.04e-3,
+        "alpha": 0.912, "g": 0.75, "pedestal": 0.44e-3, "vcmp": -1.04e-3,
     }
     return values | changes
 
@@ -26,7 +27,7 @@ def parameters(**changes):
 def ideal(**changes):
     """A column with no error of its own: matched parasitics, no switch charge, no buffer error."""
     plain = {"q0": 0.0, "q1": 0.0, "qt0": 0.0, "qt1": 0.0, "buffer_error0": 0.0, "buffer_error1": 0.0,
-             "buffer_error2": 0.0, "alpha": 1.0, "pedestal": 0.0, "vcmp": 0.0}
+             "buffer_error2": 0.0, "alpha": 1.0, "g": 0.0, "pedestal": 0.0, "vcmp": 0.0}
     return parameters(**(plain | changes))
 
 
@@ -80,6 +81,24 @@ def test_comparator_offset_moves_the_code_its_way():
     assert model.convert(buffered, ideal(vcmp=-0.1 * transfer.LSB)) == 31
 
 
+@pytest.mark.parametrize("g, code", [(0.0, 52), (0.75, 53), (-0.75, 52), (1.5, 53)])
+def test_gain_unit_scales_the_input_from_vcm(g, code):
+    # 20.9 LSB above vcm reads 20.9 (1 + g/64) LSB: 21.145 with g = 0.75, 20.655 with g = -0.75
+    buffered = transfer.VCM + 20.9 * transfer.LSB
+    assert model.convert(buffered, ideal(g=g)) == code
+    expected = -(1 + g / 64) * 20.9 * transfer.LSB
+    assert model.top_minus_replica(32, buffered, ideal(g=g, alpha=0.9)) == pytest.approx(0.9 * expected, rel=1e-12)
+
+
+def test_gain_unit_leaves_vcm_where_it_is():
+    assert model.top_minus_replica(32, transfer.VCM, ideal(g=0.75, pedestal=0.3e-3)) == pytest.approx(0.3e-3, abs=1e-15)
+    below = transfer.VCM - 10.4 * transfer.LSB
+    assert model.convert(below, ideal(g=0.75)) == 21      # 32 - 10.52
+    assert model.convert(below, ideal(g=-0.75)) == 21     # 32 - 10.28
+    assert model.convert(below, ideal(g=3.0)) == 21       # 32 - 10.89
+    assert model.convert(below, ideal(g=4.0)) == 20       # 32 - 11.05
+
+
 # ICARUS
 @pytest.fixture(scope="module")
 def program(tmp_path_factory):
@@ -98,6 +117,17 @@ def test_systemverilog_model_matches_its_equations(program, tmp_path):
         assert buffered == pytest.approx(want_buffered, abs=1e-8)
 
 
+def test_systemverilog_gain_unit_moves_the_code(program, tmp_path):
+    # one weight at 1.5 V puts the buffer at x = 35.05, 3.05 LSB above vcm: g = 64 reads it at 38.1
+    frame = [VECTORS[0], ("one_weight", [1] + [0] * (ROWS - 1), [1.5] + [1.0] * (ROWS - 1))]
+    codes = {}
+    for g in (0.0, 64.0):
+        path = tmp_path / f"parameters_{g:g}.txt"
+        model.write_parameters(path, ideal(g=g), "test")
+        codes[g] = model.run(program, path, frame, tmp_path)[1][0]
+    assert (codes[0.0], codes[64.0]) == (35, 38)
+
+
 def test_ideal_systemverilog_model_reads_the_ideal_bins(program, tmp_path):
     path = tmp_path / "parameters.txt"
     model.write_parameters(path, ideal(), "test")
@@ -114,10 +144,16 @@ def test_systemverilog_model_fails_on_a_missing_parameter(program, tmp_path):
         model.run(program, path, VECTORS, tmp_path)
 
 
-def test_systemverilog_model_fails_on_a_garbled_value(program, tmp_path):
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("alpha ", "alpha x"),
+    lambda text: text.replace("\ng ", "\ng x"),
+    lambda text: text.replace("\ng ", "\n# g "),
+    lambda text: re.sub(r"(?m)^g .*$", "g -64.75", text),
+])
+def test_systemverilog_model_fails_on_a_garbled_value(program, tmp_path, damage):
     path = tmp_path / "parameters.txt"
     model.write_parameters(path, parameters(), "test")
-    path.write_text(path.read_text().replace("alpha ", "alpha x"))
+    path.write_text(damage(path.read_text()))
     with pytest.raises(model.ModelError):
         model.run(program, path, VECTORS, tmp_path)
 
@@ -142,6 +178,9 @@ def test_parameter_file_round_trip(tmp_path):
     lambda text: text + "gain 0.9\n",
     lambda text: text.replace("ron_t 9", "ron_t -9"),
     lambda text: text.replace("buffer_level2 1", "buffer_level2 0"),
+    lambda text: text.replace("\ng ", "\n# g "),
+    lambda text: re.sub(r"(?m)^g .*$", "g -64.75", text),
+    lambda text: re.sub(r"(?m)^g .*$", "g seven", text),
     lambda text: "",
 ])
 def test_damaged_parameter_file_fails(tmp_path, damage):
@@ -238,24 +277,47 @@ def test_reversed_switch_sense_fails():
         characterise.switch_resistance({"charge_ohms": np.array([-8e3, -9e3]), "transfer_ohms": np.array([9e3, 9e3])})
 
 
-def comparator_stub(alpha, pedestal, vcmp):
-    def simulate(offset_mv):
-        difference = -alpha * offset_mv / 1000 + pedestal
+def comparator_stub(alpha, pedestal, vcmp, g=0.0):
+    def simulate(offset_mv, trial):
+        difference = alpha * ((trial - 32) * transfer.LSB - (1 + g / 64) * offset_mv / 1000) + pedestal
         return difference, difference > vcmp
     return simulate
 
 
-@pytest.mark.parametrize("pedestal, vcmp", [(0.44e-3, -1.04e-3), (-0.3e-3, 0.8e-3), (0.0, 0.0)])
-def test_comparator_search_known_answer(pedestal, vcmp):
-    alpha, found_pedestal, found_vcmp = characterise.search_comparator(comparator_stub(0.912, pedestal, vcmp), log=lambda _: None)
+@pytest.mark.parametrize("pedestal, vcmp, g", [(0.44e-3, -1.04e-3, 0.0), (-0.3e-3, 0.8e-3, 0.75), (0.0, 0.0, -0.75), (0.0, 0.0, 2.0)])
+def test_comparator_search_known_answer(pedestal, vcmp, g):
+    alpha, found_g, found_pedestal, found_vcmp = characterise.search_comparator(comparator_stub(0.912, pedestal, vcmp, g), log=lambda _: None)
     assert alpha == pytest.approx(0.912, rel=1e-6)
+    assert found_g == pytest.approx(g, abs=1e-6)
     assert found_pedestal == pytest.approx(pedestal, abs=1e-9)
-    assert found_vcmp == pytest.approx(vcmp, abs=0.912 * characterise.SEARCH_WIDTH_MV / 2000 + 1e-12)
+    assert found_vcmp == pytest.approx(vcmp, abs=0.912 * (1 + g / 64) * characterise.SEARCH_WIDTH_MV / 2000 + 1e-12)
+
+
+@pytest.mark.parametrize("slope, msb, lsb, expected", [
+    (0.912, 0.4e-3, 0.4e-3 + 0.912 * transfer.LSB, (0.912, 0.0)),
+    (0.912 * (1 + 0.75 / 64), 0.4e-3, 0.4e-3 + 0.912 * transfer.LSB, (0.912, 0.75)),
+    (0.912, -1e-3, -1e-3 + 0.912 / (1 + 0.75 / 64) * transfer.LSB, (0.912 / (1 + 0.75 / 64), 0.75)),
+    (0.912, 0.0, 0.912 * (1 + 0.75 / 64) * transfer.LSB, (0.912 * (1 + 0.75 / 64), -64 * 0.75 / 64.75)),
+])
+def test_gain_units_known_answer(slope, msb, lsb, expected):
+    alpha, g = characterise.gain_units(slope, msb, lsb)
+    assert alpha == pytest.approx(expected[0], rel=1e-9)
+    assert g == pytest.approx(expected[1], abs=1e-9)
+
+
+@pytest.mark.parametrize("msb, lsb", [
+    (0.4e-3 + 0.912 * transfer.LSB, 0.4e-3),           # trials swapped
+    (0.4e-3, 0.4e-3 + 2 * 0.912 * transfer.LSB),       # the LSB trial read as two LSB
+    (0.4e-3, 0.4e-3 + 0.912 * 1.2 * transfer.LSB),     # g of -10.7 units
+])
+def test_gain_units_garbled_fails(msb, lsb):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.gain_units(0.912, msb, lsb)
 
 
 def test_comparator_with_reversed_inputs_fails():
-    def reversed_inputs(offset_mv):
-        difference = 0.912 * offset_mv / 1000
+    def reversed_inputs(offset_mv, trial):
+        difference = 0.912 * ((trial - 32) * transfer.LSB + offset_mv / 1000)
         return difference, difference > 0
     with pytest.raises(characterise.CharacterisationError):
         characterise.search_comparator(reversed_inputs, log=lambda _: None)
@@ -264,6 +326,27 @@ def test_comparator_with_reversed_inputs_fails():
 def test_comparator_trip_beyond_the_span_fails():
     with pytest.raises(characterise.CharacterisationError):
         characterise.search_comparator(comparator_stub(0.912, 0.0, -20e-3), log=lambda _: None)
+
+
+def test_column_case_sets_the_trial_code():
+    plain = characterise.column_case()
+    assert plain == (characterise.BENCH / "comparator_column.sp").read_text()
+    lsb = characterise.column_case(characterise.LSB_TRIAL)
+    [line] = [line for line in lsb.splitlines() if line.startswith("xcdac")]
+    assert line.split()[6:12] == ["msb", "low", "low", "low", "low", "msb"]
+    assert lsb.replace(line, "") == plain.replace([each for each in plain.splitlines() if each.startswith("xcdac")][0], "")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.column_case(31)
+
+
+def test_column_case_fails_on_a_changed_bench(monkeypatch, tmp_path):
+    (tmp_path / "comparator_column.sp").write_text("xcdac buffered vcm vrefp vrefn track low low low low msb msb top replica vdda 0 cdac\n")
+    monkeypatch.setattr(characterise, "BENCH", tmp_path)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.column_case()
+    (tmp_path / "comparator_column.sp").write_text("* no CDAC\n")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.column_case()
 
 
 def test_comparator_between_levels_fails():
