@@ -153,16 +153,30 @@ def convert(buffered, p):
     return code
 
 
+def last_trial(code):
+    """The trial code of the last decision that ended at code: its upper bits and the LSB set."""
+    return code | 1
+
+
 def frames(vectors, p, vcm=transfer.VCM):
-    """[(code, summing node, buffer output)] of each vector in turn, the rows remembered between frames."""
+    """[(code, summing node, buffer output, top minus replica in the last trial)] of each vector in turn,
+    the rows remembered between frames."""
     vx = [vcm] * ROWS
     found = []
     for _, weights, inputs in vectors:
         vx = charge_phase(vx, inputs, weights, p)
         volts, vx = transfer_phase(vx, weights, p, vcm)
         buffered = volts + buffer_error(volts, p)
-        found.append((convert(buffered, p), volts, buffered))
+        code = convert(buffered, p)
+        found.append((code, volts, buffered, top_minus_replica(last_trial(code), buffered, p)))
     return found
+
+
+def converter_level(code, difference, p):
+    """Input level seen by the converter in LSB: the last trial's code less its residual, top minus
+    replica less vcmp, over alpha. It places the input between codes, so it can be compared
+    whichever code each side ended at."""
+    return last_trial(code) - (difference - p["vcmp"]) / (p["alpha"] * transfer.LSB)
 
 
 # ICARUS
@@ -183,24 +197,29 @@ def write_vectors(path, vectors):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-FRAME_LINE = re.compile(r"^frame (\d+) code (\d+) valid ([01]) sum (\S+) buffered (\S+)$", re.MULTILINE)
+FRAME_LINE = re.compile(r"^frame (\d+) code (\d+) valid ([01]) sum (\S+) buffered (\S+) residual (\S+)$", re.MULTILINE)
 
 
 def parse_frames(text, count):
-    """[(code, summing node, buffer output)] from the bench's output; fails unless every frame is there, valid."""
+    """[(code, summing node, buffer output, top minus replica in the last trial)] from the bench's output;
+    fails unless every frame is there, valid."""
     found = FRAME_LINE.findall(text)
     if [int(frame) for frame, *_ in found] != list(range(count)):
         raise ModelError(f"the model printed {len(found)} frames of {count}, or out of order")
     records = []
-    for frame, code, valid, volts, buffered in found:
+    for frame, code, valid, volts, buffered, residual in found:
         if valid != "1":
             raise ModelError(f"frame {frame}: valid is low when its code is read")
-        records.append((int(code), float(volts), float(buffered)))
+        try:
+            records.append((int(code), float(volts), float(buffered), float(residual)))
+        except ValueError:
+            raise ModelError(f"frame {frame}: a value is not a number") from None
     return records
 
 
-def run(program, parameters_path, vectors, folder, name="model"):
-    """Run the compiled bench over vectors in folder; [(code, summing node, buffer output)] a frame."""
+def run(program, parameters_path, vectors, folder, name="model", residuals=False):
+    """Run the compiled bench over vectors in folder; [(code, summing node, buffer output)] a frame, with
+    top minus replica in the last trial as a fourth value if residuals is set."""
     folder = Path(folder)
     vectors_path = folder / f"{name}_vectors.txt"
     write_vectors(vectors_path, vectors)
@@ -209,7 +228,8 @@ def run(program, parameters_path, vectors, folder, name="model"):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise ModelError(f"vvp failed; see {folder / name}.log")
-    return parse_frames(done.stdout, len(vectors))
+    found = parse_frames(done.stdout, len(vectors))
+    return found if residuals else [record[:3] for record in found]
 
 
 # FIGURES
@@ -234,3 +254,10 @@ def mismatch(model_codes, column_codes, discard=1):
     if len(model_codes) != len(column_codes):
         raise ValueError(f"{len(model_codes)} model codes against {len(column_codes)} column codes")
     return worst([abs(ours - theirs) for ours, theirs in zip(model_codes, column_codes)], discard)
+
+
+def level_mismatch(model_levels, column_levels, discard=1):
+    """(worst |model level - column level| in LSB, its frame) after the discarded frames."""
+    if len(model_levels) != len(column_levels):
+        raise ValueError(f"{len(model_levels)} model levels against {len(column_levels)} column levels")
+    return worst([abs(ours - theirs) for ours, theirs in zip(model_levels, column_levels)], discard)

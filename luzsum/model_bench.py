@@ -14,6 +14,13 @@ PARAMETER_FILE = "model_parameters.txt"
 # Stop a few cycles past the last frame's code, so a later first frame still has its code read.
 COLUMN_TAIL_NS = 4 * characterise.CYCLE_NS
 
+# LAST TRIAL
+# The column's top plate and replica are read as the characterisation reads them, 0.1 ns before
+# the clock edge of the frame's last decision starts.
+TOP, REPLICA = "xcolumn.top", "xcolumn.replica"
+COLUMN_SIGNALS = [*column.SIGNALS, TOP, REPLICA]
+LAST_DECISION_CYCLE = 15
+
 # Parameters as printed: name, factor from SI, unit.
 SHOWN = {
     "cu": (1e15, "ff"), "csum": (1e15, "ff"), "cx": (1e15, "ff"), "cp": (1e15, "ff"),
@@ -30,23 +37,39 @@ def run_column(folder, header, netlist, vectors, outcome):
     try:
         stop = directed.frame_start_ns(len(vectors)) + COLUMN_TAIL_NS
         path = deck.run(folder, "luzsum column beside the real-number model", header, netlist,
-                        directed.stimulus(vectors), column.SIGNALS, stop)
-        outcome["wave"] = waves.read(path, column.SIGNALS)
+                        directed.stimulus(vectors), COLUMN_SIGNALS, stop)
+        outcome["wave"] = waves.read(path, COLUMN_SIGNALS)
     except (RuntimeError, OSError, waves.WaveformError) as error:
         outcome["error"] = error
 
 
-def report(vectors, results, errors, unit, summing, column_records=None, discard=1):
+def last_trial_read_ns(frame):
+    edge = directed.frame_start_ns(frame) - directed.CLOCK_EDGE_NS / 2 + LAST_DECISION_CYCLE * characterise.CYCLE_NS
+    return edge - characterise.READ_BEFORE_EDGE_NS
+
+
+def column_differences(wave, frames):
+    """Top plate less replica of the column in each frame's last trial."""
+    time = wave["time"]
+    difference = wave[TOP] - wave[REPLICA]
+    reads = [last_trial_read_ns(frame) * 1e-9 for frame in range(frames)]
+    if reads[-1] > time[-1]:
+        raise waves.WaveformError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the last trial of frame {frames - 1}")
+    return [float(waves.at(time, difference, when)) for when in reads]
+
+
+def report(vectors, results, errors, unit, summing, column_records=None, levels=None, discard=1):
     title = "frame  vector                        ideal x  model sum (V)  model code  model error (LSB)"
     if column_records:
-        title += "  column sum (V)  column code  difference"
+        title += "  column sum (V)  column code  difference  model level  column level (LSB)"
     lines = [title]
-    for frame, ((name, weights, inputs), (code, volts, _), error) in enumerate(zip(vectors, results, errors)):
+    for frame, ((name, weights, inputs), (code, volts, *_), error) in enumerate(zip(vectors, results, errors)):
         ideal = transfer.analog_code(transfer.ideal_sum(weights, inputs, unit, summing))
         line = f"{frame:5d}  {name:28s}  {ideal:7.2f}  {volts:13.5f}  {code:10d}  {error:16.2f}"
         if column_records:
             other = column_records[frame]
-            line += f"  {other['sum']:14.5f}  {other['code']:11d}  {code - other['code']:+10d}"
+            ours, theirs = levels[frame]
+            line += f"  {other['sum']:14.5f}  {other['code']:11d}  {code - other['code']:+10d}  {ours:11.3f}  {theirs:12.3f}"
         lines.append(line + ("  discarded" if frame < discard else ""))
     return "\n".join(lines)
 
@@ -85,26 +108,35 @@ def main(argv=None):
         runs = os.path.relpath(folder / "characterisation")
         model.write_parameters(path, parameters, f"Written by python3 -m luzsum.model_bench at corner {corner} from the "
                                                  f"characterisation runs in {runs}; do not edit.")
-        results = model.run(program, path, vectors, folder)
-        codes = [code for code, _, _ in results]
+        results = model.run(program, path, vectors, folder, residuals=True)
+        codes = [code for code, *_ in results]
         errors = model.code_errors(codes, vectors, unit, summing)
         worst_error, worst_frame = model.worst(errors)
-        column_records = None
+        column_records = levels = None
         if args.column:
             if "error" in outcome:
                 raise outcome["error"]
             column_records = column.measure(outcome["wave"], vectors, unit, summing)
-            difference, difference_frame = model.mismatch(codes, [record["code"] for record in column_records])
+            column_codes = [record["code"] for record in column_records]
+            difference, difference_frame = model.mismatch(codes, column_codes)
+            column_error = column.figures(column_records)["code_error_lsb"]
+            model_levels = [model.converter_level(code, residual, parameters) for code, _, _, residual in results]
+            column_levels = [model.converter_level(code, residual, parameters)
+                             for code, residual in zip(column_codes, column_differences(outcome["wave"], len(vectors)))]
+            levels = list(zip(model_levels, column_levels))
+            residual, residual_frame = model.level_mismatch(model_levels, column_levels)
     except (OSError, ValueError, RuntimeError, waves.WaveformError, column.PhaseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(report(vectors, results, errors, unit, summing, column_records))
+    print(report(vectors, results, errors, unit, summing, column_records, levels))
     print(f"worst model code error in frame {worst_frame} ({vectors[worst_frame][0]})")
     if args.column:
         print(f"worst code difference in frame {difference_frame} ({vectors[difference_frame][0]})")
         print(f"code_mismatch_lsb = {difference:.6g}")
-        print(f"column_code_error_lsb = {column.figures(column_records)['code_error_lsb']:.6g}")
+        print(f"worst difference of the levels seen by the converter in frame {residual_frame} ({vectors[residual_frame][0]})")
+        print(f"residual_mismatch_lsb = {residual:.6g}")
+        print(f"column_code_error_lsb = {column_error:.6g}")
     print(f"model_code_error_lsb = {worst_error:.6g}")
     for name, (factor, unit_name) in SHOWN.items():
         print(f"{name}{'_' + unit_name if unit_name else ''} = {parameters[name] * factor:.6g}")

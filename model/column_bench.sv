@@ -83,8 +83,8 @@ module column_bench;
         idle = 0;
         if (started > 1) begin
             @(negedge clk);
-            $display("frame %0d code %0d valid %0d sum %.9f buffered %.9f",
-                     started - 2, code, valid, column.vsum, column.vbuf);
+            $display("frame %0d code %0d valid %0d sum %.9f buffered %.9f residual %.9f",
+                     started - 2, code, valid, column.vsum, column.vbuf, column.residual);
             if (started - 1 == frames)
                 $finish;
         end

@@ -45,6 +45,7 @@ module column_model (
     real vsum = VCM;             // summing node at the end of phi2
     real vbuf = VCM;             // buffer output sampled by the CDAC
     real difference;             // top minus replica in the current trial
+    real residual;               // top minus replica in the frame's last trial
     bit  charging, sharing, tracking;   // window high since its last fall
 
     initial begin
@@ -201,10 +202,13 @@ module column_model (
 
     // COMPARATOR
     // The units and the gain unit sample vbuf; the gain unit returns to vcm for the conversion.
+    // Only the last trial of a frame has d[0] set.
     always @(posedge clk)
         if (en) begin
             difference = alpha * (VREFN + d * (VREFP - VREFN) / UNITS - (VCM + (1.0 + g / UNITS) * (vbuf - VCM))) + pedestal;
             dec <= difference > vcmp;
+            if (d[0])
+                residual = difference;
         end
 
 endmodule

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from luzsum import characterise, directed, model, model_bench, transfer
+from luzsum import characterise, directed, model, model_bench, transfer, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 VECTORS = directed.read(ROOT / "tests/cases/directed.csv")
@@ -99,6 +99,47 @@ def test_gain_unit_leaves_vcm_where_it_is():
     assert model.convert(below, ideal(g=4.0)) == 20       # 32 - 11.05
 
 
+# LEVEL SEEN BY THE CONVERTER
+@pytest.mark.parametrize("x", [3.3, 31.05, 35.3, 59.9, 62.5])
+def test_converter_level_is_the_input_in_lsb(x):
+    p = ideal(alpha=0.9)
+    buffered = transfer.VREFN + x * transfer.LSB
+    code = model.convert(buffered, p)
+    residual = model.top_minus_replica(model.last_trial(code), buffered, p)
+    assert code == int(x)
+    assert model.converter_level(code, residual, p) == pytest.approx(x, abs=1e-9)
+
+
+def test_converter_level_counts_pedestal_and_trip():
+    # A trip 0.2 LSB above the pedestal reads every input 0.2 LSB higher, and alpha 0.9 scales the residual back.
+    p = ideal(alpha=0.9, pedestal=0.5e-3, vcmp=0.5e-3 + 0.9 * 0.2 * transfer.LSB)
+    assert model.converter_level(35, 0.9 * -0.3 * transfer.LSB + 0.5e-3, p) == pytest.approx(35.5, abs=1e-9)
+    assert model.converter_level(34, 0.9 * -0.3 * transfer.LSB + 0.5e-3, p) == pytest.approx(35.5, abs=1e-9)
+    assert model.converter_level(36, 0.9 * 0.7 * transfer.LSB + 0.5e-3, p) == pytest.approx(36.5, abs=1e-9)
+    buffered = transfer.VREFN + 35.3 * transfer.LSB
+    code = model.convert(buffered, p)
+    assert code == 35
+    assert model.converter_level(code, model.top_minus_replica(35, buffered, p), p) == pytest.approx(35.5, abs=1e-9)
+
+
+def test_level_mismatch_across_different_codes():
+    # model at code 35 with 0.3 LSB of residual, column at code 36 with 0.7 LSB: levels 35.3 and 36.3
+    p = ideal(alpha=0.9)
+    ours = model.converter_level(35, -0.3 * 0.9 * transfer.LSB, p)
+    theirs = model.converter_level(36, 0.7 * 0.9 * transfer.LSB, p)
+    assert (ours, theirs) == (pytest.approx(35.3), pytest.approx(36.3))
+    assert model.level_mismatch([0.0, ours], [5.0, theirs]) == (pytest.approx(1.0), 1)
+
+
+@pytest.mark.parametrize("ours, theirs", [([9.0, 35.3, 20.1, 41.0], [0.0, 35.2, 20.55, 41.0]),
+                                          ([0.0, 35.2, 20.55, 41.0], [9.0, 35.3, 20.1, 41.0])])
+def test_level_mismatch_in_both_directions(ours, theirs):
+    found, frame = model.level_mismatch(ours, theirs)
+    assert (found, frame) == (pytest.approx(0.45), 2)
+    with pytest.raises(ValueError):
+        model.level_mismatch(ours, theirs[:2])
+
+
 # ICARUS
 @pytest.fixture(scope="module")
 def program(tmp_path_factory):
@@ -109,12 +150,14 @@ def test_systemverilog_model_matches_its_equations(program, tmp_path):
     p = parameters()
     path = tmp_path / "parameters.txt"
     model.write_parameters(path, p, "test")
-    found = model.run(program, path, VECTORS, tmp_path)
+    found = model.run(program, path, VECTORS, tmp_path, residuals=True)
     expected = model.frames(VECTORS, p)
-    assert [code for code, _, _ in found] == [code for code, _, _ in expected]
-    for (_, volts, buffered), (_, want, want_buffered) in zip(found, expected):
+    assert [code for code, *_ in found] == [code for code, *_ in expected]
+    for (_, volts, buffered, residual), (_, want, want_buffered, want_residual) in zip(found, expected):
         assert volts == pytest.approx(want, abs=1e-8)
         assert buffered == pytest.approx(want_buffered, abs=1e-8)
+        assert residual == pytest.approx(want_residual, abs=1e-8)
+    assert [len(record) for record in model.run(program, path, VECTORS, tmp_path)] == [3] * len(VECTORS)
 
 
 def test_systemverilog_gain_unit_moves_the_code(program, tmp_path):
@@ -197,8 +240,12 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 def test_bench_output_must_hold_every_frame():
-    line = "frame {} code 5 valid 1 sum 1.0 buffered 1.0"
-    assert len(model.parse_frames("\n".join(line.format(frame) for frame in range(3)), 3)) == 3
+    line = "frame {} code 5 valid 1 sum 1.0 buffered 1.0 residual -0.002"
+    assert model.parse_frames("\n".join(line.format(frame) for frame in range(3)), 3) == [(5, 1.0, 1.0, -0.002)] * 3
+    with pytest.raises(model.ModelError):
+        model.parse_frames("\n".join(line.format(frame).replace(" residual -0.002", "") for frame in range(3)), 3)
+    with pytest.raises(model.ModelError):
+        model.parse_frames("\n".join(line.format(frame).replace("-0.002", "-0.0.2") for frame in range(3)), 3)
     with pytest.raises(model.ModelError):
         model.parse_frames("\n".join(line.format(frame) for frame in range(2)), 3)
     with pytest.raises(model.ModelError):
@@ -430,3 +477,24 @@ def test_bench_without_a_header_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert model_bench.main(["--folder", str(tmp_path)]) == 1
+
+
+# COLUMN'S LAST TRIAL
+def test_column_difference_is_read_before_the_last_decision():
+    # top rises 1 mV a ns and replica stays, so the value read gives the instant: 0.1 ns before
+    # the edge of cycle 15 starts, 14.05 + 93.75 - 0.05 - 0.1 = 107.65 ns in frame 0
+    time = np.arange(0.0, directed.frame_start_ns(2), 0.05) * 1e-9
+    wave = {"time": time, model_bench.TOP: 0.5 + time * 1e6, model_bench.REPLICA: np.full_like(time, 0.5)}
+    found = model_bench.column_differences(wave, 2)
+    assert found[0] == pytest.approx(107.65e-3, abs=1e-6)
+    assert found[1] == pytest.approx(207.65e-3, abs=1e-6)
+    swapped = {"time": time, model_bench.TOP: wave[model_bench.REPLICA], model_bench.REPLICA: wave[model_bench.TOP]}
+    assert model_bench.column_differences(swapped, 2)[0] == pytest.approx(-107.65e-3, abs=1e-6)
+
+
+def test_column_difference_needs_the_last_trial_in_the_run():
+    time = np.arange(0.0, directed.frame_start_ns(1) + 90.0, 0.05) * 1e-9
+    wave = {"time": time, model_bench.TOP: np.ones_like(time), model_bench.REPLICA: np.ones_like(time)}
+    assert model_bench.column_differences(wave, 1) == [0.0]
+    with pytest.raises(waves.WaveformError):
+        model_bench.column_differences(wave, 2)

@@ -11,6 +11,8 @@ The column's analog path is modelled in SystemVerilog with real numbers (model/c
 
 Since q0 and q1 are fitted to the row's step and the equation divides by Cu, they are the injected charge referred to Cu (the step times Cu), not the charge on the whole row node.
 
+The level that the converter sees is the last trial's code less its residual over alpha, `level = (code | 1) - (top - replica - Vcmp) / (alpha LSB)` in LSB, with top minus replica taken in the last trial (the one with d[0] set). It places the input between codes, so the model and the transistors can be compared on it even where their codes differ.
+
 ## Interface
 
 The testbench drives `column_model` with the outputs of `sar_logic` and returns dec to it.
@@ -26,6 +28,7 @@ The testbench drives `column_model` with the outputs of `sar_logic` and returns 
 | dec | output | top plate above replica by more than Vcmp; starts low |
 | `real vin[0:15]` | member | row inputs in volts |
 | `logic [15:0] weight` | member | bit i is the weight of row i |
+| `real residual` | member | top minus replica in the last trial of the frame |
 | `task load_parameters(string path)` | task | reads one parameter file; must run before the first phi1 ends |
 
 vin and weight are read at the fall of win1 and again (weight only) at the fall of win2, so a testbench sets a frame's vector between the previous frame's fall of win2 and its own fall of win1. model/column_bench.sv sets it at the previous frame's sample instant. A window that falls from unknown when the logic is reset ends no phase. Frame boundaries are taken from the windows, so the model does not depend on when the logic's reset is released.
@@ -55,6 +58,8 @@ The frames deck runs the phase generator, extracted core, buffer, tracking CDAC 
 | Bench | Runs | Prints |
 |---|---|---|
 | model_fit | characterisation, then the model on the directed set | model_code_error_lsb and every parameter |
-| model | the same, with the transistor column on the directed set beside it | also code_mismatch_lsb and column_code_error_lsb |
+| model | the same, with the transistor column on the directed set beside it | also code_mismatch_lsb, residual_mismatch_lsb and column_code_error_lsb |
 
 Both are command benches (`python3 -m luzsum.model_bench`, with `--column` for model) that list the five blocks in `cell`, so the decks take their header and extracted core from signoff. Each deck is one ngspice process with at most one transient, one thread and only its measured nodes saved, and at most two run at once (one beside the transistor column in bench model). The parameter file is written to the run folder as model_parameters.txt. The first frame of the directed set is discarded, as in the column bench. The `model_code_error` row (at most 2 LSB at every corner) and the fault tests/faults/buffer_mirror_standard_vt.patch rest on model_fit.
+
+residual_mismatch_lsb is the worst difference between the model's and the column's level seen by the converter, in LSB, over the directed set after the discarded frame. Both levels take alpha and Vcmp from the same characterisation. The column's top plate and replica are read 0.1 ns before the clock edge of each frame's last decision starts, as the comparator search reads them before the MSB decision.
