@@ -10,12 +10,18 @@ from . import deck, directed, search, transfer, waves
 
 ROW = 0                      # the one row whose weight is set
 # SEARCH
-# The search starts at the ideal transition, tries 1.25 LSB on the side its first decision
-# points to, then 2.5 LSB, and halves the interval to 5/16 LSB, so a sample takes four steps
-# as a rule. The rounding adds a spread of 0.09 LSB rms, which can only widen the 3 sigma figure.
-FIRST_LSB = 1.25
-SPAN_LSB = 2.5
+# The search starts at the grid point nearest the corner's mean transition and steps outward
+# on the 5/16 LSB grid itself (5/16, 5/8, 5/4 LSB), so a sample within 5/16 LSB of the start
+# takes two steps and one within 5/8 LSB three. The span stays 2.5 LSB either side of the
+# ideal transition. The rounding adds a spread of 0.09 LSB rms, which can only widen the
+# 3 sigma figure.
 WIDTH_LSB = 0.3125
+FIRST_LSB = WIDTH_LSB
+SPAN_LSB = 2.5
+# Mean transition of 30 samples in LSB, from the offset row of make test at tt (commit af19d03)
+# and from make mismatch at ss_cold and ff_hot (doc/mismatch.md), both on 2026-12-20. A stale
+# mean costs steps and never moves the grid or the span.
+EXPECTED_LSB = {"tt": -0.07, "ss_cold": 0.50, "ff_hot": -0.61}
 STEP_NS = 0.5                # largest time step; 0.1 ns moved top minus replica by under 0.01 mV
 # d5 takes the MSB decision 0.6 ns after the falling clock edge at tt. It is read 2 ns
 # after that edge and the run stops just past the read, since nothing later bears on it.
@@ -65,9 +71,15 @@ def settled_bit(time, values, when):
     return value > level
 
 
-def find(step):
+def start_for(corner):
+    """Grid point nearest the corner's mean transition, or the ideal one for a corner without a mean."""
+    expected = EXPECTED_LSB.get(corner, 0.0)
+    return round(expected / WIDTH_LSB) * WIDTH_LSB
+
+
+def find(step, start=0.0):
     """Transition in LSB, the middle of the last interval; step(offset) tells whether the MSB was kept there."""
-    low, high = search.turn(step, 0.0, FIRST_LSB, SPAN_LSB, WIDTH_LSB)
+    low, high = search.turn(step, start, FIRST_LSB, SPAN_LSB, WIDTH_LSB, limits=(-SPAN_LSB, SPAN_LSB))
     return (low + high) / 2
 
 
@@ -76,6 +88,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "offset_run")))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER", ""))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""), help="corner whose mean transition starts the search")
     parser.add_argument("--frame", type=int, default=0, help="frame whose MSB decision is read")
     parser.add_argument("--repeat", action="store_true", default=os.environ.get("SIGNOFF_SEED") == "1",
                         help="repeat the last step, as the first mismatch sample does")
@@ -93,7 +106,7 @@ def main(argv=None):
         return kept
 
     try:
-        transition = find(step)
+        transition = find(step, start_for(args.corner))
         if args.repeat:
             # Each step is its own ngspice process, so a repeat must see the same mismatch draw.
             offset_lsb, kept = decisions[-1]

@@ -19,21 +19,37 @@ def test_search_finds_a_known_transition(true):
     step, calls = counted(true)
     found = offset.find(step)
     assert abs(found - true) <= offset.WIDTH_LSB / 2 + 1e-12
-    assert len(calls) <= 5
+    assert len(calls) <= 7
 
 
-def test_transition_near_the_ideal_takes_four_steps():
-    step, calls = counted(0.3)
+@pytest.mark.parametrize("true, steps", [(0.3, 2), (-0.3, 2), (0.5, 3), (-0.6, 3), (1.0, 5)])
+def test_transition_near_the_start_takes_few_steps(true, steps):
+    step, calls = counted(true)
     offset.find(step)
-    assert calls[:2] == [0.0, offset.FIRST_LSB]
-    assert len(calls) == 4
+    assert calls[:2] == [0.0, offset.WIDTH_LSB if true > 0 else -offset.WIDTH_LSB]
+    assert len(calls) == steps
+
+
+@pytest.mark.parametrize("true", [0.73, -1.41, 0.0, 2.4, -2.4, 1.25, -0.01])
+@pytest.mark.parametrize("start", [-2.5, -0.625, 0.3125, 1.875])
+def test_start_far_from_the_transition_reads_the_same(true, start):
+    step, calls = counted(true)
+    assert offset.find(step, start) == pytest.approx(offset.find(counted(true)[0]))
+    assert all(abs(lsb) <= offset.SPAN_LSB for lsb in calls)
+    assert all((lsb / offset.WIDTH_LSB) == pytest.approx(round(lsb / offset.WIDTH_LSB)) for lsb in calls)
+
+
+@pytest.mark.parametrize("corner, start", [("tt", 0.0), ("ss_cold", 0.625), ("ff_hot", -0.625), ("other", 0.0)])
+def test_search_starts_at_the_corner_mean_on_the_grid(corner, start):
+    assert offset.start_for(corner) == pytest.approx(start)
 
 
 @pytest.mark.parametrize("true", [2.6, 7.0, -2.6, -7.0])
-def test_transition_beyond_the_span_fails(true):
+@pytest.mark.parametrize("start", [0.0, 0.625, -0.625])
+def test_transition_beyond_the_span_fails(true, start):
     step, calls = counted(true)
     with pytest.raises(search.BracketError):
-        offset.find(step)
+        offset.find(step, start)
     assert max(abs(lsb) for lsb in calls) == offset.SPAN_LSB
 
 
