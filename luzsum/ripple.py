@@ -23,17 +23,37 @@ CYCLE_NS = directed.CYCLE_NS
 FIRST_DECISION_CYCLE = 10
 
 # SEARCHES
-# Both searches step on one grid of 1/16 LSB. The quiet threshold is found from the ideal
-# one outward (1, 2 then 4 LSB), and the threshold under the wave from the quiet one
-# outward (1/4 LSB doubling to 2 LSB, since the wave moved every threshold by 1/4 to
-# 9/16 LSB in make ripple-edges), so the shift is a whole number of grid steps within one
-# step of the truth.
+# Both searches step on one grid of 1/16 LSB, so the shift is a whole number of grid steps
+# within one step of the truth. The quiet threshold is searched within 4 LSB of the ideal one
+# and the threshold under the wave within 2 LSB of the quiet one. Where the corner has an
+# expected threshold, the search starts on it and steps outward by 1/16 LSB, so a threshold
+# within one grid step of its expectation takes two steps. Elsewhere the quiet search starts
+# at the ideal threshold with 1 LSB, and the search under the wave at the quiet one with
+# 1/4 LSB.
 GRID_LSB = 1 / 16
 QUIET_FIRST_LSB = 1.0
 QUIET_SPAN_LSB = 4.0
 SHIFT_FIRST_LSB = 0.25
 SHIFT_SPAN_LSB = 2.0
 WORKERS = 2
+
+# EXPECTED THRESHOLDS
+# {corner: {level: (quiet threshold, {phase: shift})}} in LSB, the quiet threshold as printed
+# (the middle of its grid interval). tt is from the ripple bench at tt on 2026-12-20 (extracted
+# core, comparator clocked through the logic), ss_cold and ff_hot from make ripple-edges
+# (doc/ripple_phases/edges.txt). Refresh them from the bench's table when the readout changes.
+# A stale entry costs steps, never resolution or span.
+EXPECTED = {
+    "tt": {4: (-0.5938, {50.0: 0.3125, 56.25: 0.125}),
+           32: (-0.0312, {50.0: 0.3125, 56.25: 0.0625}),
+           60: (-0.0312, {50.0: 0.3125, 56.25: 0.0625})},
+    "ss_cold": {4: (-0.0938, {50.0: 0.25, 56.25: 0.0}),
+                32: (0.5312, {50.0: 0.3125, 56.25: 0.125}),
+                60: (0.7812, {50.0: 0.5625, 56.25: 0.1875})},
+    "ff_hot": {4: (-1.0312, {50.0: 0.375, 56.25: 0.1875}),
+               32: (-0.6562, {50.0: 0.375, 56.25: 0.1875}),
+               60: (-0.7812, {50.0: 0.3125, 56.25: 0.125})},
+}
 
 
 def vector(level, position):
@@ -101,33 +121,56 @@ def run_step(folder, header, netlist, level, position, phase):
     return at_or_above(bits, level)
 
 
-def quiet_threshold(step, level):
+def on_grid(position):
+    return round(position / GRID_LSB) * GRID_LSB
+
+
+def expected_quiet(corner, level):
+    """Grid point just above the expected quiet threshold, or None."""
+    known = EXPECTED.get(corner, {}).get(level)
+    return None if known is None else on_grid(known[0] + GRID_LSB / 2)
+
+
+def expected_shift(corner, level, phase):
+    known = EXPECTED.get(corner, {}).get(level)
+    return None if known is None or phase not in known[1] else on_grid(known[1][phase])
+
+
+def quiet_threshold(step, level, corner=None):
     """(low, high) grid interval of the threshold from the ideal one without the wave; step(level, position, phase) runs one step."""
-    return search.turn(lambda position: step(level, position, None), 0.0, QUIET_FIRST_LSB, QUIET_SPAN_LSB, GRID_LSB)
+    start = expected_quiet(corner, level)
+    first = QUIET_FIRST_LSB if start is None else GRID_LSB
+    return search.turn(lambda position: step(level, position, None), 0.0 if start is None else start, first,
+                       QUIET_SPAN_LSB, GRID_LSB, limits=(-QUIET_SPAN_LSB, QUIET_SPAN_LSB))
 
 
-def shaken_threshold(step, level, phase, quiet):
+def shaken_threshold(step, level, phase, quiet, corner=None):
     """(low, high) grid interval of the threshold under the wave, searched from the quiet interval."""
-    return search.turn(lambda position: step(level, position, phase), quiet[1], SHIFT_FIRST_LSB, SHIFT_SPAN_LSB, GRID_LSB)
+    shift = expected_shift(corner, level, phase)
+    first = SHIFT_FIRST_LSB if shift is None else GRID_LSB
+    start = quiet[1] + (0.0 if shift is None else max(-SHIFT_SPAN_LSB, min(SHIFT_SPAN_LSB, shift)))
+    return search.turn(lambda position: step(level, position, phase), start, first, SHIFT_SPAN_LSB, GRID_LSB,
+                       limits=(quiet[1] - SHIFT_SPAN_LSB, quiet[1] + SHIFT_SPAN_LSB))
 
 
-def thresholds(step, level, phases=PHASES_NS):
+def thresholds(step, level, phases=PHASES_NS, corner=None):
     """{None or phase: (low, high) interval of the threshold in LSB from the ideal} of one level."""
-    quiet = quiet_threshold(step, level)
-    return {None: quiet} | {phase: shaken_threshold(step, level, phase, quiet) for phase in phases}
+    quiet = quiet_threshold(step, level, corner)
+    return {None: quiet} | {phase: shaken_threshold(step, level, phase, quiet, corner) for phase in phases}
 
 
-def all_thresholds(step, workers=WORKERS, phases=PHASES_NS):
+def all_thresholds(step, workers=WORKERS, phases=PHASES_NS, corner=None):
     """{level: thresholds()}, with the searches under the wave started as soon as their quiet threshold is known."""
     table = {level: {} for level in LEVELS}
     with ThreadPoolExecutor(workers) as pool:
-        quiet_jobs = {pool.submit(quiet_threshold, step, level): level for level in LEVELS}
+        quiet_jobs = {pool.submit(quiet_threshold, step, level, corner): level for level in LEVELS}
         shaken_jobs = {}
         for job in as_completed(quiet_jobs):
             level = quiet_jobs[job]
             table[level][None] = job.result()
             for phase in phases:
-                shaken_jobs[pool.submit(shaken_threshold, step, level, phase, table[level][None])] = (level, phase)
+                job = pool.submit(shaken_threshold, step, level, phase, table[level][None], corner)
+                shaken_jobs[job] = (level, phase)
         for job, (level, phase) in shaken_jobs.items():
             table[level][phase] = job.result()
     return table
@@ -151,6 +194,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/ripple")))
     parser.add_argument("--phases", type=float, nargs="+", default=list(PHASES_NS),
                         help="rising edges of the wave after the frame start, in ns")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""),
+                        help="corner whose expected thresholds start the searches")
     args = parser.parse_args(argv)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -165,7 +210,7 @@ def main(argv=None):
         return kept
 
     try:
-        table = all_thresholds(step, phases=args.phases)
+        table = all_thresholds(step, phases=args.phases, corner=args.corner)
         worst, (level, phase) = code_shift(table)
     except (RuntimeError, ValueError, waves.WaveformError) as error:
         print(f"ripple measurement failed: {error}", file=sys.stderr)

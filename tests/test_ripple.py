@@ -84,6 +84,72 @@ def test_no_threshold_fails():
         ripple.code_shift({})
 
 
+# EXPECTED THRESHOLDS
+
+def expected_column(corner, moved=0.0, calls=None):
+    """A step stub whose thresholds lie where the corner's table expects them, all moved by moved LSB."""
+    quiet = {level: ripple.EXPECTED[corner][level][0] + moved for level in ripple.LEVELS}
+    shifts = {(level, phase): shift for level in ripple.LEVELS
+              for phase, shift in ripple.EXPECTED[corner][level][1].items()}
+    return column(shifts, quiet, calls)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_every_corner_expects_every_level_and_phase_on_the_grid(corner):
+    assert set(ripple.EXPECTED[corner]) == set(ripple.LEVELS)
+    for level in ripple.LEVELS:
+        quiet, shifts = ripple.EXPECTED[corner][level]
+        assert (quiet * 32) == pytest.approx(round(quiet * 32), abs=0.01) and round(quiet * 32) % 2 == 1
+        assert set(ripple.PHASES_NS) <= set(shifts)
+        assert all((shift * 16) == pytest.approx(round(shift * 16)) for shift in shifts.values())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_expected_thresholds_take_two_steps_a_search(corner):
+    calls = []
+    table = ripple.all_thresholds(expected_column(corner, calls=calls), workers=1, corner=corner)
+    assert len(calls) == 2 * len(ripple.LEVELS) * (1 + len(ripple.PHASES_NS))
+    assert table == ripple.all_thresholds(expected_column(corner), workers=1)
+
+
+@pytest.mark.parametrize("moved", [0.27, -0.4, 1.3, -2.9])
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_stale_expectation_finds_the_same_thresholds(corner, moved):
+    shifts = {(4, 50.0): 1.1, (60, 50.0): -0.45}
+    step = column(shifts, {level: ripple.EXPECTED[corner][level][0] + moved for level in ripple.LEVELS})
+    assert ripple.all_thresholds(step, workers=1, corner=corner) == ripple.all_thresholds(step, workers=1)
+
+
+def test_every_point_lies_on_the_grid_with_an_expectation():
+    calls = []
+
+    def step(level, position, phase):
+        calls.append(position)
+        return position >= 0.83 + (0.0 if phase is None else 0.51)
+    ripple.thresholds(step, 32, corner="ff_hot")
+    assert all((x * 16) == pytest.approx(round(x * 16)) for x in calls)
+
+
+@pytest.mark.parametrize("shifts, quiet", [({(32, 50.0): 2.2}, QUIET), ({(4, 50.0): -2.2}, QUIET),
+                                           ({}, {4: 0.0, 32: 4.2, 60: 0.0}), ({}, {4: -4.1, 32: 0.0, 60: 0.0})])
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_threshold_beyond_its_span_fails_with_an_expectation(shifts, quiet, corner):
+    calls = []
+
+    def step(level, position, phase):
+        calls.append((level, phase, position))
+        return column(shifts, quiet)(level, position, phase)
+    with pytest.raises(search.BracketError):
+        {level: ripple.thresholds(step, level, corner=corner) for level in ripple.LEVELS}
+    assert all(abs(position) <= ripple.QUIET_SPAN_LSB for _, phase, position in calls if phase is None)
+
+
+def test_expected_start_is_the_grid_point_above_the_printed_threshold():
+    assert ripple.expected_quiet("ss_cold", 60) == pytest.approx(0.8125)
+    assert ripple.expected_shift("ss_cold", 60, 50.0) == pytest.approx(0.5625)
+    assert ripple.expected_quiet("other", 60) is None and ripple.expected_shift("tt", 4, 12.5) is None
+
+
 # STEPS
 
 @pytest.mark.parametrize("level, bit", [(4, 2), (8, 3), (32, 5), (56, 3), (60, 2), (1, 0), (48, 4)])
