@@ -139,5 +139,11 @@ reset
 save sum phi1 phi2 rstc
 tran 0.1n $&stop_time
 wrdata core.txt v(sum) v(phi1) v(phi2) v(rstc)
+
+* NGSPICE CPU
+* rusage in this ngspice build reports elapsed time, so the CPU is read from /proc. ngspice
+* substitutes its own variables in a shell line, so the shell's PPID is reached through a dollar sign held in one.
+set dollar = "$"
+shell 'cat /proc/$dollar{PPID}/stat > ngspice_stat.txt'
 .endc
 .end

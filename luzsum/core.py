@@ -6,13 +6,14 @@ import os
 import sys
 from pathlib import Path
 
-from . import column, directed, transfer, waves
+from . import column, cpu, directed, transfer, waves
 
 SIGNALS = ["sum", "phi1", "phi2", "rstc"]
 PROBE_HZ = 1e6
 PROBE_AMPS = 1.0
 SAMPLE_LEAD = 0.2e-9    # before the coarse reset edge that marks the sample instant
 SUM_UNITS = transfer.SUM_UNITS
+STAT_FILE = "ngspice_stat.txt"   # ngspice's /proc stat line at the end of its run
 
 
 def read_phasors(path, count):
@@ -136,6 +137,7 @@ def main(argv=None):
                                         read_phasors(args.folder / "core_off.txt", rows), unit, summing)
         records = measure(read_wave(args.folder / "core.txt"), vectors, unit, summing)
         error = worst(records)
+        cpu_seconds = cpu.read_stat(args.folder / STAT_FILE)
     except (OSError, ValueError, waves.WaveformError, column.PhaseError) as failure:
         print(f"core measurement failed: {failure}", file=sys.stderr)
         return 1
@@ -145,6 +147,7 @@ def main(argv=None):
     print(f"mac_error_pct = {error:.6g}")
     for name, value in cap_figures(cp, cx, coupling).items():
         print(f"{name} = {value:.6g}")
+    print(f"{cpu.CORE_FIGURE} = {cpu_seconds:.2f}")
     return 0
 
 
