@@ -40,6 +40,7 @@ column: build
 	$(SIGNOFF) sim signoff/luzsum.toml column --corner tt
 	@cat build/signoff/luzsum.sim.column/spec/column/tt/post.log
 
+# times runs in the recipe's own shell, since a subshell counts its children from zero.
 test: build
 	@start=$$(date +%s); \
 	status=0; \
@@ -47,6 +48,8 @@ test: build
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	echo "make test took $$(( $$(date +%s) - start )) s"; \
+	times > build/test_times.txt; \
+	$(PYTHON) -m luzsum.cpu --times build/test_times.txt || status=1; \
 	exit $$status
 
 pytest:
