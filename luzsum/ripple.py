@@ -39,10 +39,9 @@ WORKERS = 2
 
 # EXPECTED THRESHOLDS
 # {corner: {level: (quiet threshold, {phase: shift})}} in LSB, the quiet threshold as printed
-# (the middle of its grid interval). tt is from the ripple bench at tt on 2026-12-20 (extracted
-# core, comparator clocked through the logic), ss_cold and ff_hot from make ripple-edges
-# (doc/ripple_phases/edges.txt). Refresh them from the bench's table when the readout changes.
-# A stale entry costs steps, never resolution or span.
+# (the middle of its grid interval). They come from make ripple-edges (doc/ripple_phases/edges.txt),
+# and the ripple bench at tt read the same at 50 ns on 2026-12-20 (commit 39142d1). Refresh them
+# from the bench's table when the readout changes. A stale entry costs steps, never resolution or span.
 EXPECTED = {
     "tt": {4: (-0.5938, {50.0: 0.3125, 56.25: 0.125}),
            32: (-0.0312, {50.0: 0.3125, 56.25: 0.0625}),
