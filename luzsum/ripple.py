@@ -39,14 +39,15 @@ WORKERS = 2
 
 # EXPECTED THRESHOLDS
 # {corner: {level: (quiet threshold, {phase: shift})}} in LSB, the quiet threshold as printed
-# (the middle of its grid interval). They come from make ripple-edges (doc/ripple_phases/edges.txt),
-# and the ripple bench at tt read the same at 50 ns on 2026-12-20 (commit 39142d1). Refresh them
-# from the bench's table when the readout changes. A stale entry costs steps, never resolution or span.
+# (the middle of its grid interval). The quiet thresholds and the shifts at 50 ns are the ripple
+# bench's own tables at each corner on 2026-12-21 (extracted core), and the shifts at 56.25 ns come
+# from make ripple-edges (doc/ripple_phases/edges.txt). Refresh them from the bench's table when the
+# readout changes. A stale entry costs steps, never resolution or span.
 EXPECTED = {
     "tt": {4: (-0.5938, {50.0: 0.3125, 56.25: 0.125}),
            32: (-0.0312, {50.0: 0.3125, 56.25: 0.0625}),
            60: (-0.0312, {50.0: 0.3125, 56.25: 0.0625})},
-    "ss_cold": {4: (-0.0938, {50.0: 0.25, 56.25: 0.0}),
+    "ss_cold": {4: (-0.1562, {50.0: 0.3125, 56.25: 0.0}),
                 32: (0.5312, {50.0: 0.3125, 56.25: 0.125}),
                 60: (0.7812, {50.0: 0.5625, 56.25: 0.1875})},
     "ff_hot": {4: (-1.0312, {50.0: 0.375, 56.25: 0.1875}),
