@@ -140,7 +140,8 @@ def quiet_threshold(step, level, corner=None):
     """(low, high) grid interval of the threshold from the ideal one without the wave; step(level, position, phase) runs one step."""
     start = expected_quiet(corner, level)
     first = QUIET_FIRST_LSB if start is None else GRID_LSB
-    return search.turn(lambda position: step(level, position, None), 0.0 if start is None else start, first,
+    start = 0.0 if start is None else max(-QUIET_SPAN_LSB, min(QUIET_SPAN_LSB, start))
+    return search.turn(lambda position: step(level, position, None), start, first,
                        QUIET_SPAN_LSB, GRID_LSB, limits=(-QUIET_SPAN_LSB, QUIET_SPAN_LSB))
 
 

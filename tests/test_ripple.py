@@ -150,6 +150,19 @@ def test_expected_start_is_the_grid_point_above_the_printed_threshold():
     assert ripple.expected_quiet("other", 60) is None and ripple.expected_shift("tt", 4, 12.5) is None
 
 
+def test_expectation_beyond_the_span_starts_at_its_end(monkeypatch):
+    monkeypatch.setitem(ripple.EXPECTED, "far", {32: (5.0312, {50.0: 3.0})})
+    calls = []
+
+    def step(level, position, phase):
+        calls.append(position)
+        return position >= 3.7 + (0.0 if phase is None else 1.9)
+    found = ripple.thresholds(step, 32, corner="far")
+    assert found[None] == pytest.approx((3.6875, 3.75))
+    assert found[50.0] == pytest.approx((5.5625, 5.625))
+    assert calls[0] == 4.0
+
+
 # STEPS
 
 @pytest.mark.parametrize("level, bit", [(4, 2), (8, 3), (32, 5), (56, 3), (60, 2), (1, 0), (48, 4)])
@@ -231,3 +244,4 @@ def test_bench_refuses_to_run_without_models(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert ripple.main(["--folder", str(tmp_path)]) == 1
+
