@@ -17,9 +17,9 @@ option klu
 set wr_singlescale
 set wr_vecnames
 save xcolumn.sum xcolumn.track xcolumn.phi1 xcolumn.phi2 valid code0 code1 code2 code3 code4 code5
-* A largest step of 0.5 ns, as in the offset and ripple steps, took 10% less CPU than the
-* default 0.1 ns at tt, with every code equal, the summing node within 6 uV at every sample
-* instant and the phase widths within 20 ps.
+* A largest step of 0.5 ns, as in the offset and ripple steps, took 10 to 13% less CPU than
+* the default 0.1 ns at tt and ff_hot, with every code equal, the summing node within 22 uV at
+* every sample instant and the phase widths within 20 ps.
 tran 0.1n $&stop_time 0 0.5n
 let sum = v(xcolumn.sum)
 let track = v(xcolumn.track)
