@@ -26,5 +26,8 @@ let track = v(xcolumn.track)
 let phi1 = v(xcolumn.phi1)
 let phi2 = v(xcolumn.phi2)
 wrdata column.txt sum track phi1 phi2 valid code0 code1 code2 code3 code4 code5
+* NGSPICE CPU
+set dollar = "$"
+shell 'cat /proc/$dollar{PPID}/stat > ngspice_stat.txt'
 .endc
 .end

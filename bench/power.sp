@@ -30,5 +30,8 @@ let digital_mw = -digital_amps * digital_volts * 1000
 let power_mw = analog_mw + digital_mw
 let reference_uw = (abs(vcm_amps) * 1.0 + abs(vrefp_amps) * 1.25 + abs(vrefn_amps) * 0.75) * 1e6
 print power_mw analog_mw digital_mw reference_uw
+* NGSPICE CPU
+set dollar = "$"
+shell 'cat /proc/$dollar{PPID}/stat > ngspice_stat.txt'
 .endc
 .end

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import directed, kit, transfer, waves
+from . import cpu, directed, kit, transfer, waves
 
 BITS = [f"code{bit}" for bit in range(transfer.BITS)]
 SIGNALS = ["sum", "track", "phi1", "phi2", "valid", *BITS]
@@ -101,8 +101,10 @@ def main(argv=None):
     parser.add_argument("--vectors", type=Path, default=Path("tests/cases/directed.csv"))
     parser.add_argument("--netlist", type=Path, default=Path("spice/mac_core.sp"))
     parser.add_argument("--cap-corner", default=os.environ.get("SIGNOFF_CAP", "typ"))
+    parser.add_argument("--cpu", action="store_true", help="also print the ngspice CPU that the deck left beside the waveform")
     args = parser.parse_args(argv)
     try:
+        seconds = cpu.read_stat(args.wave.parent / cpu.STAT_FILE) if args.cpu else None
         vectors = directed.read(args.vectors)
         unit, summing = capacitances(args.netlist.read_text(), args.cap_corner)
         wave = waves.read(args.wave, SIGNALS)
@@ -114,6 +116,8 @@ def main(argv=None):
     print(report(records))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if seconds is not None:
+        print(f"{cpu.CORE_FIGURE} = {seconds:.2f}")
     return 0
 
 

@@ -13,7 +13,7 @@ PROBE_HZ = 1e6
 PROBE_AMPS = 1.0
 SAMPLE_LEAD = 0.2e-9    # before the coarse reset edge that marks the sample instant
 SUM_UNITS = transfer.SUM_UNITS
-STAT_FILE = "ngspice_stat.txt"   # ngspice's /proc stat line at the end of its run
+STAT_FILE = cpu.STAT_FILE
 
 
 def read_phasors(path, count):

@@ -10,6 +10,7 @@ from pathlib import Path
 # The core bench at tt takes 1.6 CPU-minutes of ngspice at the usual speed (95 s on 2026-12-20).
 REFERENCE_CORE_MINUTES = 1.6
 CORE_FIGURE = "ngspice_cpu_s"
+STAT_FILE = "ngspice_stat.txt"   # ngspice's /proc stat line at the end of its run, written by the deck
 CORE_LOG = Path("build/signoff/mac_core/spec/core/tt/post.log")
 
 TIME = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s$")
@@ -81,11 +82,28 @@ def scaled_minutes(test_seconds, core_seconds):
     return test_seconds / 60 * REFERENCE_CORE_MINUTES / (core_seconds / 60)
 
 
+def print_bench(folder):
+    """A plain deck's post: the ngspice CPU of its run, from the stat line it left in folder."""
+    try:
+        seconds = read_stat(folder / STAT_FILE)
+    except CpuError as error:
+        print(f"ngspice CPU failed: {error}", file=sys.stderr)
+        return 1
+    print(f"{CORE_FIGURE} = {seconds:.2f}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="print make test's CPU scaled by the core bench's CPU")
-    parser.add_argument("--times", type=Path, required=True, help="output of the test recipe's times builtin")
+    parser = argparse.ArgumentParser(description="print make test's CPU scaled by the core bench's CPU, or a bench's ngspice CPU")
+    parser.add_argument("--times", type=Path, help="output of the test recipe's times builtin")
     parser.add_argument("--core", type=Path, default=CORE_LOG, help="post log of the core bench at tt")
+    parser.add_argument("--bench", type=Path, nargs="?", const=Path(os.environ.get("SIGNOFF_DIR", ".")),
+                        help="print the ngspice CPU of the bench run in this folder instead")
     args = parser.parse_args(argv)
+    if args.bench is not None:
+        return print_bench(args.bench)
+    if args.times is None:
+        parser.error("--times or --bench is needed")
     try:
         test_seconds = children_seconds(args.times.read_text())
         core_seconds = figure(args.core.read_text(), CORE_FIGURE)

@@ -164,3 +164,10 @@ def test_directed_set_rejects_a_short_weight_string(tmp_path):
     path.write_text("name,weights," + ",".join(f"in{row}" for row in range(16)) + "\nshort,101," + ",".join(["1.0"] * 16) + "\n")
     with pytest.raises(ValueError):
         directed.read(path)
+
+
+def test_post_with_cpu_fails_without_the_stat_line(tmp_path):
+    wave = tmp_path / "wave.txt"
+    column_waves.write(wave, VECTORS, UNIT, SUMMING)
+    assert column.main(["--wave", str(wave), "--vectors", str(ROOT / "tests/cases/directed.csv"),
+                        "--netlist", str(ROOT / "spice/mac_core.sp"), "--cpu"]) == 1

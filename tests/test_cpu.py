@@ -91,3 +91,16 @@ def test_main_fails_without_an_input(tmp_path, missing):
     if missing != "core":
         log.write_text("ngspice_cpu_s = 95\n")
     assert cpu.main(["--times", str(times), "--core", str(log)]) == 1
+
+
+# BENCH POSTS
+
+def test_bench_post_prints_the_ngspice_cpu(tmp_path, capsys):
+    (tmp_path / cpu.STAT_FILE).write_text(stat(2000, 150))
+    assert cpu.main(["--bench", str(tmp_path)]) == 0
+    seconds = float(capsys.readouterr().out.split("=")[1])
+    assert seconds == pytest.approx(2150 / cpu.os.sysconf("SC_CLK_TCK"))
+
+
+def test_bench_post_without_a_stat_line_fails(tmp_path):
+    assert cpu.main(["--bench", str(tmp_path)]) == 1
