@@ -36,8 +36,9 @@ def run_column(folder, header, netlist, vectors, outcome):
     """The transistor column over the vectors, one transient; its waveform or its failure goes into outcome."""
     try:
         stop = directed.frame_start_ns(len(vectors)) + COLUMN_TAIL_NS
+        # Largest step 0.5 ns, as in the column bench.
         path = deck.run(folder, "luzsum column beside the real-number model", header, netlist,
-                        directed.stimulus(vectors), COLUMN_SIGNALS, stop)
+                        directed.stimulus(vectors), COLUMN_SIGNALS, stop, step_ns=0.5)
         outcome["wave"] = waves.read(path, COLUMN_SIGNALS)
     except (RuntimeError, OSError, waves.WaveformError) as error:
         outcome["error"] = error
