@@ -44,6 +44,31 @@ xmnp bot seln_b vrefn vrefp sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 a
 xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m={k} mult={k}   $ 8 fF unit at typical
 .ends cdac_bit
 
+* GAIN UNIT
+* Samples the buffer with the units and returns to vcm for the conversion, so the
+* conversion gain from the buffer output is (64 + g) / 64 with g = 0.75. That makes
+* up the follower's loss of swing, about 1.1% of the distance from vcm. The
+* top-plate parasitic only scales alpha, and returning to vcm keeps the gain's
+* centre at vcm, so it adds no offset of its own.
+.subckt cdac_gain top vin vcm vrefp bot_on bot_on_b vdda vss
+
+* select, as a bit's with d high
+xmvn selv bot_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as a bit's select pulldown
+xmvp1 selv_mid bot_on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ series pullup, as a bit's
+xmvp2 selv vss selv_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ held on, keeps a bit's delay to the vcm switch
+xmvbn selv_b selv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as a bit's
+xmvbp selv_b selv vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as a bit's
+
+* bottom-plate switches
+xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ a unit's vin switch, tracks with the units
+xmip bot bot_on_b vin vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ a unit's, well on vrefp as in the bits
+xmvcn bot selv vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ a unit's reference switch, which returns the kick
+xmvcp bot selv_b vcm vrefp sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3   $ a unit's reference switch
+
+* 6.0 fF at typical. Over the MIM corners g moves from 0.737 to 0.759, which is 0.03% of gain.
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+.ends cdac_gain
+
 * TRACK TIMING
 * The top and replica switches open first, the pfet one stage ahead of the
 * nfet so the smaller nfet sets the residual charge. The bottom plates leave
@@ -83,6 +108,7 @@ xb2 top vin vrefp vrefn bot_on bot_on_b d2 vdda vss cdac_bit k=4 s=2
 xb1 top vin vrefp vrefn bot_on bot_on_b d1 vdda vss cdac_bit k=2 s=1   $ unit drivers from here down
 xb0 top vin vrefp vrefn bot_on bot_on_b d0 vdda vss cdac_bit k=1 s=1
 xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy unit, parked on vrefn
+xg top vin vcm vrefp bot_on bot_on_b vdda vss cdac_gain
 
 * REPLICA
 * A second array through the same switches, so the replica input has the top
@@ -94,5 +120,6 @@ xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy 
 * full-scale codes.
 xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=58 s=1
 xbrp rep vrefp vrefp vrefn bot_on bot_on_b vdda vdda vss cdac_bit k=6 s=1
+xgr rep vcm vcm vrefp bot_on bot_on_b vdda vss cdac_gain   $ sits on vcm throughout, so rep matches top
 
 .ends cdac
