@@ -4,7 +4,7 @@
 * One binary weight of k unit capacitors with its three-way bottom-plate
 * switch. Switches scale with k so every bit has the same time constant, and
 * the gate drivers scale with s.
-.subckt cdac_bit top vin vrefp vrefn bot_on bot_on_b d vdda vss k=1 s=1
+.subckt cdac_bit top vin vrefp vrefn bot_on bot_on_b d vdda vss k=1 s=1 boost=1
 
 * select logic
 xmdn d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ small, only drives the select gates
@@ -20,10 +20,10 @@ xmnn2 seln d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xmnp1 seln_mid bot_on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
 xmnp2 seln d seln_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
 
-xmpbn selp_b selp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ drives k switch pfet gates
-xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet
-xmnbn seln_b seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ drives k switch pfet gates
-xmnbp seln_b seln vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet
+xmpbn selp_b selp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s*boost}   $ drives k switch pfet gates
+xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s*boost}   $ twice the nfet
+xmnbn seln_b seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s*boost}   $ drives k switch pfet gates
+xmnbp seln_b seln vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s*boost}   $ twice the nfet
 
 * bottom-plate switches
 * The pfet wells sit on vrefp, above every level the bottom plate takes. On vdda
@@ -101,7 +101,10 @@ xmrn rep track_t vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xmrp rep track_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ copy of the top switch
 
 * ARRAY
-xb5 top vin vrefp vrefn bot_on bot_on_b d5 vdda vss cdac_bit k=32 s=16   $ MSB, drivers scaled to half its units
+* The MSB's last select inverters are 1.5 times its other drivers. The gain unit lowers
+* alpha by 1%, so the 0.15 LSB band is that much tighter, and the larger inverters win
+* the time back without loading d5.
+xb5 top vin vrefp vrefn bot_on bot_on_b d5 vdda vss cdac_bit k=32 s=16 boost=1.5   $ MSB, drivers scaled to half its units
 xb4 top vin vrefp vrefn bot_on bot_on_b d4 vdda vss cdac_bit k=16 s=8   $ drivers scaled to half its units
 xb3 top vin vrefp vrefn bot_on bot_on_b d3 vdda vss cdac_bit k=8 s=4   $ drivers scaled to half its units
 xb2 top vin vrefp vrefn bot_on bot_on_b d2 vdda vss cdac_bit k=4 s=2
