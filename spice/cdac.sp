@@ -47,9 +47,11 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m={k} mult={k}   $ 8 fF unit
 * GAIN UNIT
 * Samples the buffer with the units and returns to vcm for the conversion, so the
 * conversion gain from the buffer output is (64 + g) / 64 with g = 0.75. That makes
-* up the follower's loss of swing, about 1.1% of the distance from vcm. The
-* top-plate parasitic only scales alpha, and returning to vcm keeps the gain's
-* centre at vcm, so it adds no offset of its own.
+* up the follower's loss of swing, 0.9 to 1.3% of the distance from vcm over the
+* corners. The top-plate parasitic only scales alpha.
+* Returning to vcm keeps the gain's centre at vcm. An error of vcm between the
+* sample and the trial shifts the trip by g/64 of it (0.12 mV for 10 mV), and the
+* unit's own mismatch (0.3% sigma) moves the gain by 0.004%.
 .subckt cdac_gain top vin vcm vrefp bot_on bot_on_b vdda vss
 
 * select, as a bit's with d high
