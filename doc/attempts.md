@@ -15,26 +15,26 @@ The project's stretch row asks for a code error of at most 1 LSB on the directed
 | 3, drawn core | as 3, on the extracted core | 0.944 LSB, 0.263% | 1.110 LSB, 0.213% | 1.056 LSB, 0.516% | bench column, extracted core |
 | 4 | as 3, with a CDAC gain unit of 0.75 units that samples the buffer and returns to vcm, a matching unit on the replica, and the MSB's last select inverters 1.5 times its drivers | 0.529 LSB, 0.262% | 1.110 LSB, 0.216% | 1.056 LSB, 0.516% | bench column, extracted core, commit 762c230 |
 | 5 | as 4, with the buffer's mirror at 30/2 or 60/2 um or its tail at 5 or 10 units | not run | not run | not run | DC runs of the buffer alone, schematic, not kept (table below) |
-| 6 | as 4, with a gain unit of 0.8 units returned to the buffer's mirror node in place of vcm | TT6 | 0.620 LSB, 0.207% | 0.529 LSB, 0.513% | column decks with a mirror port on the buffer and a return port on the CDAC, extracted core, not kept |
+| 6 | as 4, with a gain unit of 0.8 units returned to the buffer's mirror node in place of vcm | 0.548 LSB, 0.261% | 0.620 LSB, 0.207% | 0.529 LSB, 0.513% | column decks with a mirror port on the buffer and a return port on the CDAC, extracted core, not kept |
 
-The figures are code error and MAC error, from runs on 2026-12-20. Attempt 1 raised the loop gain by 5 dB, but the larger input pair broke the summing node's matching and the longer mirror left 5 to 9 mV of settling error. Over about 40 sizings of the five-transistor OTA (AC and DC runs on the schematic, not kept) none reached the plan's 46 dB with 60 deg of phase margin. The remaining buffer term is that OTA's limit, so the row needs a different buffer (a cascode), which the specification does not allow, or a smaller error elsewhere.
+The figures are code error and MAC error, from runs on 2026-12-20, and on 2026-12-21 for attempt 6. Attempt 1 raised the loop gain by 5 dB, but the larger input pair broke the summing node's matching and the longer mirror left 5 to 9 mV of settling error. Over about 40 sizings of the five-transistor OTA (AC and DC runs on the schematic, not kept) none reached the plan's 46 dB with 60 deg of phase margin. The remaining buffer term is that OTA's limit, so the row needs a different buffer (a cascode), which the specification does not allow, or a smaller error elsewhere.
 
 Attempt 4 takes up the buffer's loss of swing in the CDAC. The gain unit samples the buffer output with the 64 units and returns to vcm for the conversion, so each trial compares the DAC with vcm + (1 + g/64)(Vbuf - vcm). The top plate's parasitic then only lowers alpha, which falls by 1.1%. g is sized from the follower error e(V) that bench model_fit prints at 0.78, 1.0 and 1.22 V, whose slope is -1.07, -1.34 and -0.94% at tt, ss_cold and ff_hot. g = 0.75 (6.0 fF) leaves +0.1, -0.2 and +0.2% of it. The directed set at tt falls from 0.944 to 0.529 LSB. The two binding frames keep their codes, because near vcm (ss_cold's frame 4) the gain unit does nothing, and at full scale on ff_hot it adds 2.6 mV in the direction of the error.
 
-The model does not carry g yet, so the random frames were taken through its equations (luzsum/model.py) with g added, each corner's model_fit parameters and the 100,000 frames of make linearity, outside the project. The same evaluation without g reproduces doc/linearity.md to 0.01 LSB. With the gain unit the worst code error is 0.62, 1.22 and 1.37 LSB at tt, ss_cold and ff_hot, against 0.88, 1.54 and 1.36. ff_hot does not improve, because the core's own gain there (ratio 19.71) had already made up most of the buffer's loss. A g of 0.5 would balance the two outer corners near 1.3 LSB.
+The model does not carry g yet, so the random frames were taken through its equations (luzsum/model.py) with g added, each corner's model_fit parameters and the 100,000 frames of make linearity, outside the project. The same evaluation without g reproduces doc/linearity.md to 0.01 LSB. With the gain unit the worst code error is 0.65, 1.22 and 1.37 LSB at tt, ss_cold and ff_hot (parameters of commit da41dca), against 0.88, 1.54 and 1.36. ff_hot does not improve, because the core's own gain there (ratio 19.71) had already made up most of the buffer's loss. A g of 0.5 would balance the two outer corners near 1.3 LSB.
 
 What is left is offset, and the gain unit did not move it. Referred to the summing node, a transition sits at -e(vcm) - (vcmp - pedestal)/alpha from its ideal place:
 
 | Term (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| buffer e(vcm), buffer_error1 | +1.51 | -2.86 | +6.86 |
-| pedestal | +0.44 | +0.08 | +0.71 |
-| vcmp | -1.04 | -1.66 | -1.19 |
-| (vcmp - pedestal) / alpha | -1.63 | -1.87 | -2.13 |
-| transition shift | +0.11 | +4.73 | -4.73 |
-| transition shift (LSB) | +0.01 | +0.61 | -0.61 |
+| buffer e(vcm), buffer_error1 | +1.51 | -2.86 | +6.85 |
+| pedestal | +0.45 | +0.09 | +0.72 |
+| vcmp | -0.80 | -1.65 | -1.18 |
+| (vcmp - pedestal) / alpha | -1.38 | -1.87 | -2.13 |
+| transition shift | -0.13 | +4.73 | -4.72 |
+| transition shift (LSB) | -0.02 | +0.61 | -0.60 |
 
-These are from bench model_fit on the extracted core at commit 25c645d, and the runs before the gain unit gave the same to 0.02 mV. The comparator and pedestal terms are nearly equal at every corner and already centre the outer corners on zero, so the spread is the buffer's. In unity feedback the five-transistor OTA settles where its gain A balances the mirror, and e is about (Vmirror - V)/A. A is about 80 at every corner, while the mirror node (vdda less the mirror's Vsg) sits at 0.76, 1.08 and 1.44 V at ss_cold, tt and ff_hot (DC, schematic). Supply and threshold move it by 0.68 V, which is 8.5 mV at the output.
+These are from bench model_fit on the extracted core at commit da41dca. Before the gain unit the same bench gave the same terms to 0.02 mV, except vcmp at tt (-1.04 mV), which the search resolves to 0.25 mV. The comparator and pedestal terms are nearly equal at every corner and already centre the outer corners on zero, so the spread is the buffer's. In unity feedback the five-transistor OTA settles where its gain A balances the mirror, and e is about (Vmirror - V)/A. A is about 80 at every corner, while the mirror node (vdda less the mirror's Vsg) sits at 0.76, 1.08 and 1.44 V at ss_cold, tt and ff_hot (DC, schematic). Supply and threshold move it by 0.68 V, which is 8.5 mV at the output.
 
 Attempt 5 resized the mirror and the tail to narrow that spread (DC runs of the buffer in unity feedback at 1.0 V, schematic, not kept). Every variant moved the mirror node alike at all three corners:
 
@@ -48,7 +48,7 @@ Attempt 5 resized the mirror and the tail to narrow that spread (DC runs of the 
 
 The narrower mirror narrows the spread by 0.4 mV but lowers the mirror node to 0.72 V at ss_cold, where e at 1.22 V grows from -6.8 to -7.8 mV, so no sizing was kept. A shift common to all corners is already balanced by the comparator's terms.
 
-Attempt 6 returns the gain unit to the buffer's mirror node. With e = (Vmirror - V)/(1 + A), each trial then compares the DAC with vcm + (1 + g/64)(Vbuf - vcm) - (g/64)(Vmirror - vcm), and with g/64 = 1/A the gain loss and the mirror's offset cancel together, wherever supply and threshold put the mirror node. A is about 80 at every corner, so g = 0.8 (w = l = 1.64 um). The directed set then reads 0.620 and 0.529 LSB at ss_cold and ff_hot, and bench buffer (69.6 deg worst) and bench cdac_settling (1.24, 1.45 and 1.10 ns) are unchanged on the same decks. The model's equations with each corner's model_fit parameters and the mirror node's DC level give 0.71, 0.82 and 0.75 LSB over the random frames at tt, ss_cold and ff_hot. The comparator's pedestal and trip were not characterised with this return, and the mirror node's recovery after the gain unit lands on it was seen only through the codes. It is not in the committed circuits, because the buffer and the CDAC each need a new port, which changes the column, every bench that instantiates them and the model.
+Attempt 6 returns the gain unit to the buffer's mirror node. With e = (Vmirror - V)/(1 + A), each trial then compares the DAC with vcm + (1 + g/64)(Vbuf - vcm) - (g/64)(Vmirror - vcm), and with g/64 = 1/A the gain loss and the mirror's offset cancel together, wherever supply and threshold put the mirror node. A is about 80 at every corner, so g = 0.8 (w = l = 1.64 um). The directed set then reads 0.548, 0.620 and 0.529 LSB at tt, ss_cold and ff_hot, and bench buffer (69.6 deg worst) and bench cdac_settling (1.24, 1.45 and 1.10 ns) are unchanged on the same decks (schematic, 2026-12-21). The model's equations with each corner's model_fit parameters and the mirror node's DC level give 0.71, 0.82 and 0.75 LSB over the random frames at tt, ss_cold and ff_hot. The comparator's pedestal and trip were not characterised with this return, and the mirror node's recovery after the gain unit lands on it was seen only through the codes. It is not in the committed circuits, because the buffer and the CDAC each need a new port, which changes the column, every bench that instantiates them and the model.
 
 With the committed circuits the row stays missed at ss_cold (1.110 LSB) and ff_hot (1.056 LSB), and the random frames' aim of 1.0 LSB is missed at the same corners (1.22 and 1.37 LSB, model). The best figure on transistors is attempt 6, 0.620 LSB at ss_cold.
 
