@@ -34,7 +34,7 @@ What is left is offset, and the gain unit did not move it. Referred to the summi
 | transition shift | -0.13 | +4.73 | -4.72 |
 | transition shift (LSB) | -0.02 | +0.61 | -0.60 |
 
-These are from bench model_fit on the extracted core at commit da41dca. Before the gain unit the same bench gave the same terms to 0.02 mV, except vcmp at tt (-1.04 mV), which the search resolves to 0.25 mV. The comparator and pedestal terms are nearly equal at every corner and already centre the outer corners on zero, so the spread is the buffer's. In unity feedback the five-transistor OTA settles where its gain A balances the mirror, and e is about (Vmirror - V)/A. A is about 80 at every corner, while the mirror node (vdda less the mirror's Vsg) sits at 0.76, 1.08 and 1.44 V at ss_cold, tt and ff_hot (DC, schematic). Supply and threshold move it by 0.68 V, which is 8.5 mV at the output.
+These are from bench model_fit on the extracted core at commit da41dca. Before the gain unit the same bench gave the same terms to 0.02 mV, except vcmp at tt (-1.04 mV), which the search resolves to 0.25 mV. The comparator and pedestal terms are nearly equal at every corner and already centre the outer corners on zero, so the spread is the buffer's. In unity feedback the five-transistor OTA's output settles about (Vmirror - V)/A from its input, where A is its gain and Vmirror its mirror node. A is about 80 at every corner, while the mirror node (vdda less the mirror's Vsg) sits at 0.76, 1.08 and 1.44 V at ss_cold, tt and ff_hot (DC, schematic). Supply and threshold move it by 0.68 V, which is 8.5 mV at the output.
 
 Attempt 5 resized the mirror and the tail to narrow that spread (DC runs of the buffer in unity feedback at 1.0 V, schematic, not kept). Every variant moved the mirror node alike at all three corners:
 
