@@ -4,7 +4,7 @@
 * One binary weight of k unit capacitors with its three-way bottom-plate
 * switch. Switches scale with k so every bit has the same time constant, and
 * the gate drivers scale with s.
-.subckt cdac_bit top vin vrefp vrefn bot_on bot_on_b d vdda vss k=1 s=1
+.subckt cdac_bit top vin vrefp vrefn bot_on bot_on_b d vdda vss k=1 s=1 boost=1
 
 * select logic
 xmdn d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ small, only drives the select gates
@@ -20,10 +20,10 @@ xmnn2 seln d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xmnp1 seln_mid bot_on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
 xmnp2 seln d seln_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={s}   $ series pullup, doubled
 
-xmpbn selp_b selp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ drives k switch pfet gates
-xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet
-xmnbn seln_b seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s}   $ drives k switch pfet gates
-xmnbp seln_b seln vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s}   $ twice the nfet
+xmpbn selp_b selp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s*boost}   $ drives k switch pfet gates
+xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s*boost}   $ twice the nfet
+xmnbn seln_b seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s*boost}   $ drives k switch pfet gates
+xmnbp seln_b seln vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s*boost}   $ twice the nfet
 
 * bottom-plate switches
 * The pfet wells sit on vrefp, above every level the bottom plate takes. On vdda
@@ -43,6 +43,33 @@ xmnp bot seln_b vrefn vrefp sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 a
 * mult divides the kit's mismatch term as for k independent units.
 xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m={k} mult={k}   $ 8 fF unit at typical
 .ends cdac_bit
+
+* GAIN UNIT
+* Samples the buffer with the units and returns to vcm for the conversion, so the
+* conversion gain from the buffer output is (64 + g) / 64 with g = 0.75. That makes
+* up the follower's loss of swing, 0.9 to 1.3% of the distance from vcm over the
+* corners. The top-plate parasitic only scales alpha.
+* Returning to vcm keeps the gain's centre at vcm. An error of vcm between the
+* sample and the trial shifts the trip by g/64 of it (0.12 mV for 10 mV), and the
+* unit's own mismatch (0.3% sigma) moves the gain by 0.004%.
+.subckt cdac_gain top vin vcm vrefp bot_on bot_on_b vdda vss
+
+* select, as a bit's with d high
+xmvn selv bot_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as a bit's select pulldown
+xmvp1 selv_mid bot_on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ series pullup, as a bit's
+xmvp2 selv vss selv_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ held on, keeps a bit's delay to the vcm switch
+xmvbn selv_b selv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as a bit's
+xmvbp selv_b selv vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as a bit's
+
+* bottom-plate switches
+xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ a unit's vin switch, tracks with the units
+xmip bot bot_on_b vin vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ a unit's, well on vrefp as in the bits
+xmvcn bot selv vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ a unit's reference switch, which returns the kick
+xmvcp bot selv_b vcm vrefp sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3   $ a unit's reference switch
+
+* 6.0 fF at typical. Over the MIM corners g moves from 0.737 to 0.759, which is 0.03% of gain.
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+.ends cdac_gain
 
 * TRACK TIMING
 * The top and replica switches open first, the pfet one stage ahead of the
@@ -76,13 +103,17 @@ xmrn rep track_t vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xmrp rep track_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ copy of the top switch
 
 * ARRAY
-xb5 top vin vrefp vrefn bot_on bot_on_b d5 vdda vss cdac_bit k=32 s=16   $ MSB, drivers scaled to half its units
+* The MSB's last select inverters are 1.5 times its other drivers. The gain unit lowers
+* alpha by 1%, so the 0.15 LSB band is that much tighter, and the larger inverters win
+* the time back without loading d5.
+xb5 top vin vrefp vrefn bot_on bot_on_b d5 vdda vss cdac_bit k=32 s=16 boost=1.5   $ MSB, drivers scaled to half its units
 xb4 top vin vrefp vrefn bot_on bot_on_b d4 vdda vss cdac_bit k=16 s=8   $ drivers scaled to half its units
 xb3 top vin vrefp vrefn bot_on bot_on_b d3 vdda vss cdac_bit k=8 s=4   $ drivers scaled to half its units
 xb2 top vin vrefp vrefn bot_on bot_on_b d2 vdda vss cdac_bit k=4 s=2
 xb1 top vin vrefp vrefn bot_on bot_on_b d1 vdda vss cdac_bit k=2 s=1   $ unit drivers from here down
 xb0 top vin vrefp vrefn bot_on bot_on_b d0 vdda vss cdac_bit k=1 s=1
 xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy unit, parked on vrefn
+xg top vin vcm vrefp bot_on bot_on_b vdda vss cdac_gain
 
 * REPLICA
 * A second array through the same switches, so the replica input has the top
@@ -94,5 +125,6 @@ xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy 
 * full-scale codes.
 xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=58 s=1
 xbrp rep vrefp vrefp vrefn bot_on bot_on_b vdda vdda vss cdac_bit k=6 s=1
+xgr rep vcm vcm vrefp bot_on bot_on_b vdda vss cdac_gain   $ sits on vcm throughout, so rep matches top
 
 .ends cdac
