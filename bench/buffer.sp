@@ -18,7 +18,7 @@ csum inp 0 2p
 * LOOP BREAK
 * The inductor closes the loop at DC and opens it for AC, so the stimulus on
 * inn sees the loop from the gate of the inverting input around to out.
-xbuf inp inn out ibias vdda 0 buffer
+xbuf inp inn out ibias vdda 0 mirror buffer
 lbreak out inn 1g
 cbreak inn stimulus 1
 vstimulus stimulus 0 dc 0 ac 1
@@ -34,7 +34,7 @@ vtrack track_source 0 {vdd}
 rtrack track_source track 50
 vcode code_source 0 0
 rcode code_source code 50
-xdac out vcm vrefp vrefn track code code code code code code top rep vdda 0 cdac
+xdac out vcm vrefp vrefn track code code code code code code top rep vdda 0 mirror cdac
 
 * COMPARATOR INPUTS
 ctop top 0 60f

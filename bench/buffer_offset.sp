@@ -15,7 +15,7 @@ rinp input inp 1k
 csum inp 0 2p
 
 * BUFFER AND LOAD
-xbuf inp out out ibias vdda 0 buffer
+xbuf inp out out ibias vdda 0 mirror buffer
 vcm vcm_source 0 1.0
 rcm vcm_source vcm 100
 vrefp vrefp_source 0 1.25
@@ -26,7 +26,7 @@ vtrack track_source 0 {vdd}
 rtrack track_source track 50
 vcode code_source 0 0
 rcode code_source code 50
-xdac out vcm vrefp vrefn track code code code code code code top rep vdda 0 cdac
+xdac out vcm vrefp vrefn track code code code code code code top rep vdda 0 mirror cdac
 ctop top 0 60f
 crep rep 0 60f
 

@@ -33,7 +33,7 @@ cwire4 d4 0 10f
 * CDAC AND COMPARATOR
 * The comparator is held in reset (clock and enable low), which is its state while
 * the CDAC settles in the low half.
-xcdac buffered vcm vrefp vrefn track low low low low d4 d5 top replica vdda 0 cdac
+xcdac buffered vcm vrefp vrefn track low low low low d4 d5 top replica vdda 0 vcm cdac
 xcomparator top replica low low dec vdda 0 comparator
 
 .control

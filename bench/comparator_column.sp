@@ -21,6 +21,6 @@ rlow 0 low 50
 vcolumnsearch searched_column reference dc 0
 vcolumnstep stepped_column searched_column pwl(0 0 100n 0 101n 0 200n 0 201n 0)
 rbuffered stepped_column buffered 100
-xcdac buffered vcm_column vrefp vrefn track_column low low low low low msb top replica vdda_column 0 cdac
+xcdac buffered vcm_column vrefp vrefn track_column low low low low low msb top replica vdda_column 0 vcm_column cdac
 xcolumncomparator top replica clk_column en_column dec_column vdda_column 0 comparator
 ccolumnbridge dec_column 0 5f

@@ -1,12 +1,12 @@
 * LOAD: BUFFER AND CDAC TRACKING IT
 ibias 0 ibias 10u
 rbias ibias 0 1meg
-xbuffer sum vbuf vbuf ibias vdda 0 buffer
+xbuffer sum vbuf vbuf ibias vdda 0 mirror buffer
 vtrack track_source 0 {vdd}
 rtrack track_source track 50
 vbits bits_source 0 0
 rbits bits_source bits 50
-xcdac vbuf vcm vrefp vrefn track bits bits bits bits bits bits top rep vdda 0 cdac
+xcdac vbuf vcm vrefp vrefn track bits bits bits bits bits bits top rep vdda 0 mirror cdac
 
 * AC PROBES
 * A 1 A current at 1 MHz into the summing node (probe 1) or every input with

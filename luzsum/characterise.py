@@ -22,6 +22,9 @@ LOGIC_EDGE_NS = 0.1
 # buffer's closed-loop error: 0.78, 1.0 and 1.22 V.
 BUFFER_LEVELS = (0.78, 1.0, 1.22)
 BEFORE_OPENING_NS = 0.3     # row node read this long before phi1 falls
+# The gain unit's return level (the buffer's mirror node) is read just before the first and the
+# last decision edge of every frame whose conversion ends within the run.
+RETURN_CYCLES = (10, 15)
 
 # SWITCHES
 SWITCH_LEVELS = (0.5, 1.5, 0.05)
@@ -227,8 +230,8 @@ vrstw rstw 0 {window(frames, (3, 9), high_outside=True)}
 * COLUMN WITHOUT ITS LOGIC
 xphase clk win1 win2 rstw clock phi1 phi2 rstc rstcb rstf rstfb vdda 0 phase_generator
 xcore {ports('in')} {ports('w')} phi1 phi2 rstc rstcb rstf rstfb vcm sum vdda 0 mac_core
-xbuffer sum buffered buffered ibias vdda 0 buffer
-xcdac buffered vcm vrefp vrefn track low low low low low low top replica vdda 0 cdac
+xbuffer sum buffered buffered ibias vdda 0 mirror buffer
+xcdac buffered vcm vrefp vrefn track low low low low low low top replica vdda 0 mirror cdac
 xcomparator top replica clock low dec vdda 0 comparator
 cdec dec 0 5f
 
@@ -238,21 +241,22 @@ set norefvalue
 option klu
 set wr_singlescale
 set wr_vecnames
-save sum buffered phi1 phi2 track {saved}
+save sum buffered mirror phi1 phi2 track {saved}
 tran 0.1n {stop:.2f}n
 {rows}
-wrdata frames.txt sum buffered phi1 phi2 track {' '.join(f'row{row}' for row in range(ROWS))}
+wrdata frames.txt sum buffered mirror phi1 phi2 track {' '.join(f'row{row}' for row in range(ROWS))}
 .endc
 .end
 """
 
 
-FRAME_SIGNALS = ["sum", "buffered", "phi1", "phi2", "track", *[f"row{row}" for row in range(ROWS)]]
+FRAME_SIGNALS = ["sum", "buffered", "mirror", "phi1", "phi2", "track", *[f"row{row}" for row in range(ROWS)]]
 
 
 def measure_frames(wave, vectors):
-    """One record a frame: each row before and after the charge switch opens, and the summing node
-    and the buffer output at the sample instant, with the phase widths."""
+    """One record a frame: each row before and after the charge switch opens, the summing node
+    and the buffer output at the sample instant, the phase widths, and the buffer's mirror node
+    at the decision edges of every frame but the last, whose conversion the run does not hold."""
     time = wave["time"]
     samples = waves.edges(time, wave["track"], rising=False)
     if len(samples) != len(vectors):
@@ -270,8 +274,19 @@ def measure_frames(wave, vectors):
             "after": [waves.at(time, wave[f"row{row}"], after) for row in range(ROWS)],
             "sum": waves.at(time, wave["sum"], sample), "buffered": waves.at(time, wave["buffered"], sample),
             "t1": phi1, "t2": phi2, "dead": dead,
+            "returns": [] if frame == len(vectors) - 1 else
+                       [waves.at(time, wave["mirror"], (directed.frame_start_ns(frame) + cycle * CYCLE_NS - READ_BEFORE_EDGE_NS) * 1e-9)
+                        for cycle in RETURN_CYCLES],
         })
     return records
+
+
+def return_level(records):
+    """Mean level of the gain unit's return over the decisions read; fails where none was read."""
+    reads = [level for record in records for level in record["returns"]]
+    if not reads:
+        raise CharacterisationError("no frame's decisions lie within the run, so the return level was not read")
+    return sum(reads) / len(reads)
 
 
 def fit_line(x, y):
@@ -472,7 +487,7 @@ def characterise(folder, header, netlist, unit_farads, sum_farads, workers=2, lo
     }
     parameters |= {f"buffer_level{index}": level for index, (level, _) in enumerate(levels)}
     parameters |= {f"buffer_error{index}": error for index, (_, error) in enumerate(levels)}
-    parameters |= {"alpha": alpha, "g": g, "pedestal": pedestal, "vcmp": vcmp}
+    parameters |= {"alpha": alpha, "g": g, "vreturn": return_level(records), "pedestal": pedestal, "vcmp": vcmp}
     qt0, qt1 = transfer_charge(records, parameters)
     parameters |= {"qt0": qt0, "qt1": qt1}
     for name, value in parameters.items():

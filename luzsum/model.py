@@ -18,7 +18,7 @@ LEVELS = 3
 PARAMETERS = (
     "cu", "csum", "cx", "cp", "ron_c", "ron_t", "t1", "t2", "q0", "q1", "qt0", "qt1",
     *[f"buffer_level{index}" for index in range(LEVELS)], *[f"buffer_error{index}" for index in range(LEVELS)],
-    "alpha", "g", "pedestal", "vcmp",
+    "alpha", "g", "vreturn", "pedestal", "vcmp",
 )
 POSITIVE = ("cu", "csum", "cx", "cp", "ron_c", "ron_t", "t1", "t2", "alpha")
 
@@ -134,8 +134,8 @@ def trial_volts(code):
 
 def top_minus_replica(code, buffered, p):
     """Top plate less replica for a trial code. The 64 units and the gain unit of g units sample the
-    buffer output, and the gain unit returns to vcm for the conversion."""
-    sampled = transfer.VCM + (1 + p["g"] / UNITS) * (buffered - transfer.VCM)
+    buffer output, and the gain unit returns to vreturn (the buffer's mirror node) for the conversion."""
+    sampled = transfer.VCM + (1 + p["g"] / UNITS) * (buffered - transfer.VCM) - p["g"] / UNITS * (p["vreturn"] - transfer.VCM)
     return p["alpha"] * (trial_volts(code) - sampled) + p["pedestal"]
 
 

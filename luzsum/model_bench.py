@@ -28,7 +28,7 @@ SHOWN = {
     "q0": (1e15, "fc"), "q1": (1e15, "fc_per_v"), "qt0": (1e15, "fc"), "qt1": (1e15, "fc_per_v"),
     **{f"buffer_level{index}": (1.0, "v") for index in range(model.LEVELS)},
     **{f"buffer_error{index}": (1e3, "mv") for index in range(model.LEVELS)},
-    "alpha": (1.0, ""), "g": (1.0, ""), "pedestal": (1e3, "mv"), "vcmp": (1e3, "mv"),
+    "alpha": (1.0, ""), "g": (1.0, ""), "vreturn": (1.0, "v"), "pedestal": (1e3, "mv"), "vcmp": (1e3, "mv"),
 }
 
 

@@ -18,10 +18,10 @@ ROW = 0                      # the one row whose weight is set
 WIDTH_LSB = 0.3125
 FIRST_LSB = WIDTH_LSB
 SPAN_LSB = 2.5
-# Mean transition of 30 samples in LSB, at tt halfway between the ends of make test's offset
-# row (-0.92 and +0.78 LSB) and at ss_cold and ff_hot from make mismatch (doc/mismatch.md), all
-# on 2026-12-20. A stale mean costs steps and never moves the grid or the span.
-EXPECTED_LSB = {"tt": -0.07, "ss_cold": 0.50, "ff_hot": -0.61}
+# Expected transition in LSB: the real-number model's 31/32 transition with each corner's
+# parameters from bench model_fit on 2026-12-21 (extracted core, gain unit returned to the
+# buffer's mirror node). A stale value costs steps and never moves the grid or the span.
+EXPECTED_LSB = {"tt": 0.09, "ss_cold": 0.17, "ff_hot": -0.09}
 STEP_NS = 0.5                # largest time step; 0.1 ns moved top minus replica by under 0.01 mV
 # d5 takes the MSB decision 0.6 ns after the falling clock edge at tt. It is read 2 ns
 # after that edge and the run stops just past the read, since nothing later bears on it.

@@ -15,7 +15,7 @@ module column_model (
     localparam int  ROWS        = 16;
     localparam int  LEVELS      = 3;
     localparam int  UNITS       = 64;       // CDAC units beside the gain unit
-    localparam int  NAMES       = 22;
+    localparam int  NAMES       = 23;
     localparam real SOURCE_OHMS = 1.0e3;    // bench input source
     localparam real VCM         = 1.0;
     localparam real VREFP       = 1.25;
@@ -36,6 +36,7 @@ module column_model (
     real buffer_error [0:LEVELS-1];
     real alpha;                  // top-plate attenuation of the CDAC
     real g;                      // gain unit, in CDAC units
+    real vreturn;                // gain unit's level in the conversion, the buffer's mirror node (V)
     real pedestal;               // top minus replica with the trial equal to the sample (V)
     real vcmp;                   // comparator trip, top minus replica (V)
     bit  loaded = 1'b0;
@@ -62,7 +63,7 @@ module column_model (
     string names [0:NAMES-1] = '{
         "cu", "csum", "cx", "cp", "ron_c", "ron_t", "t1", "t2", "q0", "q1", "qt0", "qt1",
         "buffer_level0", "buffer_level1", "buffer_level2", "buffer_error0", "buffer_error1", "buffer_error2",
-        "alpha", "pedestal", "vcmp", "g"
+        "alpha", "pedestal", "vcmp", "g", "vreturn"
     };
 
     function automatic int parameter_index(string name);
@@ -121,6 +122,7 @@ module column_model (
         pedestal = values[19];
         vcmp = values[20];
         g = values[21];
+        vreturn = values[22];
 
         if (cu <= 0 || csum <= 0 || cx <= 0 || cp <= 0 || ron_c <= 0 || ron_t <= 0 || t1 <= 0 || t2 <= 0 || alpha <= 0)
             $fatal(1, "column_model: %s: a capacitance, resistance, time or gain is not positive", path);
@@ -201,11 +203,12 @@ module column_model (
     end
 
     // COMPARATOR
-    // The units and the gain unit sample vbuf; the gain unit returns to vcm for the conversion.
+    // The units and the gain unit sample vbuf; the gain unit returns to vreturn for the conversion.
     // Only the last trial of a frame has d[0] set.
     always @(posedge clk)
         if (en) begin
-            difference = alpha * (VREFN + d * (VREFP - VREFN) / UNITS - (VCM + (1.0 + g / UNITS) * (vbuf - VCM))) + pedestal;
+            difference = alpha * (VREFN + d * (VREFP - VREFN) / UNITS
+                                  - (VCM + (1.0 + g / UNITS) * (vbuf - VCM) - g / UNITS * (vreturn - VCM))) + pedestal;
             dec <= difference > vcmp;
             if (d[0])
                 residual = difference;

@@ -1,4 +1,4 @@
-.subckt buffer inp inn out ibias vdda vss
+.subckt buffer inp inn out ibias vdda vss mirror
 
 * BIAS
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ low Vdsat, so the tail stays saturated on 0.14 V (0.78 V input, ss)

@@ -1,4 +1,4 @@
-.subckt cdac vin vcm vrefp vrefn track d0 d1 d2 d3 d4 d5 top rep vdda vss
+.subckt cdac vin vcm vrefp vrefn track d0 d1 d2 d3 d4 d5 top rep vdda vss ret
 
 * BIT SLICE
 * One binary weight of k unit capacitors with its three-way bottom-plate
@@ -45,14 +45,15 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 m={k} mult={k}   $ 8 fF unit
 .ends cdac_bit
 
 * GAIN UNIT
-* Samples the buffer with the units and returns to vcm for the conversion, so the
-* conversion gain from the buffer output is (64 + g) / 64 with g = 0.75. That makes
-* up the follower's loss of swing, 0.9 to 1.3% of the distance from vcm over the
-* corners. The top-plate parasitic only scales alpha.
-* Returning to vcm keeps the gain's centre at vcm. An error of vcm between the
-* sample and the trial shifts the trip by g/64 of it (0.12 mV for 10 mV), and the
-* unit's own mismatch (0.3% sigma) moves the gain by 0.004%.
-.subckt cdac_gain top vin vcm vrefp bot_on bot_on_b vdda vss
+* Samples the buffer with the units and returns to ret for the conversion, so each
+* trial compares with vcm + (1 + g/64)(Vbuf - vcm) - (g/64)(Vret - vcm), g = 0.8.
+* ret is the buffer's mirror node. The follower settles where its gain A balances
+* that node, about (Vmirror - V)/A from its input with A near 80 at every corner, so
+* with g/64 = 1/A the return cancels the follower's loss of swing and its offset
+* together (8.5 mV of spread over the corners, from the mirror node's level). The
+* top-plate parasitic only scales alpha. The unit's own mismatch (0.3% sigma) moves
+* the gain by 0.004%.
+.subckt cdac_gain top vin ret vrefp bot_on bot_on_b vdda vss
 
 * select, as a bit's with d high
 xmvn selv bot_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ as a bit's select pulldown
@@ -64,11 +65,11 @@ xmvbp selv_b selv vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * bottom-plate switches
 xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ a unit's vin switch, tracks with the units
 xmip bot bot_on_b vin vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ a unit's, well on vrefp as in the bits
-xmvcn bot selv vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ a unit's reference switch, which returns the kick
-xmvcp bot selv_b vcm vrefp sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3   $ a unit's reference switch
+xmvcn bot selv ret vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ a unit's reference switch, which returns the kick
+xmvcp bot selv_b ret vdda sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3   $ well on vdda: the mirror node reaches 1.44 V at ff_hot, above vrefp
 
-* 6.0 fF at typical. Over the MIM corners g moves from 0.737 to 0.759, which is 0.03% of gain.
-xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+* 6.4 fF at typical. Over the MIM corners g moves by about 3%, which is 0.04% of gain.
+xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
 .ends cdac_gain
 
 * TRACK TIMING
@@ -113,7 +114,7 @@ xb2 top vin vrefp vrefn bot_on bot_on_b d2 vdda vss cdac_bit k=4 s=2
 xb1 top vin vrefp vrefn bot_on bot_on_b d1 vdda vss cdac_bit k=2 s=1   $ unit drivers from here down
 xb0 top vin vrefp vrefn bot_on bot_on_b d0 vdda vss cdac_bit k=1 s=1
 xbd top vin vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=1 s=1   $ dummy unit, parked on vrefn
-xg top vin vcm vrefp bot_on bot_on_b vdda vss cdac_gain
+xg top vin ret vrefp bot_on bot_on_b vdda vss cdac_gain
 
 * REPLICA
 * A second array through the same switches, so the replica input has the top

@@ -13,8 +13,9 @@ xmac in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
 + phi1 phi2 rstc rstcb rstf rstfb vcm sum vdda vss mac_core
 
 * READOUT
-xbuffer sum buffered buffered ibias vdda vss buffer
-xcdac buffered vcm vrefp vrefn track d0 d1 d2 d3 d4 d5 top replica vdda vss cdac
+* The CDAC's gain unit returns to the buffer's mirror node (see spice/cdac.sp).
+xbuffer sum buffered buffered ibias vdda vss mirror buffer
+xcdac buffered vcm vrefp vrefn track d0 d1 d2 d3 d4 d5 top replica vdda vss mirror cdac
 xcomparator top replica clk_cmp en dec vdda vss comparator
 
 * LOGIC

@@ -19,7 +19,7 @@ def parameters(**changes):
         "t1": 22.9e-9, "t2": 22.9e-9, "q0": -1.04e-15, "q1": 1.17e-15, "qt0": -3.9e-15, "qt1": 3.8e-15,
         "buffer_level0": 0.78, "buffer_level1": 1.0, "buffer_level2": 1.22,
         "buffer_error0": 3.7e-3, "buffer_error1": 1.5e-3, "buffer_error2": -1.1e-3,
-        "alpha": 0.912, "g": 0.75, "pedestal": 0.44e-3, "vcmp": -1.04e-3,
+        "alpha": 0.912, "g": 0.8, "vreturn": 1.08, "pedestal": 0.44e-3, "vcmp": -1.04e-3,
     }
     return values | changes
 
@@ -27,7 +27,7 @@ def parameters(**changes):
 def ideal(**changes):
     """A column with no error of its own: matched parasitics, no switch charge, no buffer error."""
     plain = {"q0": 0.0, "q1": 0.0, "qt0": 0.0, "qt1": 0.0, "buffer_error0": 0.0, "buffer_error1": 0.0,
-             "buffer_error2": 0.0, "alpha": 1.0, "g": 0.0, "pedestal": 0.0, "vcmp": 0.0}
+             "buffer_error2": 0.0, "alpha": 1.0, "g": 0.0, "vreturn": transfer.VCM, "pedestal": 0.0, "vcmp": 0.0}
     return parameters(**(plain | changes))
 
 
@@ -88,6 +88,14 @@ def test_gain_unit_scales_the_input_from_vcm(g, code):
     assert model.convert(buffered, ideal(g=g)) == code
     expected = -(1 + g / 64) * 20.9 * transfer.LSB
     assert model.top_minus_replica(32, buffered, ideal(g=g, alpha=0.9)) == pytest.approx(0.9 * expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("vreturn, code", [(transfer.VCM + 8e-3, 31), (transfer.VCM - 8e-3, 32), (transfer.VCM, 32)])
+def test_gain_unit_return_shifts_the_sample(vreturn, code):
+    # g = 0.8 units returned 8 mV above vcm lower the sampled level by 0.1 mV
+    assert model.top_minus_replica(32, transfer.VCM, ideal(g=0.8, vreturn=vreturn)) == pytest.approx(
+        0.8 / 64 * (vreturn - transfer.VCM), abs=1e-15)
+    assert model.convert(transfer.VCM, ideal(g=0.8, vreturn=vreturn)) == code
 
 
 def test_gain_unit_leaves_vcm_where_it_is():
@@ -436,6 +444,29 @@ def test_frames_measure_known_answer():
         assert got["buffered"] - got["sum"] == pytest.approx(want["buffered"] - want["sum"], abs=1e-9)
         assert got["t1"] == pytest.approx(23e-9, abs=0.06e-9)
     assert characterise.injection(found, UNIT) == pytest.approx((p["q0"], p["q1"]), rel=1e-4)
+
+
+def test_return_level_is_read_at_the_decisions_of_complete_frames():
+    records = frame_records(parameters())
+    vectors = [("frame", record["weights"], record["inputs"]) for record in records]
+    wave = frames_wave(records)
+    wave["mirror"][:] = 1.08
+    # a 50 mV bump between the decision edges must not be read
+    start = directed.frame_start_ns(0) * 1e-9
+    wave["mirror"][(wave["time"] > start + 64e-9) & (wave["time"] < start + 90e-9)] = 1.13
+    found = characterise.measure_frames(wave, vectors)
+    assert [len(record["returns"]) for record in found] == [2] * (len(found) - 1) + [0]
+    assert characterise.return_level(found) == pytest.approx(1.08, abs=1e-12)
+
+
+@pytest.mark.parametrize("reads, level", [([[1.0, 1.2], []], 1.1), ([[1.2], [1.0, 1.0, 1.0]], 1.05)])
+def test_return_level_is_the_mean_of_the_reads(reads, level):
+    assert characterise.return_level([{"returns": each} for each in reads]) == pytest.approx(level)
+
+
+def test_return_level_without_a_read_fails():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.return_level([{"returns": []}, {"returns": []}])
 
 
 def test_frames_measure_needs_every_sample():

@@ -39,8 +39,9 @@ def test_start_far_from_the_transition_reads_the_same(true, start):
     assert all((lsb / offset.WIDTH_LSB) == pytest.approx(round(lsb / offset.WIDTH_LSB)) for lsb in calls)
 
 
-@pytest.mark.parametrize("corner, start", [("tt", 0.0), ("ss_cold", 0.625), ("ff_hot", -0.625), ("other", 0.0)])
-def test_search_starts_at_the_corner_mean_on_the_grid(corner, start):
+@pytest.mark.parametrize("corner, start", [("near", 0.0), ("high", 0.625), ("low", -0.625), ("other", 0.0)])
+def test_search_starts_at_the_corner_mean_on_the_grid(monkeypatch, corner, start):
+    monkeypatch.setattr(offset, "EXPECTED_LSB", {"near": -0.07, "high": 0.50, "low": -0.61})
     assert offset.start_for(corner) == pytest.approx(start)
 
 

@@ -144,7 +144,8 @@ def test_threshold_beyond_its_span_fails_with_an_expectation(shifts, quiet, corn
     assert all(abs(position) <= ripple.QUIET_SPAN_LSB for _, phase, position in calls if phase is None)
 
 
-def test_expected_start_is_the_grid_point_above_the_printed_threshold():
+def test_expected_start_is_the_grid_point_above_the_printed_threshold(monkeypatch):
+    monkeypatch.setitem(ripple.EXPECTED, "ss_cold", {60: (0.7812, {50.0: 0.5625})})
     assert ripple.expected_quiet("ss_cold", 60) == pytest.approx(0.8125)
     assert ripple.expected_shift("ss_cold", 60, 50.0) == pytest.approx(0.5625)
     assert ripple.expected_quiet("other", 60) is None and ripple.expected_shift("tt", 4, 12.5) is None
