@@ -145,7 +145,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - R24
      - The directed set reads 1.11 LSB at ss_cold, but the model over 100,000 random frames reads 0.88 / 1.54 / 1.36 LSB at tt / ss_cold / ff_hot. The five-transistor buffer loses 1.1 / 1.7 / 0.6% of the swing from vcm and the readout's offset sits at -0.06 / +0.56 / -0.69 LSB, so with the mismatch record's 3 sigma on top a part at an outer corner misses 2 LSB on vectors that the directed set does not hold.
      - serious
-     - A gain unit of g units in the CDAC, so that the conversion gain from the buffer output is (64 + g) / 64 with g about 0.75, and each corner's offset traced and reduced in its circuit. The aim is a worst code error of at most 1.0 LSB over the model's random frames at every corner. The model takes g, measured at the corner by the comparator search with a second trial code (doc/model.md).
+     - A gain unit of g units in the CDAC, so that the conversion gain from the buffer output is (64 + g) / 64. The offset was traced to the buffer, whose output settles about (Vmirror - V)/A from its input, with the mirror node moving 0.69 V over the corners. The gain unit (g = 0.8, about 1/A in units of 64) therefore returns to the buffer's mirror node for the conversion, which cancels the gain loss and that offset together. The aim is a worst code error of at most 1.0 LSB over the model's random frames at every corner. The model takes g, measured at the corner by the comparator search with a second trial code, and the return level vreturn (doc/model.md).
      - ``make linearity`` at every corner (doc/linearity.md); the stretch row code_error_margin on the directed set; the mismatch record at ss_cold and ff_hot (doc/mismatch.md).
    * - R25
      - all_weights_mac_error_pct fell back to 0 when a vector set held no frame with every weight set, so a set of frames without one printed 'met: 0 %'. A figure that could not be measured passed.

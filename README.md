@@ -1,7 +1,7 @@
 luzsum
 ======
 
-luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR readout, in SKY130 (sky130A, `sky130_fd_pr` devices), for an edge inference accelerator. Each row samples an input from 0.5 to 1.5 V on a 100 fF MIM capacitor when its 1-bit weight is set, and the weighted capacitors share their charge with a 2 pF summing capacitor reset to 1.0 V. A five-transistor buffer drives a 6-bit binary CDAC, and a StrongARM comparator with SystemVerilog SAR logic converts the summing node to a code, one result every 100 ns from a 160 MHz clock. The switch array, weight capacitors and summing node (mac_core) are drawn by a klayout.db script, checked in Magic and netgen, and every column bench simulates the extracted core.
+luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR readout, in SKY130 (sky130A, `sky130_fd_pr` devices), for an edge inference accelerator. Each row samples an input from 0.5 to 1.5 V on a 100 fF MIM capacitor when its 1-bit weight is set, and the weighted capacitors share their charge with a 2 pF summing capacitor reset to 1.0 V. A five-transistor buffer drives a 6-bit binary CDAC, and a StrongARM comparator with SystemVerilog SAR logic converts the summing node to a code, one result every 100 ns from a 160 MHz clock. A gain unit of 0.8 CDAC units samples the buffer with the array and returns to the buffer's mirror node for the conversion, which cancels the follower's loss of swing and its offset over the corners. The switch array, weight capacitors and summing node (mac_core) are drawn by a klayout.db script, checked in Magic and netgen, and every column bench simulates the extracted core.
 
 ```
  in[i] --1k--+                          vcm   vrefp  vrefn

@@ -1,6 +1,6 @@
-# Targets still missed after three attempts
+# Targets worked over several attempts
 
-Each target below was worked on three times, and each attempt is recorded with the run that measured it. None of them is a binding row of the specification, and each stays in signoff/pending with its best figure.
+Each target below was worked on at least three times, and each attempt is recorded with the run that measured it. None of them is a binding row of the specification. Those still missed stay in signoff/pending with their best figures, and two were met on later attempts (code_error_margin on the sixth, logic_setup_slack on the fifth).
 
 ## Readout within 1 LSB (code_error_margin)
 
@@ -15,7 +15,7 @@ The project's stretch row asks for a code error of at most 1 LSB on the directed
 | 3, drawn core | as 3, on the extracted core | 0.944 LSB, 0.263% | 1.110 LSB, 0.213% | 1.056 LSB, 0.516% | bench column, extracted core |
 | 4 | as 3, with a CDAC gain unit of 0.75 units that samples the buffer and returns to vcm, a matching unit on the replica, and the MSB's last select inverters 1.5 times its drivers | 0.529 LSB, 0.262% | 1.110 LSB, 0.216% | 1.056 LSB, 0.516% | bench column, extracted core, commit 762c230 |
 | 5 | as 4, with the buffer's mirror at 30/2 or 60/2 um or its tail at 5 or 10 units | not run | not run | not run | DC runs of the buffer alone, schematic, not kept (table below) |
-| 6 | as 4, with a gain unit of 0.8 units returned to the buffer's mirror node in place of vcm | 0.548 LSB, 0.261% | 0.620 LSB, 0.207% | 0.529 LSB, 0.513% | column decks with a mirror port on the buffer and a return port on the CDAC, extracted core, not kept |
+| 6 | as 4, with a gain unit of 0.8 units returned to the buffer's mirror node in place of vcm | 0.548 LSB, 0.260% | 0.620 LSB, 0.210% | 0.529 LSB, 0.513% | bench column, extracted core, commit cc966d9 |
 
 The figures are code error and MAC error, from runs on 2026-12-20, and on 2026-12-21 for attempt 6. Attempt 1 raised the loop gain by 5 dB, but the larger input pair broke the summing node's matching and the longer mirror left 5 to 9 mV of settling error. Over about 40 sizings of the five-transistor OTA (AC and DC runs on the schematic, not kept) none reached the plan's 46 dB with 60 deg of phase margin. The remaining buffer term is that OTA's limit, so the row needs a different buffer (a cascode), which the specification does not allow, or a smaller error elsewhere.
 
@@ -48,9 +48,9 @@ Attempt 5 resized the mirror and the tail to narrow that spread (DC runs of the 
 
 The narrower mirror narrows the spread by 0.4 mV but lowers the mirror node to 0.72 V at ss_cold, where e at 1.22 V grows from -6.8 to -7.8 mV, so no sizing was kept. A shift common to all corners is already balanced by the comparator's terms.
 
-Attempt 6 returns the gain unit to the buffer's mirror node. With e = (Vmirror - V)/(1 + A), each trial then compares the DAC with vcm + (1 + g/64)(Vbuf - vcm) - (g/64)(Vmirror - vcm), and with g/64 = 1/A the gain loss and the mirror's offset cancel together, wherever supply and threshold put the mirror node. A is about 80 at every corner, so g = 0.8 (w = l = 1.64 um). The directed set then reads 0.548, 0.620 and 0.529 LSB at tt, ss_cold and ff_hot, and bench buffer (69.6 deg worst) and bench cdac_settling (1.24, 1.45 and 1.10 ns) are unchanged on the same decks (schematic, 2026-12-21). The model's equations with each corner's model_fit parameters and the mirror node's DC level give 0.71, 0.82 and 0.75 LSB over the random frames at tt, ss_cold and ff_hot. The comparator's pedestal and trip were not characterised with this return, and the mirror node's recovery after the gain unit lands on it was seen only through the codes. It is not in the committed circuits, because the buffer and the CDAC each need a new port, which changes the column, every bench that instantiates them and the model.
+Attempt 6 returns the gain unit to the buffer's mirror node. With e = (Vmirror - V)/(1 + A), each trial then compares the DAC with vcm + (1 + g/64)(Vbuf - vcm) - (g/64)(Vmirror - vcm), and with g/64 = 1/A the gain loss and the mirror's offset cancel together, wherever supply and threshold put the mirror node. A is about 80 at every corner, so g = 0.8 (w = l = 1.64 um). The buffer gained a port for its mirror node and the CDAC one for the gain unit's return, and the gain unit's vcm-side pfet sits in a well on vdda, because the mirror node reaches 1.45 V at ff_hot, above vrefp. While the summing node is reset after the sample instant the mirror node sits at 1.088, 0.764 and 1.451 V at tt, ss_cold and ff_hot (bench model_fit, read at the first and last decision edges), and the model takes that level as vreturn.
 
-With the committed circuits the row stays missed at ss_cold (1.110 LSB) and ff_hot (1.056 LSB), and the random frames' aim of 1.0 LSB is missed at the same corners (1.22 and 1.37 LSB, model). The best figure on transistors is attempt 6, 0.620 LSB at ss_cold.
+The directed set reads 0.548, 0.620 and 0.529 LSB at tt, ss_cold and ff_hot on transistors (`signoff sim signoff/luzsum.toml column --corner tt,ss_cold,ff_hot`, extracted core, 2026-12-21), so code_error_margin is met at every corner on its sixth attempt. MAC error is 0.260, 0.210 and 0.513%, as before. The model on the directed set reads 0.548, 0.620 and 0.656 LSB (bench model_fit). The random frames are in doc/linearity.md.
 
 ## Buffer loop gain of 46 dB
 

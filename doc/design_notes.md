@@ -212,3 +212,43 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: doc/model.md says that the frames deck drives the phase generator with windows 0.95 ns after each clock edge, but in the deck they changed about 5 ns after a rising edge.
 - Cause: the deck's clock started at a literal 10 ns, kept from before the reset synchroniser, while its windows follow frame 0 at 14.05 ns from luzsum/directed.py.
 - Fix: the clock takes clock_start and clock_edge from the stimulus that the deck includes, as bench/column_fixture.sp does. At tt the phases measure 22.894 and 22.897 ns (22.863 and 22.875 before; the column bench reads 22.879 and 22.884), the buffer error at 0.78 V is 3.66 mV (3.23 before), model_agreement stays at 1 LSB, and the model's own code error on the directed set is 0.50 LSB (0.55 before) (`signoff sim signoff/luzsum.toml model --corner tt`, extracted core, 2026-12-20). The linearity record was rerun with the corrected parameters.
+
+## Buffer offset spread over the corners
+- Symptom: the model's INL centre sat at -0.06, +0.56 and -0.69 LSB at tt, ss_cold and ff_hot (doc/linearity.md before the gain unit), and the directed set read 1.11 and 1.06 LSB at ss_cold and ff_hot.
+- Cause: in unity feedback the five-transistor OTA settles about (Vmirror - V)/A from its input, with A near 80 at every corner, and supply and threshold move the mirror node from 0.76 V at ss_cold to 1.45 V at ff_hot. That is 8.5 mV of spread at the output. Resizing the mirror or the tail moved every corner alike (doc/attempts.md, attempt 5).
+- Fix: the CDAC's gain unit (g = 0.8) samples the buffer with the units and returns to the buffer's mirror node for the conversion, so with g/64 = 1/A it cancels both the follower's gain loss and this offset. The directed set reads 0.548, 0.620 and 0.529 LSB (bench column, extracted core, 2026-12-21).
+
+## Gain unit slowed the CDAC's settling
+- Symptom: with the gain unit, bench cdac_settling at ss_cold went from 1.471 to 1.474 ns.
+- Cause: the gain unit lowers alpha by about 1%, so the 0.15 LSB band at the top plate is that much tighter, while the waveform in volts is unchanged.
+- Fix: the MSB's last select inverters are 1.5 times its other drivers, which gives 1.453 ns without loading d5. Scaling every MSB driver by 25% gave the same but loaded d5, whose setup slack in the flow is 0.096 ns.
+
+## Gain unit's return switch above its well
+- Symptom: the gain unit's vcm-side pfet, copied from a unit's reference switch with its well on vrefp, would have had its source 0.2 V above its well at ff_hot once it returned to the buffer's mirror node (1.45 V).
+- Cause: the bits' pfet wells sit on vrefp, the highest level their bottom plates take, and the mirror node lies above vrefp at ff_hot.
+- Fix: that one pfet has its well on vdda.
+
+## All-weights MAC error read 0 without an all-weights frame
+- Symptom: a set of frames that held no frame with every weight set printed all_weights_mac_error as met at 0%.
+- Cause: luzsum/column.py took the worst of an empty list with a default of 0.0.
+- Fix: the measurement fails with a plain message when no frame after the discarded one sets every weight, with a pytest case.
+
+## Characterisation kept its own copies of the bench circuits
+- Symptom: luzsum/characterise.py wrote its own switch, capacitance and comparator decks, so a change to a bench would not have reached the model. The copies had drifted (an ideal enable drive where the bench has 1 kOhm, 1 MOhm on the summing node during the input probes where the bench has 1e12).
+- Cause: the decks were written beside the benches rather than from them.
+- Fix: the row drive, the core's load and probes and the comparator's column case are each held once in bench/ (row_drive.sp, core_load.sp, comparator_column.sp) and included by both. The switches, comparator and core benches and model_fit at tt printed the same figures before and after, and no model parameter moved in its ten printed digits.
+
+## ngspice's rusage gave elapsed time
+- Symptom: `rusage` in a deck with `shell sleep 2` printed 3.28 s where the process had used 0.76 s of CPU.
+- Cause: in this ngspice build rusage reports elapsed time.
+- Fix: the core, column and power decks end by copying ngspice's own /proc stat line into their run folder, and luzsum/cpu.py reads user and system time from it.
+
+## Device bypass changed codes
+- Symptom: `option bypass=1` cut an offset step's CPU by about 10%, but in the column bench at tt it changed the codes of three frames by one and moved the summing node by up to 0.18 mV.
+- Cause: bypassed devices keep their last currents while their terminals move by less than the tolerance, which is coarser than the decisions need.
+- Fix: not used. The savings come from the searches and from a 0.5 ns largest step in the column bench, which left every code and phase width as it was and the summing node within 22 uV.
+
+## make test over its CPU budget
+- Symptom: make test took 106 to 176.5 CPU-minutes of the same commit, against 80 scaled CPU-minutes before four more blocks are extracted into every column bench.
+- Cause: the offset search spent four steps a sample and the ripple search 33 a corner, each step one ngspice process of about half a CPU-minute, while most turns lay within a grid step or two of a known place.
+- Fix: the offset search starts at each corner's expected transition and steps outward on its own 5/16 LSB grid, and the ripple searches start at expected thresholds and shifts on the 1/16 LSB grid, both within the same spans. The expected places are kept in one table each and cost only steps when stale. Six offset samples took 13 steps against 25 with identical results, and the ripple bench at tt 12 steps against 33 with the same table.

@@ -7,7 +7,7 @@ The column's analog path is modelled in SystemVerilog with real numbers (model/c
 - Charge phase, at the end of phi1, for each weighted row: `Vx = Vin + (Vx0 - Vin) exp(-T1 / ((Rs + Ron_c) Cu))`, then the charge switch's injection `Vx += (q0 + q1 Vin) / Cu`. Rs is the 1 kOhm bench source and Vx0 the row's voltage from the frame before.
 - Transfer phase, at the end of phi2: `V = (Csum vcm + Cp vcm + sum w (Cu + Cx) Vx - sum w qt(V)) / (Csum + Cp + sum w (Cu + Cx))` with `qt(V) = qt0 + qt1 V`, the transfer switch's channel charge. The rows settle through Ron_t. Their mean difference to the summing node decays with the series capacitance and their spread with `Ron_t (Cu + Cx)`, and the weighted rows keep what is left for the next frame. A frame with no weight, or a transfer while rstw is high, leaves the summing node at vcm.
 - Buffer, at the fall of track: `Vbuf = V + e(V)`, with e linear between the three measured levels and extended beyond them.
-- Comparator, on each rising clock edge with en high: `top - replica = alpha ((vrefn + d (vrefp - vrefn) / 64) - (vcm + (1 + g/64) (Vbuf - vcm))) + pedestal`, and dec is high when this exceeds Vcmp. The CDAC's 64 units and a gain unit of g units sample Vbuf, and the gain unit returns to vcm for the conversion, so the conversion gain from the buffer output is (64 + g) / 64.
+- Comparator, on each rising clock edge with en high: `top - replica = alpha ((vrefn + d (vrefp - vrefn) / 64) - (vcm + (1 + g/64) (Vbuf - vcm) - (g/64) (Vreturn - vcm))) + pedestal`, and dec is high when this exceeds Vcmp. The CDAC's 64 units and a gain unit of g units sample Vbuf, and the gain unit returns to the buffer's mirror node (Vreturn) for the conversion, so the conversion gain from the buffer output is (64 + g) / 64 and the mirror node's level enters with g/64.
 
 Since q0 and q1 are fitted to the row's step and the equation divides by Cu, they are the injected charge referred to Cu (the step times Cu), not the charge on the whole row node.
 
@@ -35,7 +35,7 @@ vin and weight are read at the fall of win1 and again (weight only) at the fall 
 
 ## Parameter file
 
-One `name value` pair a line in SI units, with `#` starting a comment line. The model stops with `$fatal` if the file is missing, a value is garbled, a name is unknown or given twice, any of the 22 names is missing, a capacitance, resistance, time or gain is not positive, or g is -64 or less. luzsum/model.py reads and writes the same format.
+One `name value` pair a line in SI units, with `#` starting a comment line. The model stops with `$fatal` if the file is missing, a value is garbled, a name is unknown or given twice, any of the 23 names is missing, a capacitance, resistance, time or gain is not positive, or g is -64 or less. luzsum/model.py reads and writes the same format.
 
 | Name | Meaning | Measured by |
 |---|---|---|
@@ -48,10 +48,11 @@ One `name value` pair a line in SI units, with `#` starting a comment line. The 
 | buffer_level0..2, buffer_error0..2 | summing-node level and `Vbuf - V` at the sample instant | frames deck |
 | alpha | top-plate attenuation | comparator search: the step of top minus replica from the MSB trial to the MSB and LSB trial, at the same buffered input |
 | g | gain unit in CDAC units | comparator search: `64 (slope / alpha - 1)`, where the slope is that of top minus replica against the buffered input with the MSB trial set |
+| vreturn | the gain unit's level during the conversion, the buffer's mirror node | frames deck, the mean of the mirror node just before the first and the last decision edge of the frames whose conversion lies within the run |
 | pedestal | top minus replica with the MSB trial set and the buffered input at vcm | comparator search |
 | vcmp | top minus replica at which dec turns | comparator search |
 
-The frames deck runs the phase generator, extracted core, buffer, tracking CDAC and an idle comparator for three frames with every weight set, driven by windows with the logic's timing (0.95 ns after each clock edge). The inputs put the ideal summing node at 0.78, 1.0 and 1.22 V. The comparator search runs the column case of bench/comparator.sp (bench/comparator_column.sp) on a shorter timeline, one ngspice process a step, from the buffered input at vcm outward on a 0.25 mV grid. One more step at the first step's buffered input sets the LSB trial beside the MSB, which gives alpha alone. The switch and capacitance decks take their circuits from bench/ in the same way: the row drive of the switches bench (bench/row_drive.sp) and the load and AC probes of the core bench (bench/core_load.sp).
+The frames deck runs the phase generator, extracted core, buffer, tracking CDAC and an idle comparator for three frames with every weight set, driven by windows with the logic's timing (0.95 ns after each clock edge). The inputs put the ideal summing node at 0.78, 1.0 and 1.22 V. The comparator search runs the column case of bench/comparator.sp (bench/comparator_column.sp) on a shorter timeline, one ngspice process a step, from the buffered input at vcm outward on a 0.25 mV grid. One more step at the first step's buffered input sets the LSB trial beside the MSB, which gives alpha alone. In that case the gain unit returns to vcm, so g, alpha, the pedestal and Vcmp are measured apart from the return level. The switch and capacitance decks take their circuits from bench/ in the same way: the row drive of the switches bench (bench/row_drive.sp) and the load and AC probes of the core bench (bench/core_load.sp).
 
 ## Benches
 
