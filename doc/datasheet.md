@@ -119,7 +119,7 @@ At the crossed corners (`make crossed`) no block stopped working. The charge swi
 
 The supply square wave moves the code thresholds most when its rising edge falls on the opening of the transfer switches, 50 ns into the frame (`make ripple-edges`): 0.31, 0.56 and 0.38 LSB at tt, ss_cold and ff_hot, against 1 LSB.
 
-Linearity of the real-number model (`make linearity`, 100,000 random frames a corner, each corner's parameters from its own model_fit run on 2026-12-20): worst code error 0.88, 1.54 and 1.36 LSB, INL -0.36 to +0.24, +0.09 to +1.03 and -0.86 to -0.52 LSB, DNL within 0.03 LSB, and a compute SNDR of 33.7, 27.8 and 26.9 dB at tt, ss_cold and ff_hot, against 35.1 dB for an ideal 6-bit quantiser on the same frames. The INL is mostly a gain slope from the buffer's follower error. doc/model.md gives the model's equations and how each parameter is measured.
+Linearity of the real-number model (`make linearity`, 100,000 random frames a corner, each corner's parameters from its own model_fit run on 2026-12-21, extracted core, gain unit returned to the buffer's mirror node): worst code error 0.65, 0.71 and 0.79 LSB, INL +0.01 to +0.08, +0.05 to +0.20 and -0.26 to -0.05 LSB, DNL within 0.03 LSB, and a compute SNDR of 35.0, 34.4 and 33.7 dB at tt, ss_cold and ff_hot, against 35.1 dB for an ideal 6-bit quantiser on the same frames. Before the gain unit the same record read 0.88, 1.54 and 1.36 LSB, with the INL a gain slope from the buffer's follower error. doc/model.md gives the model's equations and how each parameter is measured.
 
 Plots
 -----

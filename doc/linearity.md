@@ -9,15 +9,15 @@ INL and DNL are taken from the transitions. Since every frame's x is known, the 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model_fit run | build/linearity/tt | build/linearity/ss_cold | build/linearity/ff_hot |
-| model_code_error on the directed set (LSB) | 0.50 | 0.94 | 0.94 |
-| model_fit CPU of ngspice, Icarus and vvp, from its log (s) | 53 | 56 | 80 |
+| model_code_error on the directed set (LSB) | 0.55 | 0.62 | 0.66 |
+| model_fit CPU of ngspice, Icarus and vvp, from its log (s) | 134 | 131 | 146 |
 | frames | 100,000 | 100,000 | 100,000 |
-| worst code error (LSB) | 0.88 | 1.54 | 1.36 |
-| rms code error (LSB) | 0.340 | 0.673 | 0.740 |
-| INL, least to greatest (LSB) | -0.36 to +0.24 | +0.09 to +1.03 | -0.86 to -0.52 |
-| DNL, least to greatest (LSB) | -0.01 to +0.03 | +0.00 to +0.03 | -0.01 to +0.02 |
+| worst code error (LSB) | 0.65 | 0.71 | 0.79 |
+| rms code error (LSB) | 0.293 | 0.314 | 0.340 |
+| INL, least to greatest (LSB) | +0.01 to +0.08 | +0.05 to +0.20 | -0.26 to -0.05 |
+| DNL, least to greatest (LSB) | -0.01 to +0.01 | -0.01 to +0.01 | -0.02 to +0.02 |
 | transitions measured | 5 to 59 | 5 to 59 | 5 to 59 |
-| compute SNDR (dB) | 33.69 | 27.75 | 26.93 |
+| compute SNDR (dB) | 34.96 | 34.38 | 33.69 |
 | ideal quantiser SNDR, same frames (dB) | 35.10 | 35.10 | 35.10 |
 
 Code error histogram (model, frames in each bin of `code + 0.5 - x`):
@@ -25,19 +25,19 @@ Code error histogram (model, frames in each bin of `code + 0.5 - x`):
 | Bin (LSB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | -2.00 to -1.75 | 0 | 0 | 0 |
-| -1.75 to -1.50 | 0 | 71 | 0 |
-| -1.50 to -1.25 | 0 | 3,733 | 0 |
-| -1.25 to -1.00 | 0 | 9,936 | 0 |
-| -1.00 to -0.75 | 16 | 17,380 | 0 |
-| -0.75 to -0.50 | 4,692 | 23,562 | 0 |
-| -0.50 to -0.25 | 16,108 | 21,082 | 0 |
-| -0.25 to +0.00 | 24,004 | 15,174 | 0 |
-| +0.00 to +0.25 | 24,908 | 7,544 | 8,536 |
-| +0.25 to +0.50 | 20,459 | 1,518 | 23,947 |
-| +0.50 to +0.75 | 8,707 | 0 | 24,815 |
-| +0.75 to +1.00 | 1,106 | 0 | 25,110 |
-| +1.00 to +1.25 | 0 | 0 | 16,388 |
-| +1.25 to +1.50 | 0 | 0 | 1,204 |
+| -1.75 to -1.50 | 0 | 0 | 0 |
+| -1.50 to -1.25 | 0 | 0 | 0 |
+| -1.25 to -1.00 | 0 | 0 | 0 |
+| -1.00 to -0.75 | 0 | 0 | 0 |
+| -0.75 to -0.50 | 4,004 | 11,544 | 25 |
+| -0.50 to -0.25 | 24,796 | 24,815 | 9,270 |
+| -0.25 to +0.00 | 25,110 | 25,110 | 24,857 |
+| +0.00 to +0.25 | 24,924 | 24,924 | 24,924 |
+| +0.25 to +0.50 | 21,147 | 13,607 | 25,126 |
+| +0.50 to +0.75 | 19 | 0 | 15,545 |
+| +0.75 to +1.00 | 0 | 0 | 253 |
+| +1.00 to +1.25 | 0 | 0 | 0 |
+| +1.25 to +1.50 | 0 | 0 | 0 |
 | +1.50 to +1.75 | 0 | 0 | 0 |
 | +1.75 to +2.00 | 0 | 0 | 0 |
 | outside | 0 | 0 | 0 |
