@@ -16,6 +16,11 @@ RECORDS = (
     ("comparator offset", "comparator", "tt", "offset_mv", "mV"),
 )
 LOGS = ("command.log", "post.log", "run.log")
+DESCRIPTIONS = (
+    ("column offset", "The column offset is the 31/32 transition of the whole column found by the offset bench, in LSB at the summing node."),
+    ("buffer offset", "The buffer offset is its output minus its input in unity feedback at 1.0 V, loaded by the tracking CDAC (bench/buffer_offset.sp)."),
+    ("comparator offset", "The comparator offset is the trip point found by the search in bench/comparator.sp."),
+)
 
 
 def folder_of(runs, bench, corner):
@@ -50,10 +55,15 @@ def read_sample(folder, figure):
     return None, reason
 
 
-def collect(runs, samples):
-    """[(record, corner, unit, [(sample, value, reason)])] for every record."""
+def collect(runs, samples, benches=None):
+    """[(record, corner, unit, [(sample, value, reason)])] for every record, or for those of the benches named."""
+    known = {bench for _, bench, _, _, _ in RECORDS}
+    if benches is not None and (not benches or set(benches) - known):
+        raise ValueError(f"benches {', '.join(sorted(set(benches) - known)) or 'none'} hold no record; known: {', '.join(sorted(known))}")
     table = []
     for record, bench, corner, figure, unit in RECORDS:
+        if benches is not None and bench not in benches:
+            continue
         base = folder_of(runs, bench, corner)
         rows = [(sample, *read_sample(base / f"{corner}_sample_{sample}", figure)) for sample in range(1, samples + 1)]
         table.append((record, corner, unit, rows))
@@ -86,9 +96,7 @@ def markdown(table, command, day):
         "===============",
         "",
         "Every sample is a fixed-seed mismatch draw, run by `signoff sim` with `--samples`. The column runs mac_core as extracted from its layout and the other blocks as their schematics; the buffer and comparator runs are schematics.",
-        "The column offset is the 31/32 transition of the whole column found by the offset bench, in LSB at the summing node.",
-        "The buffer offset is its output minus its input in unity feedback at 1.0 V, loaded by the tracking CDAC (bench/buffer_offset.sp).",
-        "The comparator offset is the trip point found by the search in bench/comparator.sp.",
+        *[line for record, line in DESCRIPTIONS if record in {name for name, _, _, _ in table}],
         "Sigma is the sample sigma. The values of each sample are in mismatch.csv beside this file.",
         "",
         "| Record | Corner | Samples | Failed | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Unit |",
@@ -117,12 +125,20 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=Path("build/mismatch"))
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--output", type=Path, default=Path("doc/mismatch.md"))
+    parser.add_argument("--benches", nargs="+", help="record only the runs of these benches")
     args = parser.parse_args(argv)
     if args.samples < 2:
         print("the mismatch record needs at least 2 samples", file=sys.stderr)
         return 1
-    command = f"make mismatch (python3 -m luzsum.mismatch --samples {args.samples})"
-    table = collect(args.runs, args.samples)
+    if args.benches:
+        command = f"python3 -m luzsum.mismatch --samples {args.samples} --benches {' '.join(args.benches)}"
+    else:
+        command = f"make mismatch (python3 -m luzsum.mismatch --samples {args.samples})"
+    try:
+        table = collect(args.runs, args.samples, args.benches)
+    except ValueError as error:
+        print(f"mismatch record failed: {error}", file=sys.stderr)
+        return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
     write_csv(table, args.output.with_suffix(".csv"), command)
     args.output.write_text(markdown(table, command, datetime.date.today().isoformat()))

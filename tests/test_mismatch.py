@@ -77,3 +77,21 @@ def test_files_name_their_command_and_exit_nonzero_on_a_failure(tmp_path):
         rows = list(csv.DictReader(stream))
     assert len(rows) == 2 * len(mismatch.RECORDS)
     assert mismatch.main(["--runs", str(runs), "--samples", "3", "--output", str(output)]) == 1
+
+
+def test_record_of_some_benches_leaves_the_others_out(tmp_path):
+    runs = tmp_path / "runs"
+    write_runs(runs, [0.1, 0.3])
+    output = tmp_path / "mismatch.md"
+    assert mismatch.main(["--runs", str(runs), "--samples", "2", "--output", str(output), "--benches", "offset"]) == 0
+    text = output.read_text()
+    assert "--benches offset" in text.splitlines()[0]
+    assert "| column offset | ff_hot | 2 | 0 |" in text
+    assert "buffer offset" not in text and "comparator offset" not in text
+
+
+@pytest.mark.parametrize("benches", [["offset", "no_such_bench"], []])
+def test_record_of_an_unknown_bench_fails(tmp_path, benches):
+    write_runs(tmp_path, [0.1, 0.3])
+    with pytest.raises(ValueError):
+        mismatch.collect(tmp_path, 2, benches)

@@ -50,7 +50,7 @@ The table is the worst value of each row in `make test`, run by `bash .ci/run` i
 | core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4617 | % | ff_hot | extracted core |
 <!-- end of results -->
 
-Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree (doc/attempts.md). The targets in doc/attempts.md, each worked on three times, are the readout's 1 LSB margin at ss_cold and ff_hot, the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
+Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree, and code_error_margin on its sixth, once the CDAC's gain unit returned to the buffer's mirror node (doc/attempts.md). The targets still missed in doc/attempts.md, each worked on three times, are the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
 
 The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic. The switch resistances were rerun on the same day after the switches bench was corrected (it had held the row near 1.0 V, which read 21.8 kOhm for the charge switch at ss_cold):
 
@@ -134,7 +134,7 @@ These runs are too long for CI and are kept as records, failures too. Each figur
 | Record | Target | What it holds |
 |---|---|---|
 | doc/crossed_corners.md | `make crossed` | block targets at seven crossings of process, supply, temperature and passives |
-| doc/mismatch.md | `make mismatch` | column offset over 30 samples at ss_cold and ff_hot, buffer and comparator offsets over 30 samples at tt |
+| doc/mismatch.md | `make mismatch` | column offset over 30 samples at ss_cold and ff_hot, buffer offset over 30 samples at tt (the comparator's 30 samples, also part of the target, were left out of the last rerun) |
 | doc/ripple_phases/ | `make ripple-phases` | analog disturbance of the decisions against the phase of the supply square wave, at every corner |
 | doc/ripple_phases/edges.txt | `make ripple-edges` | thresholds bisected with the wave's edge at 50.00 and at 56.25 ns, at every corner |
 | doc/sweep/ | `make sweep` | MAC error against each switch width |

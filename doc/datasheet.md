@@ -106,14 +106,14 @@ These runs are too long for CI. Each is a make target, and each record names its
 
 | Record | Target | Source |
 |---|---|---|
-| doc/mismatch.md | `make mismatch` | column offset over 30 samples at ss_cold and ff_hot on the extracted core, buffer and comparator pair offsets over 30 samples at tt on the schematic |
+| doc/mismatch.md | `make mismatch` | column offset over 30 samples at ss_cold and ff_hot on the extracted core, buffer offset over 30 samples at tt on the schematic; the last rerun left the comparator's samples out |
 | doc/crossed_corners.md | `make crossed` | each block's shortest bench at seven crossings of process, supply, temperature and passives |
 | doc/ripple_phases/ | `make ripple-phases`, `make ripple-edges` | disturbance against the phase of the supply square wave, and the two worst edges bisected |
 | doc/sweep/ | `make sweep` | MAC error against switch width with the extracted parasitics lumped into the schematic |
 | doc/linearity.md | `make linearity` | the real-number model over 100,000 random frames at every corner |
 | doc/attempts.md | | targets still missed after three attempts |
 
-Mismatch at the outer corners (`make mismatch` at commit 1792e78 on 2026-12-20, 30 samples, extracted core): column offset -0.37 to +1.37 LSB at ss_cold and -1.53 to +0.30 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB. Buffer offset -2.35 to +5.13 mV and comparator offset -2.68 to +2.42 mV at tt (schematic). No sample failed.
+Mismatch at the outer corners (30 samples each, extracted core, 2026-12-21, gain unit returned to the buffer's mirror node, doc/mismatch.md): column offset -0.65 to +0.94 LSB at ss_cold and -0.56 to +0.91 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB, where it was -0.37 to +1.37 and -1.53 to +0.30 LSB before. Buffer offset -2.35 to +5.13 mV at tt (schematic, same record). The comparator's pair offset over 30 samples at tt, -2.68 to +2.42 mV (schematic, 2026-12-20), was not rerun with the gain unit, because each of its samples took about 12 CPU-minutes on a loaded machine and the comparator's circuit did not change. No sample failed.
 
 At the crossed corners (`make crossed`) no block stopped working. The charge switch reads 28.0 kOhm at ss_rc_low against the plan's 20 kOhm, the buffer's loop gain misses the plan's 46 dB at every crossing (30.7 to 38.3 dB), and the comparator decides 2 mV in 1.99 ns at ss_hot_low against 2 ns.
 
