@@ -52,19 +52,19 @@ The table is the worst value of each row in `make test`, run by `bash .ci/run` i
 
 Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree, and code_error_margin on its sixth, once the CDAC's gain unit returned to the buffer's mirror node (doc/attempts.md). The targets still missed in doc/attempts.md, each worked on three times, are the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
 
-The block benches have no row of their own. These figures are from `make blocks` on 2026-12-20, schematic. The switch resistances were rerun on the same day after the switches bench was corrected (it had held the row near 1.0 V, which read 21.8 kOhm for the charge switch at ss_cold):
+The block benches have no row of their own. These figures are schematic. The switch resistances and the phase generator are from `make blocks` on 2026-12-20, the switches rerun on the same day after the switches bench was corrected (it had held the row near 1.0 V, which read 21.8 kOhm for the charge switch at ss_cold). The comparator and CDAC figures are from `signoff sim signoff/luzsum.toml cdac_settling comparator --corner tt,ss_cold,ff_hot` on 2026-12-21, with the gain unit in the CDAC:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | charge switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.8 | 28.0 | 6.4 |
 | transfer switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.8 | 27.8 | 6.4 |
-| comparator offset at the top plate, fed through the CDAC and the replica array, no mismatch (mV) | -0.97 | -1.31 | -1.25 |
-| comparator decision time at 2 mV, fed through the CDAC (ns) | 1.32 | 1.76 | 1.12 |
-| comparator kick difference between its inputs, fed through the CDAC (mV) | 11.3 | 8.1 | 15.5 |
+| comparator offset at the top plate, fed through the CDAC and the replica array, no mismatch (mV) | -0.94 | -1.27 | -1.20 |
+| comparator decision time at 2 mV, fed through the CDAC (ns) | 1.32 | 1.76 | 1.11 |
+| comparator kick difference between its inputs, fed through the CDAC (mV) | 11.1 | 8.0 | 15.4 |
 | comparator decision time at 2 mV, plain 600 fF inputs (ns) | 1.31 | 1.75 | 1.09 |
 | phase generator dead time (ns) | 2.07 | 3.13 | 1.56 |
 | phi1 width (ns) | 22.9 | 21.8 | 23.4 |
-| CDAC settling of the largest trial step to 0.15 LSB (ns, bench cdac_settling) | 1.26 | 1.47 | 1.13 |
+| CDAC settling of the largest trial step to 0.15 LSB (ns, bench cdac_settling) | 1.24 | 1.45 | 1.09 |
 
 Drawn core
 ----------
