@@ -23,31 +23,31 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
 Results
 -------
 
-The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-20 at commit af19d03 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml). Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics. The Source column says what each bench simulates. signoff's own netlist label reads "schematic" for the column rows, although each run's cells.spice holds mac_core as extracted by Magic, and core_mac_error is the extracted core alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
+The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-21 at commit 017f321 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml, both SIGNOFF PASS). Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics. The Source column says what each bench simulates. signoff's own netlist label reads "schematic" for the column rows, although each run's cells.spice holds mac_core as extracted by Magic, and core_mac_error is the extracted core alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|---|
-| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5163 | % | ff_hot | extracted core, other blocks schematic |
-| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2623 | % | tt | extracted core, other blocks schematic |
-| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
-| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.9444 | LSB | tt | extracted core, other blocks schematic |
-| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | -0.9234 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
-| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.5625 | LSB | ss_cold | extracted core, other blocks schematic |
-| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4677 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4677 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.48 | deg | ff_hot temp=-20 | schematic |
+| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5128 | % | ff_hot | extracted core, other blocks schematic |
+| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2605 | % | tt | extracted core, other blocks schematic |
+| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
+| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.5476 | LSB | tt | extracted core, other blocks schematic |
+| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 0.9129 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
+| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.375 | LSB | ss_cold | extracted core, other blocks schematic |
+| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
+| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
+| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.59 | deg | ff_hot temp=-20 | schematic |
 | model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and schematics |
-| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2623 | % | tt | extracted core, other blocks schematic |
+| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2605 | % | tt | extracted core, other blocks schematic |
 | logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_reset | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.084 | ns | tt | routed logic, OpenROAD |
 | logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.16 | ns | tt | routed logic, OpenROAD |
 | logic_routing | violations left after detailed routing | at most 0 | 0 |  | tt | routed logic, OpenROAD |
-| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3739 | % | ff_hot | extracted core, other blocks schematic |
-| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
-| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.9444 | LSB | ss_cold | model, parameters from schematic and extracted core |
-| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4617 | % | ff_hot | extracted core |
+| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3709 | % | ff_hot | extracted core, other blocks schematic |
+| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
+| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.6556 | LSB | ff_hot | model, parameters from schematic and extracted core |
+| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4597 | % | ff_hot | extracted core |
 <!-- end of results -->
 
 Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree, and code_error_margin on its sixth, once the CDAC's gain unit returned to the buffer's mirror node (doc/attempts.md). The targets still missed in doc/attempts.md, each worked on three times, are the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
@@ -162,24 +162,22 @@ Use
 | `make picture` | doc/plots/mac_core.png from the GDS |
 | `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 
-`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-20, 8 cores, commit af19d03) took 1038 s of wall time and 108 CPU-minutes (6,291 s user, 157 s system), against the 180 CPU-minutes allowed. On a two-core machine that is about 55 minutes. The machine's speed drifts between runs: the same 121 offset steps took 32 to 49 CPU-minutes of ngspice in four clean-clone runs that day, and the whole of make test 108 to 153 CPU-minutes. The CPU of each bench in the last run:
+`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-21, 8 cores, commit 017f321) took 160.7 CPU-minutes (9,484 s user, 159 s system) and 2,686 s of wall time. For its first 40 minutes that run shared the machine with the mismatch and offset-frame records, so its wall time and CPU are those of a loaded machine. make test ends by printing its scaled CPU, its own CPU times 1.6 over the core bench's ngspice CPU at tt in the same run (1.6 CPU-minutes is that bench alone at the machine's usual speed, 95 s on 2026-12-20). In this run the core bench took 201.2 s, so the scaled CPU is 76.6 CPU-minutes, against the 80 allowed, or about 40 minutes on a two-core machine at the usual speed. The CPU of each bench in that run, from the bench's own log, and scaled by the same factor (1.6 / 3.35):
 
-| Bench | In make test | CPU | Where it was read |
+| Bench | In make test | CPU (CPU-min) | Scaled (CPU-min) |
 |---|---|---|---|
-| offset | 30 samples at tt, 121 steps | 32.3 CPU-min of ngspice | the bench's own log |
-| ripple | 3 corners, 33 or 34 steps each | 32.8 CPU-min of ngspice (10.4 to 11.4 a corner) | the bench's own log |
-| column | 3 corners | 9.0 CPU-min at tt; the corners were not timed apart in make test | `signoff sim` column at tt, extracted core, an earlier run on 2026-12-20 |
-| model | tt, with the transistor column | 7.1 CPU-min of ngspice, Icarus and vvp | the bench's own log |
-| model_fit | 3 corners, and again under the buffer mirror fault | 2.8 CPU-min for the three corners | the bench's own log |
-| power | tt | 4.1 CPU-min | `signoff sim` power, an earlier run on 2026-12-20 |
-| flow | no corners | 2.2 CPU-min (182 s wall) | the flow's own log |
-| core | 3 corners | 1.7 CPU-min at tt | `signoff sim signoff/mac_core.toml core` at tt, an earlier run on 2026-12-20 |
-| buffer | 3 corners, 2 temperatures | 0.2 CPU-min | `signoff sim` buffer |
-| logic | no corners | 1.5 s of Icarus | the bench's own log |
-| DRC, LVS and extraction of mac_core | | 7 s wall | the CI log |
-| planted faults (buffer, model, logic, layout) | | 84 s wall | the CI log |
+| offset | 30 samples at tt, 71 steps | 43.1 of ngspice | 20.6 |
+| ripple | 3 corners, 12 steps each | 27.0 of ngspice (8.7 to 9.2 a corner) | 12.9 |
+| column | 3 corners | 39.1 of ngspice (13.0 to 13.1 a corner) | 18.7 |
+| model | tt, with the transistor column | 14.5 of ngspice, Icarus and vvp | 6.9 |
+| model_fit | 3 corners | 7.1 of ngspice, Icarus and vvp | 3.4 |
+| model_fit under the buffer mirror fault | 3 corners | 7.1 | 3.4 |
+| power | tt | 5.9 of ngspice | 2.8 |
+| core | 3 corners | 9.9 of ngspice (3.35 at tt) | 4.7 |
+| flow | no corners | 4.3 (337 s wall) | 2.0 |
+| the rest (build, pytest, buffer, logic, DRC, LVS and extraction, the other faults) | | 2.8 | 1.3 |
 
-The offset search and the ripple searches, one ngspice process a step on the extracted core, take most of it. Before the searches started from the expected turn (luzsum/search.py), the same run took 226 CPU-minutes, 104 of them in the offset search and 73 in the ripple bench.
+Before the searches started at the expected transitions and thresholds on their own grids (luzsum/offset.py, luzsum/ripple.py), the same benches took 121 offset steps and 33 or 34 ripple steps a corner, and make test 108 CPU-minutes at the usual speed (commit af19d03). The column bench now takes 0.5 ns as its largest time step, which left every code and phase width as it was. `option bypass=1` was tried and not kept, because it changed three codes of the column at tt (doc/design_notes.md).
 
 The project needs ngspice 45 (with its Icarus bridge, ivlng), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with its flow scripts, Magic, netgen, KLayout with its Python module, Python 3 with numpy and pytest, the sky130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 

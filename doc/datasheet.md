@@ -55,31 +55,31 @@ Every row of the specification is held at three corners: tt (1.80 V, 27 C), ss_c
 Specification
 -------------
 
-The table holds the worst value of each row over its corners, as `signoff run` measured it in `make test` (`bash .ci/run` in a clean clone on 2026-12-20, commit af19d03). Source says what each bench simulates: in every column bench mac_core is the netlist extracted by Magic from its drawn layout, and the other blocks are schematics.
+The table holds the worst value of each row over its corners, as `signoff run` measured it in `make test` (`bash .ci/run` in a clean clone on 2026-12-21, commit 017f321). Source says what each bench simulates: in every column bench mac_core is the netlist extracted by Magic from its drawn layout, and the other blocks are schematics.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|---|
-| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5163 | % | ff_hot | extracted core, other blocks schematic |
-| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2623 | % | tt | extracted core, other blocks schematic |
-| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
-| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.9444 | LSB | tt | extracted core, other blocks schematic |
-| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | -0.9234 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
-| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.5625 | LSB | ss_cold | extracted core, other blocks schematic |
-| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4677 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4677 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.48 | deg | ff_hot temp=-20 | schematic |
+| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5128 | % | ff_hot | extracted core, other blocks schematic |
+| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2605 | % | tt | extracted core, other blocks schematic |
+| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
+| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.5476 | LSB | tt | extracted core, other blocks schematic |
+| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 0.9129 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
+| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.375 | LSB | ss_cold | extracted core, other blocks schematic |
+| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
+| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
+| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.59 | deg | ff_hot temp=-20 | schematic |
 | model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and schematics |
-| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2623 | % | tt | extracted core, other blocks schematic |
+| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2605 | % | tt | extracted core, other blocks schematic |
 | logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_reset | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.084 | ns | tt | routed logic, OpenROAD |
 | logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.16 | ns | tt | routed logic, OpenROAD |
 | logic_routing | violations left after detailed routing | at most 0 | 0 |  | tt | routed logic, OpenROAD |
-| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3739 | % | ff_hot | extracted core, other blocks schematic |
-| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 1.11 | LSB | ss_cold | extracted core, other blocks schematic |
-| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.9444 | LSB | ss_cold | model, parameters from schematic and extracted core |
-| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4617 | % | ff_hot | extracted core |
+| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3709 | % | ff_hot | extracted core, other blocks schematic |
+| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
+| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.6556 | LSB | ff_hot | model, parameters from schematic and extracted core |
+| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4597 | % | ff_hot | extracted core |
 <!-- end of results -->
 
 Area
