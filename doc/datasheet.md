@@ -3,7 +3,7 @@ luzsum datasheet
 
 luzsum is one column of an analog compute-in-memory array for edge inference, in SKY130 (sky130A). It forms the dot product of 16 analog inputs with 16 one-bit weights as charge on a shared summing node and converts the result to a 6-bit code, one result every 100 ns from a 160 MHz clock.
 
-Each row whose weight is set samples its input on a 100 fF MIM capacitor during phi1, and during phi2 the sampled rows share their charge with a 2 pF summing capacitor reset to 1.0 V. The summing node therefore settles at the charge-weighted mean of the reset level and the weighted inputs. A unity-gain five-transistor buffer copies the summing node onto a 6-bit binary CDAC, which samples it at the end of phi2. A StrongARM comparator and the SAR logic then take six decisions, one per clock cycle, and the code appears on the outputs at the next frame boundary.
+Each row whose weight is set samples its input on a 100 fF MIM capacitor during phi1, and during phi2 the sampled rows share their charge with a 2 pF summing capacitor reset to 1.0 V. The summing node therefore settles at the charge-weighted mean of the reset level and the weighted inputs. A unity-gain five-transistor buffer copies the summing node onto a 6-bit binary CDAC, which samples it at the end of phi2. A gain unit of 0.8 CDAC units samples the buffer with the array and returns to the buffer's mirror node for the conversion, which cancels the follower's loss of swing and its offset over the corners. A StrongARM comparator and the SAR logic then take six decisions, one per clock cycle, and the code appears on the outputs at the next frame boundary.
 
 Block diagram
 -------------
