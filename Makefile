@@ -25,8 +25,9 @@ build/sar_logic_cells.sp: build/sar_logic.json luzsum/cells_netlist.py
 	$(PYTHON) -m luzsum.cells_netlist $< $@
 
 # LAYOUT
-build/gds/mac_core.gds: layout/mac_core.py
-	$${PYTHON_EXE:-python3} layout/mac_core.py $@
+# Each drawn block has one script; layout/kit.py holds the layers and shapes they share.
+build/gds/%.gds: layout/%.py layout/kit.py
+	$${PYTHON_EXE:-python3} layout/$*.py $@
 
 # STIMULUS
 build/directed_stimulus.sp: tests/cases/directed.csv luzsum/directed.py
