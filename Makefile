@@ -4,7 +4,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR := /tmp
 
-BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/power_stimulus.sp build/gds/mac_core.gds
+DRAWN := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/kit.py layout/picture.py,$(wildcard layout/*.py)))
+BUILT := build/sar_logic.vvp build/sar_logic_cells.sp build/directed_stimulus.sp build/power_stimulus.sp $(DRAWN)
 
 .PHONY: all build test pytest signoff pending column flow sweep ripple-phases ripple-edges mismatch blocks crossed linearity picture summary clean
 
