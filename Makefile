@@ -94,7 +94,7 @@ ripple-edges: build
 		sed -n '/^level  quiet/,/^code_shift_lsb/p' build/ripple_edges/spec/ripple_edges/$$corner/command.log; \
 	done; } > doc/ripple_phases/edges.txt
 
-CROSSED_BENCHES := core switches phase_generator buffer comparator
+CROSSED_BENCHES := core switches phase_generator buffer comparator cdac_settling
 
 crossed: build
 	-$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
