@@ -57,11 +57,20 @@ test: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The column's configuration runs beside the blocks' own, whose runs are short, and its log is
+# printed once it ends.
+COLUMN_CONFIG := signoff/luzsum.toml
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; \
+	$(SIGNOFF) run $(COLUMN_CONFIG) > build/signoff_column.log 2>&1 & column=$$!; \
+	for config in $(filter-out $(COLUMN_CONFIG),$(CONFIGS)); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	wait $$column || status=1; \
+	echo "== $(SIGNOFF) run $(COLUMN_CONFIG)"; \
+	cat build/signoff_column.log; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
