@@ -22,22 +22,19 @@ xmnp2 seln d seln_mid vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 
 xmpbn selp_b selp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s*boost}   $ drives k switch pfet gates
 xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s*boost}   $ twice the nfet
-xmnbn seln_b seln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={s*boost}   $ drives k switch pfet gates
-xmnbp seln_b seln vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={s*boost}   $ twice the nfet
 
 * bottom-plate switches
 * The pfet wells sit on vrefp, above every level the bottom plate takes. On vdda
 * their junctions coupled a 30 mV supply step into the buffer output as 10 mV at
 * the sample instant.
-* The reference switches are twice the vin switch. The comparator's kick returns
-* through them, and at the unit size the vrefp and vrefn paths held the bottom
-* plates unequally, which read as offset that changed with the code.
+* Each reference has one switch, a pfet to vrefp and an nfet to vrefn, because the
+* other half of a gate is nearly off at ss there. Its gate charge and junctions landed
+* on the references and doubled their settling through the 100 Ohm sources. The
+* vrefp pfet is three quarters of its first size for the same reason.
 xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ unit TG about 13k at 0.75 V at ss, 0.1 ns on 8 fF
 xmip bot bot_on_b vin vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ carries the upper half of the range
-xmpn bot selp vrefp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ twice the vin switch
-xmpp bot selp_b vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3 m={k}   $ conducts vrefp where the nfet is off at ss
+xmpp bot selp_b vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62 m={k}
 xmnn bot seln vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ twice the vin switch
-xmnp bot seln_b vrefn vrefp sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.3 ps=7.3 m={k}   $ twice the vin switch
 
 * unit capacitors
 * mult divides the kit's mismatch term as for k independent units.
