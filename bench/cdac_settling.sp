@@ -5,7 +5,7 @@ luzsum CDAC settling after a trial code change
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}
 rsupply supply vdda 1
-vdigital digital 0 {vddd}
+vdigital digital 0 {vdd}
 rdigital digital vddd 1
 vreference reference 0 1.0
 rreference reference vcm 100
@@ -21,8 +21,8 @@ vbuffered buffered 0 1.0
 * into the kit's buf_12, which the flow places on the d ports.
 vtrack tracksource 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rtrack tracksource track 50
-vmsb msbsource 0 pwl(0 0 14n 0 14.1n {vddd} 20.25n {vddd} 20.35n 0)
-vnext nextsource 0 pwl(0 0 20.25n 0 20.35n {vddd})
+vmsb msbsource 0 pwl(0 0 14n 0 14.1n {vdd} 20.25n {vdd} 20.35n 0)
+vnext nextsource 0 pwl(0 0 20.25n 0 20.35n {vdd})
 xmsbdriver msbsource vss vss vddd vddd d5 sky130_fd_sc_hd__buf_12
 xnextdriver nextsource vss vss vddd vddd d4 sky130_fd_sc_hd__buf_12
 vss vss 0 0
@@ -36,9 +36,25 @@ cwire4 d4 0 10f
 xcdac buffered vcm vrefp vrefn track low low low low d4 d5 top replica vdda 0 vcm cdac
 xcomparator top replica low low dec vdda 0 comparator
 
+* BOTTOM-PLATE ISLANDS
+* The kit's MIM model has no bottom-plate parasitic, so the schematic (island above 0) takes each
+* unit's met3 square to substrate here, in fF a unit. The extracted CDAC holds its own and runs with 0.
+.param island=0
+cisland5 xcdac.xb5.bot 0 {32*island*1e-15}
+cisland4 xcdac.xb4.bot 0 {16*island*1e-15}
+cisland3 xcdac.xb3.bot 0 {8*island*1e-15}
+cisland2 xcdac.xb2.bot 0 {4*island*1e-15}
+cisland1 xcdac.xb1.bot 0 {2*island*1e-15}
+cisland0 xcdac.xb0.bot 0 {island*1e-15}
+cislandd xcdac.xbd.bot 0 {island*1e-15}
+cislandg xcdac.xg.bot 0 {island*1e-15}
+cislandr xcdac.xbr.bot 0 {58*island*1e-15}
+cislandrp xcdac.xbrp.bot 0 {6*island*1e-15}
+cislandrg xcdac.xgr.bot 0 {island*1e-15}
+
 .control
 set num_threads=1
-save v(d5) v(d4) v(top) v(replica) v(vddd)
+save v(d5) v(d4) v(top) v(replica) v(vddd) v(xcdac.xb5.bot)
 tran 5p 26.5n 0 10p
 let difference = v(top) - v(replica)
 let index = vector(length(time))
