@@ -11,7 +11,7 @@ from kit import (CAPM, PITCH, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, VIA3, c
 # DEVICE ROW
 TOP = 0.0             # top edge of every diffusion
 FINGER = 12.0         # widest finger; each device is split into as few fingers as this allows
-TRACK_PITCH = 0.5
+TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.3
 FIRST_TRACK = 1.0     # above TOP, clear of the gate contacts
 WELL_GAP = 2.8        # between wells on different nets
@@ -50,170 +50,175 @@ layout.dbu = 0.001
 
 
 # DEVICES
-def device(name, kind, lvt, width, length, drain, gate, source, well=None):
-    return {"name": name, "kind": kind, "lvt": lvt, "width": width, "length": length,
-            "drain": drain, "gate": gate, "source": source, "well": well}
+# A stripe is one diffusion: its kind, lvt, finger width, gate length, well net and terms
+# (contact net, gate net, contact net ...). Gates that share a contact net share a diffusion.
+def chain(kind, lvt, width, length, terms, well=None):
+    """Stripes for a chain of gates of one width, repeated in parallel where the width exceeds a finger."""
+    count = max(1, math.ceil(width / FINGER - 1e-9))
+    return [{"kind": kind, "lvt": lvt, "width": round(width / count, 2), "length": length, "terms": terms,
+             "well": well}] * count
+
+
+def device(kind, lvt, width, length, drain, gate, source, well=None):
+    """One device as fingers of equal width on one diffusion, sources at both ends."""
+    count = max(1, math.ceil(width / FINGER - 1e-9))
+    terms = [source]
+    for index in range(count):
+        terms += [gate, drain if index % 2 == 0 else source]
+    # on the 10 nm grid, so the contact column stays on the 5 nm one
+    return [{"kind": kind, "lvt": lvt, "width": round(width / count, 2), "length": length, "terms": terms,
+             "well": well}]
 
 
 def bit_slice(tag, k, s, vin, d, boost=1.0):
-    """Devices of one cdac_bit instance; local nets carry the tag."""
-    def local(net):
-        return f"{tag}.{net}"
-    logic = [
-        device("mdn", "n", False, 0.5 * s, 0.15, local("d_b"), d, "vss"),
-        device("mpn1", "n", False, 0.5 * s, 0.15, local("selp"), "bot_on", "vss"),
-        device("mpn2", "n", False, 0.5 * s, 0.15, local("selp"), local("d_b"), "vss"),
-        device("mnn1", "n", False, 0.5 * s, 0.15, local("seln"), "bot_on", "vss"),
-        device("mnn2", "n", False, 0.5 * s, 0.15, local("seln"), d, "vss"),
-        device("mpbn", "n", False, 0.5 * s * boost, 0.15, local("selp_b"), local("selp"), "vss"),
-        device("mdp", "p", False, 1.0 * s, 0.15, local("d_b"), d, "vdda", "vdda"),
-        device("mpp1", "p", False, 2.0 * s, 0.15, local("selp_mid"), "bot_on", "vdda", "vdda"),
-        device("mpp2", "p", False, 2.0 * s, 0.15, local("selp"), local("d_b"), local("selp_mid"), "vdda"),
-        device("mnp1", "p", False, 2.0 * s, 0.15, local("seln_mid"), "bot_on", "vdda", "vdda"),
-        device("mnp2", "p", False, 2.0 * s, 0.15, local("seln"), d, local("seln_mid"), "vdda"),
-        device("mpbp", "p", False, 1.0 * s * boost, 0.15, local("selp_b"), local("selp"), "vdda", "vdda"),
-    ]
-    switches = [
-        device("min", "n", True, 0.84 * k, 0.15, local("bot"), "bot_on", vin),
-        device("mnn", "n", True, 1.68 * k, 0.15, local("bot"), local("seln"), "vrefn"),
-        device("mip", "p", True, 1.68 * k, 0.35, local("bot"), "bot_on_b", vin, "vrefp"),
-        device("mpp", "p", True, 2.52 * k, 0.35, local("bot"), local("selp_b"), "vrefp", "vrefp"),
-    ]
-    return logic + switches
-
-
-def gain_slice(tag, vin, ret):
-    def local(net):
-        return f"{tag}.{net}"
-    return [
-        device("mvn", "n", False, 0.5, 0.15, local("selv"), "bot_on", "vss"),
-        device("mvbn", "n", False, 0.5, 0.15, local("selv_b"), local("selv"), "vss"),
-        device("min", "n", True, 0.84, 0.15, local("bot"), "bot_on", vin),
-        device("mvcn", "n", True, 1.68, 0.15, local("bot"), local("selv"), ret),
-        device("mvp1", "p", False, 2.0, 0.15, local("selv_mid"), "bot_on", "vdda", "vdda"),
-        device("mvp2", "p", False, 2.0, 0.15, local("selv"), "vss", local("selv_mid"), "vdda"),
-        device("mvbp", "p", False, 1.0, 0.15, local("selv_b"), local("selv"), "vdda", "vdda"),
-        device("mvcp", "p", True, 3.36, 0.35, local("bot"), local("selv_b"), ret, "vdda"),
-        device("mip", "p", True, 1.68, 0.35, local("bot"), "bot_on_b", vin, "vrefp"),
-    ]
-
-
-def timing_slice():
-    """Track timing and the top and replica switches."""
-    pairs = [
-        ("mt1", "track_b", "track", 2.0), ("mt2", "track_d1", "track_b", 0.42), ("mt3", "track_d2", "track_d1", 0.42),
-        ("mt4", "track_t", "track_d2", 1.0), ("md1", "delay1", "track_t", 0.42), ("md2", "delay2", "delay1", 0.42),
-        ("md3", "bot_on_b", "delay2", 4.0), ("md4", "bot_on", "bot_on_b", 3.0),
-    ]
-    found = [device(f"{name}n", "n", False, width, 0.15, out, gate, "vss") for name, out, gate, width in pairs]
-    found += [
-        device("mtn", "n", True, 2.0, 0.15, "top", "track_t", "vcm"),
-        device("mrn", "n", True, 2.0, 0.15, "rep", "track_t", "vcm"),
-    ]
-    found += [device(f"{name}p", "p", False, 2 * width, 0.15, out, gate, "vdda", "vdda") for name, out, gate, width in pairs]
-    found += [
-        device("mtp", "p", True, 6.0, 0.35, "top", "track_b", "vcm", "vdda"),
-        device("mrp", "p", True, 6.0, 0.35, "rep", "track_b", "vcm", "vdda"),
-    ]
+    """Stripes of one cdac_bit instance; local nets carry the tag."""
+    d_b, selp, seln, selp_b = (f"{tag}.{net}" for net in ("d_b", "selp", "seln", "selp_b"))
+    selp_mid, seln_mid, bot = (f"{tag}.{net}" for net in ("selp_mid", "seln_mid", "bot"))
+    nfets = [d_b, d, "vss", "bot_on", selp, d_b, "vss", "bot_on", seln, d, "vss"]
+    pfets = [d_b, d, "vdda"]
+    found = []
+    if boost == 1.0:
+        found += chain("n", False, 0.5 * s, 0.15, nfets + [selp, selp_b])
+        found += chain("p", False, 1.0 * s, 0.15, pfets + [selp, selp_b], "vdda")
+    else:
+        found += chain("n", False, 0.5 * s, 0.15, nfets)
+        found += device("n", False, 0.5 * s * boost, 0.15, selp_b, selp, "vss")
+        found += chain("p", False, 1.0 * s, 0.15, pfets, "vdda")
+        found += device("p", False, 1.0 * s * boost, 0.15, selp_b, selp, "vdda", "vdda")
+    found += chain("p", False, 2.0 * s, 0.15, [selp, d_b, selp_mid, "bot_on", "vdda", "bot_on", seln_mid, d, seln], "vdda")
+    found += device("n", True, 0.84 * k, 0.15, bot, "bot_on", vin)
+    found += device("n", True, 1.68 * k, 0.15, bot, seln, "vrefn")
+    found += device("p", True, 1.68 * k, 0.35, bot, "bot_on_b", vin, "vrefp")
+    found += device("p", True, 1.68 * k, 0.35, bot, selp_b, "vrefp", "vrefp")
     return found
 
 
+def gain_slice(tag, vin, ret):
+    selv, selv_b, selv_mid, bot = (f"{tag}.{net}" for net in ("selv", "selv_b", "selv_mid", "bot"))
+    return (chain("n", False, 0.5, 0.15, [selv, "bot_on", "vss", selv, selv_b])
+            + device("n", True, 0.84, 0.15, bot, "bot_on", vin)
+            + device("n", True, 1.68, 0.15, bot, selv, ret)
+            + chain("p", False, 2.0, 0.15, ["vdda", "bot_on", selv_mid, "vss", selv], "vdda")
+            + device("p", False, 1.0, 0.15, selv_b, selv, "vdda", "vdda")
+            + device("p", True, 3.36, 0.35, bot, selv_b, ret, "vdda")
+            + device("p", True, 1.68, 0.35, bot, "bot_on_b", vin, "vrefp"))
+
+
+def timing_slice():
+    """Track timing: the delay chain that opens the top switches and then releases the bottom plates."""
+    found = device("n", False, 2.0, 0.15, "track_b", "track", "vss")
+    found += chain("n", False, 1.0, 0.15, ["track_d1", "track_b", "vss", "track_d1", "track_d2"])
+    found += device("n", False, 2.0, 0.15, "track_t", "track_d2", "vss")
+    found += chain("n", False, 1.0, 0.15, ["delay1", "track_t", "vss", "delay1", "delay2"])
+    found += device("n", False, 8.0, 0.15, "bot_on_b", "delay2", "vss")
+    found += device("n", False, 6.0, 0.15, "bot_on", "bot_on_b", "vss")
+    found += device("p", False, 4.0, 0.15, "track_b", "track", "vdda", "vdda")
+    found += chain("p", False, 2.0, 0.15, ["track_d1", "track_b", "vdda", "track_d1", "track_d2"], "vdda")
+    found += device("p", False, 4.0, 0.15, "track_t", "track_d2", "vdda", "vdda")
+    found += chain("p", False, 2.0, 0.15, ["delay1", "track_t", "vdda", "delay1", "delay2"], "vdda")
+    found += device("p", False, 16.0, 0.15, "bot_on_b", "delay2", "vdda", "vdda")
+    found += device("p", False, 12.0, 0.15, "bot_on", "bot_on_b", "vdda", "vdda")
+    return found
+
+
+def plate_switch(plate):
+    """The switch that resets the top plate or the replica to vcm, right under the plate's exit."""
+    return (device("n", True, 2.0, 0.15, plate, "track_t", "vcm")
+            + device("p", True, 6.0, 0.35, plate, "track_b", "vcm", "vdda"))
+
+
+# Row order: the largest bits next to the plate switches, under their arrays. Every other slice is
+# mirrored, so neighbours share their vrefp or vdda well.
 MAIN_SLICES = [
-    ("b5", bit_slice("b5", 32, 16, "vin", "d5", 1.5)),
-    ("b4", bit_slice("b4", 16, 8, "vin", "d4")),
-    ("b3", bit_slice("b3", 8, 4, "vin", "d3")),
-    ("b2", bit_slice("b2", 4, 2, "vin", "d2")),
-    ("b1", bit_slice("b1", 2, 1, "vin", "d1")),
-    ("b0", bit_slice("b0", 1, 1, "vin", "d0")),
-    ("bd", bit_slice("bd", 1, 1, "vin", "vss")),
     ("g", gain_slice("g", "vin", "ret")),
+    ("bd", bit_slice("bd", 1, 1, "vin", "vss")),
+    ("b0", bit_slice("b0", 1, 1, "vin", "d0")),
+    ("b1", bit_slice("b1", 2, 1, "vin", "d1")),
+    ("b2", bit_slice("b2", 4, 2, "vin", "d2")),
+    ("b3", bit_slice("b3", 8, 4, "vin", "d3")),
+    ("b4", bit_slice("b4", 16, 8, "vin", "d4")),
+    ("b5", bit_slice("b5", 32, 16, "vin", "d5", 1.5)),
 ]
 REPLICA_SLICES = [
+    ("r", bit_slice("r", 58, 8, "vrefn", "vss")),
+    ("rp", bit_slice("rp", 6, 2, "vrefp", "vdda")),
     ("rg", gain_slice("rg", "vcm", "vcm")),
-    ("rp", bit_slice("rp", 6, 1, "vrefp", "vdda")),
-    ("r", bit_slice("r", 58, 1, "vrefn", "vss")),
 ]
-
-
-def fingers(dev):
-    """Terms of one stripe: source, gate, drain, gate, source ... with the finger width on the 5 nm grid."""
-    count = max(1, math.ceil(dev["width"] / FINGER - 1e-9))
-    width = round(dev["width"] / count, 2)   # on the 10 nm grid, so the contact column stays on the 5 nm one
-    terms = [dev["source"]]
-    for index in range(count):
-        terms += [dev["gate"], dev["drain"] if index % 2 == 0 else dev["source"]]
-    return width, terms
 
 
 # ROW
+def groups(slices):
+    """Slices as groups (well net or None for the substrate, stripes), every other slice mirrored."""
+    found = []
+    for index, (_, stripes) in enumerate(slices):
+        parts = [(None, [stripe_ for stripe_ in stripes if stripe_["kind"] == "n"])]
+        for well in ("vdda", "vrefp"):
+            members = [stripe_ for stripe_ in stripes if stripe_["kind"] == "p" and stripe_["well"] == well]
+            if members:
+                parts.append((well, members))
+        found += parts if index % 2 == 0 else parts[::-1]
+    merged = []
+    for well, stripes in found:
+        if merged and merged[-1][0] == well:
+            merged[-1] = (well, merged[-1][1] + stripes)
+        else:
+            merged.append((well, stripes))
+    return merged
+
+
 def draw_row(cell, slices):
-    """Places every slice left to right: substrate tap, nfets, then one well for each well net.
+    """Places the groups left to right, a tap at least every TAP_REACH um.
 
     Returns the met1 stubs as (x, net, y_low, y_high), the row's right edge and the number of gates.
     """
     x = 0.0
     stubs = []
     gates = 0
-    for _, devices in slices:
-        stub, x = tap(cell, x, TOP, "p")
-        stubs.append(stub)
-        x += 0.8
-        last_tap = x
-        for dev in [dev for dev in devices if dev["kind"] == "n"]:
-            width, terms = fingers(dev)
-            if x + len(terms) * PITCH - last_tap > TAP_REACH:
-                stub, x = tap(cell, x, TOP, "p")
-                stubs.append(stub)
+    for index, (well, stripes) in enumerate(groups(slices)):
+        kind = "p" if well is None else "n"
+        left = x
+        deepest = 0.84
+        last_tap = None
+        for stripe_ in stripes:
+            length = len(stripe_["terms"]) * PITCH
+            if last_tap is None or x + length - last_tap > TAP_REACH:
+                if last_tap is not None and well is not None:
+                    x -= 0.2
+                stub, x = tap(cell, x, TOP, kind)
+                stubs.append((stub[0], well or "vss", stub[2], stub[3]))
                 last_tap = x
                 x += 0.8
-            found, x, placed = stripe(cell, x, TOP, width, dev["length"], terms, "n", dev["lvt"])
+            found, x, placed = stripe(cell, x, TOP, stripe_["width"], stripe_["length"], stripe_["terms"],
+                                      stripe_["kind"], stripe_["lvt"])
             stubs += found
             gates += len(placed)
+            deepest = max(deepest, stripe_["width"])
             x += 1.0
-        x += 0.6
-        for well in ("vdda", "vrefp"):
-            members = [dev for dev in devices if dev["kind"] == "p" and dev["well"] == well]
-            if not members:
-                continue
-            left = x
-            deepest = 0.0
-            last_tap = x
-            for dev in members:
-                width, terms = fingers(dev)
-                if x + len(terms) * PITCH - last_tap > TAP_REACH:
-                    x -= 0.2
-                    stub, x = tap(cell, x, TOP, "n")
-                    stubs.append((stub[0], well, stub[2], stub[3]))
-                    last_tap = x
-                    x += 0.8
-                found, x, placed = stripe(cell, x, TOP, width, dev["length"], terms, "p", dev["lvt"])
-                stubs += found
-                gates += len(placed)
-                deepest = max(deepest, width)
-                x += 1.0
+        if well is not None:
             x -= 0.2
             stub, x = tap(cell, x, TOP, "n")
             stubs.append((stub[0], well, stub[2], stub[3]))
-            rect(cell, NWELL, left - 0.65, TOP - max(deepest, 0.84) - 0.65, x + 0.65, TOP + 0.6)
-            x += WELL_GAP - 0.65 + 0.65
-        x += 0.4
+            rect(cell, NWELL, left - 0.65, TOP - deepest - 0.65, x + 0.65, TOP + 0.6)
+            x += WELL_GAP
+        else:
+            stub, x = tap(cell, x - 0.2, TOP, "p")
+            stubs.append((stub[0], "vss", stub[2], stub[3]))
+            x += 1.6
     return stubs, x, gates
 
 
-def assign_tracks(extent, fixed):
-    """Track index for every net: nets in fixed keep theirs, the others share rows where their spans do not meet."""
-    slots = dict(fixed)
+def assign_tracks(extent, nets, first):
+    """Track index for each of nets from first up; nets share an index where their spans stay 1 um apart."""
+    slots = {}
     ends = {}
-    for net, index in fixed.items():
-        ends.setdefault(index, []).append(extent[net])
-    for net in sorted((net for net in extent if net not in fixed), key=lambda net: extent[net][0]):
+    for net in sorted(nets, key=lambda net: extent[net][0]):
         low, high = extent[net]
-        index = len(fixed)
+        index = first
         while any(not (high + 1.0 < a or low - 1.0 > b) for a, b in ends.get(index, [])):
             index += 1
         slots[net] = index
         ends.setdefault(index, []).append((low, high))
-    return slots
+    return slots, max(list(slots.values()) + [first - 1]) + 1
 
 
 # ARRAY
@@ -313,7 +318,7 @@ def draw_array(cell, origin_x, origin_y, nets, mirrored, plate_net):
 
 def draw(path):
     top = layout.create_cell("cdac")
-    slices = MAIN_SLICES + [("timing", timing_slice())] + REPLICA_SLICES
+    slices = MAIN_SLICES + [("top", plate_switch("top")), ("timing", timing_slice()), ("rep", plate_switch("rep"))] + REPLICA_SLICES
     stubs, right, gates = draw_row(top, slices)
 
     # ARRAYS ABOVE THE TRACKS
@@ -324,20 +329,24 @@ def draw(path):
     for x, net, _, _ in stubs:
         low, high = span.get(net, (x, x))
         span[net] = (min(low, x), max(high, x))
-    main_x = (span["b5.bot"][0] + span["g.bot"][1]) / 2 - width / 2
-    replica_x = max(main_x + width + 6.0, (span["r.bot"][0] + span["rg.bot"][1]) / 2 - width / 2)
+    # each plate leaves its array right over its switch, between the two columns nearest the timing slice
+    main_x = sum(span["top"]) / 2 - (len(PATTERN[0]) + 0.0) * PITCH_X
+    replica_x = sum(span["rep"]) / 2 - 2.0 * PITCH_X
+    assert replica_x > main_x + width + 2.0, "the arrays overlap"
 
     # TRACKS
     extent = {}
     for x, net, _, _ in stubs:
         extent.setdefault(net, []).append(x)
     ports = ["vin", "vcm", "vrefp", "vrefn", "track", "d0", "d1", "d2", "d3", "d4", "d5", "top", "rep", "vdda", "vss", "ret"]
-    for net in ports:
-        extent.setdefault(net, []).append(0.0)
-    band = len(extent) * TRACK_PITCH  # enough for every net, shared or not
-    array_y = TOP + FIRST_TRACK + band + 4.0
-    main_risers, main_exit, exit_y, main_box = draw_array(top, main_x, array_y, main_nets, False, "top")
-    replica_risers, replica_exit, _, replica_box = draw_array(top, replica_x, array_y, replica_nets, True, "rep")
+    # supplies and references reach the west edge; the other ports are labelled where their tracks run
+    for net in ("vss", "vdda", "vrefp", "vrefn", "vin"):
+        extent[net].append(0.0)
+    # the arrays' columns fix where the risers land; a scratch copy finds them before the tracks are known
+    scratch = layout.create_cell("scratch")
+    main_risers, main_exit, _, main_box = draw_array(scratch, main_x, 0.0, main_nets, False, "top")
+    replica_risers, replica_exit, _, replica_box = draw_array(scratch, replica_x, 0.0, replica_nets, True, "rep")
+    layout.delete_cell(scratch.cell_index())
     risers = {}
     for found in (main_risers, replica_risers):
         for net, xs in found.items():
@@ -348,19 +357,37 @@ def draw(path):
     ring_strap = (main_box[0] + 0.5, replica_box[2] - 0.5)
     extent["vss"].extend(ring_strap)
     extent = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in extent.items()}
-    fixed = {net: index for index, net in enumerate(["vss", "vdda", "vrefp", "vrefn", "vin", "bot_on", "bot_on_b"])}
-    slots = assign_tracks(extent, fixed)
+    # Plates first, right above the devices, so the wide switches' drain stubs stay short. Then the
+    # supplies, references and vin, the sample controls and the select nets, a vss shield between
+    # each group: a plate track beside a select or bot_on_b track took a 0.5 V kick.
+    plates = [net for net in extent if net.endswith(".bot") or net in ("top", "rep")]
+    slots, following = assign_tracks(extent, plates, 0)
+    shields = [following]
+    order = ["vss", "vdda", "vrefp", "vrefn", "vin", None, "bot_on", "bot_on_b", None]
+    for index, net in enumerate(order, start=following + 1):
+        if net is None:
+            shields.append(index)
+        else:
+            slots[net] = index
+    selects = [net for net in extent if net not in slots and net not in order]
+    found, following = assign_tracks(extent, selects, following + 1 + len(order))
+    slots.update(found)
+    shields.append(following)
     track_y = {net: TOP + FIRST_TRACK + index * TRACK_PITCH for net, index in slots.items()}
-    assert max(track_y.values()) < array_y - 4.0, "tracks run into the array"
+    shield_y = [TOP + FIRST_TRACK + index * TRACK_PITCH for index in shields]
+    array_y = max(shield_y) + 4.0
+    _, _, exit_y, main_box = draw_array(top, main_x, array_y, main_nets, False, "top")
+    _, _, _, replica_box = draw_array(top, replica_x, array_y, replica_nets, True, "rep")
 
     # STUBS AND TRACKS
     for x, net, low, high in stubs:
-        y = track_y[net]
-        rect(top, MET1, x - 0.13, low, x + 0.13, y + 0.16)
-        square(top, VIA1, x, y, 0.15)
+        ys = [track_y[net]] if net != "vss" else [track_y["vss"]] + shield_y
+        rect(top, MET1, x - 0.13, low, x + 0.13, max(ys) + 0.16)
+        for y in ys:
+            square(top, VIA1, x, y, 0.15)
     for net, (low, high) in extent.items():
-        y = track_y[net]
-        rect(top, MET2, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        for y in [track_y[net]] if net != "vss" else [track_y["vss"]] + shield_y:
+            rect(top, MET2, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
 
     # RISERS FROM THE BOTTOM PLATES
     for net, xs in risers.items():
@@ -384,7 +411,12 @@ def draw(path):
 
     # PORTS
     for net in ports:
-        label(top, MET2, net, 0.15, track_y[net])
+        if net in ("vss", "vdda", "vrefp", "vrefn", "vin"):
+            label(top, MET2, net, 0.15, track_y[net])
+        elif net not in ("top", "rep"):
+            label(top, MET2, net, extent[net][0] + 0.15, track_y[net])
+    label(top, MET4, "top", main_exit, exit_y - 1.0, 0.6)
+    label(top, MET4, "rep", replica_exit, exit_y - 1.0, 0.6)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

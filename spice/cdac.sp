@@ -30,10 +30,10 @@ xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * Each reference has one switch, a pfet to vrefp and an nfet to vrefn, because the
 * other half of a gate is nearly off at ss there. Its gate charge and junctions landed
 * on the references and doubled their settling through the 100 Ohm sources. The
-* vrefp pfet is three quarters of its first size for the same reason.
+* vrefp pfet is half its first size for the same reason.
 xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ unit TG about 13k at 0.75 V at ss, 0.1 ns on 8 fF
 xmip bot bot_on_b vin vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ carries the upper half of the range
-xmpp bot selp_b vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62 m={k}
+xmpp bot selp_b vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ as the vin pfet
 xmnn bot seln vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ twice the vin switch
 
 * unit capacitors
@@ -72,24 +72,26 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
 * TRACK TIMING
 * The top and replica switches open first, the pfet one stage ahead of the
 * nfet so the smaller nfet sets the residual charge. The bottom plates leave
-* vin four stages later, after the charge on top is frozen.
+* vin four stages later, after the charge on top is frozen. The stages are sized for
+* the drawn wiring, about 14 fF a delay node and 0.15 to 0.2 pF on bot_on and bot_on_b;
+* at the minimum size they took 3 ns from track to bot_on at ss_cold.
 xmt1n track_b track vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives both top switch pfet gates
 xmt1p track_b track vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ twice the nfet
-xmt2n track_d1 track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
-xmt2p track_d1 track_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
-xmt3n track_d2 track_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
-xmt3p track_d2 track_d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
-xmt4n track_t track_d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives both top switch nfet gates
-xmt4p track_t track_d2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the nfet
+xmt2n track_d1 track_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ delay stage, sized for its wiring
+xmt2p track_d1 track_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the nfet
+xmt3n track_d2 track_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ delay stage, sized for its wiring
+xmt3p track_d2 track_d1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the nfet
+xmt4n track_t track_d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives both top switch nfet gates
+xmt4p track_t track_d2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ twice the nfet
 
-xmd1n delay1 track_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
-xmd1p delay1 track_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
-xmd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, delay stage
-xmd2p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ minimum, delay stage
-xmd3n bot_on_b delay2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drives 64 unit pfet gates, about 0.35 pF
-xmd3p bot_on_b delay2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ twice the nfet
-xmd4n bot_on bot_on_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ drives 64 unit nfet gates and the select gates
-xmd4p bot_on bot_on_b vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ twice the nfet
+xmd1n delay1 track_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ delay stage, sized for its wiring
+xmd1p delay1 track_t vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the nfet
+xmd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ delay stage, sized for its wiring
+xmd2p delay2 delay1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ twice the nfet
+xmd3n bot_on_b delay2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ drives 130 unit pfet gates and 0.15 pF of wiring
+xmd3p bot_on_b delay2 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ twice the nfet
+xmd4n bot_on bot_on_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ drives 130 unit nfet gates, the select gates and 0.2 pF of wiring
+xmd4p bot_on bot_on_b vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ twice the nfet
 
 * TOP AND REPLICA SWITCHES
 * The pfet holds vcm at ss, where body effect turns the nfet nearly off.
@@ -121,8 +123,10 @@ xg top vin ret vrefp bot_on bot_on_b vdda vss cdac_gain
 * vrefn, vrefn bounced more than vrefp and the replica fell further than a top plate
 * split between them. Six units on vrefp share that error between mid-scale and
 * full-scale codes.
-xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=58 s=1
-xbrp rep vrefp vrefp vrefn bot_on bot_on_b vdda vdda vss cdac_bit k=6 s=1
+* The replica's selects switch once, after the sample, but must have its switches fully on by
+* the MSB trial 3.5 ns later; with unit drivers the vrefn switch's gate was still at 1.0 V then.
+xbr rep vrefn vrefp vrefn bot_on bot_on_b vss vdda vss cdac_bit k=58 s=8
+xbrp rep vrefp vrefp vrefn bot_on bot_on_b vdda vdda vss cdac_bit k=6 s=2
 xgr rep vcm vcm vrefp bot_on bot_on_b vdda vss cdac_gain   $ sits on vcm throughout, so rep matches top
 
 .ends cdac
