@@ -18,22 +18,26 @@ vbuffered buffered 0 1.0
 * TRACK AND TRIAL CODES
 * track falls at the sample instant (10 ns). The MSB trial follows 4 ns later and the
 * MSB decision (d5 down, d4 up) one clock period after that, each edge 0.1 ns long
-* into the kit's buf_12, which the flow places on the d ports.
+* into the kit's buf_12, which the flow places on the d ports. At 27 ns d4 falls, and
+* at 33 ns every bit rises together for the attenuation.
 vtrack tracksource 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 rtrack tracksource track 50
-vmsb msbsource 0 pwl(0 0 14n 0 14.1n {vdd} 20.25n {vdd} 20.35n 0)
-vnext nextsource 0 pwl(0 0 20.25n 0 20.35n {vdd})
+vmsb msbsource 0 pwl(0 0 14n 0 14.1n {vdd} 20.25n {vdd} 20.35n 0 33n 0 33.1n {vdd})
+vnext nextsource 0 pwl(0 0 20.25n 0 20.35n {vdd} 27n {vdd} 27.1n 0 33n 0 33.1n {vdd})
+vlower lowersource 0 pwl(0 0 33n 0 33.1n {vdd})
 xmsbdriver msbsource vss vss vddd vddd d5 sky130_fd_sc_hd__buf_12
 xnextdriver nextsource vss vss vddd vddd d4 sky130_fd_sc_hd__buf_12
+xlowerdriver lowersource vss vss vddd vddd lower sky130_fd_sc_hd__buf_12
 vss vss 0 0
 rlow 0 low 50
 cwire5 d5 0 10f
 cwire4 d4 0 10f
+cwirelower lower 0 40f
 
 * CDAC AND COMPARATOR
 * The comparator is held in reset (clock and enable low), which is its state while
 * the CDAC settles in the low half.
-xcdac buffered vcm vrefp vrefn track low low low low d4 d5 top replica vdda 0 vcm cdac
+xcdac buffered vcm vrefp vrefn track lower lower lower lower d4 d5 top replica vdda 0 vcm cdac
 xcomparator top replica low low dec vdda 0 comparator
 
 * BOTTOM-PLATE ISLANDS
@@ -54,8 +58,8 @@ cislandrg xcdac.xgr.bot 0 {island*1e-15}
 
 .control
 set num_threads=1
-save v(d5) v(d4) v(top) v(replica) v(vddd) v(xcdac.xb5.bot)
-tran 5p 26.5n 0 10p
+save v(d5) v(d4) v(top) v(replica) v(vddd) v(vrefp) v(vrefn)
+tran 5p 39.5n 0 10p
 let difference = v(top) - v(replica)
 let index = vector(length(time))
 let half = v(vddd)[0]/2
@@ -90,6 +94,13 @@ foreach case 0 1
   end
 end
 
+* ATTENUATION
+* The top plate's step over the bottom plates' step with every bit moving together; the
+* dummy and gain units stay, so with no parasitic it reads 63/(64 + 0.8).
+let still = vecmax(index*(time le 32.9e-9))
+let moved = vecmax(index*(time le 39e-9))
+let alpha = (v(top)[moved] - v(top)[still])/(v(vrefp)[moved] - v(vrefn)[still])
+
 * FIGURES
 let lsb_mv = 1e3*lsb
 let trial_settling_ns = 1e9*trial_settle
@@ -99,5 +110,6 @@ echo "lsb_mv = $&lsb_mv"
 echo "trial_settling_ns = $&trial_settling_ns"
 echo "decision_settling_ns = $&decision_settling_ns"
 echo "settling_ns = $&settling_ns"
+echo "alpha = $&alpha"
 .endc
 .end
