@@ -28,9 +28,9 @@ xmpbp selp_b selp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * their junctions coupled a 30 mV supply step into the buffer output as 10 mV at
 * the sample instant.
 * Each reference has one switch, a pfet to vrefp and an nfet to vrefn, because the
-* other half of a gate is nearly off at ss there. Its gate charge and junctions landed
-* on the references and doubled their settling through the 100 Ohm sources. The
-* vrefp pfet is half its first size for the same reason.
+* other half of a transmission gate is nearly off at ss there. The unused halves' gate
+* charge and junctions landed on the references and doubled their settling through the
+* 100 Ohm sources. The vrefp pfet is half its first size for the same reason.
 xmin bot bot_on vin vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={k}   $ unit TG about 13k at 0.75 V at ss, 0.1 ns on 8 fF
 xmip bot bot_on_b vin vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ carries the upper half of the range
 xmpp bot selp_b vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 m={k}   $ as the vin pfet
