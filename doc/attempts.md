@@ -110,3 +110,18 @@ The parts of attempt 5 were tried one at a time on the same flow (runs of flow/r
 | as the third, dfrtn_1 kept out of synthesis (attempt 5) | +0.084 ns |
 
 The row is met, with 84 ps to spare at the slow Liberty corner. The budgets it rests on are the CDAC's 1.5 ns (1.47 ns measured at ss_cold) and the comparator's 2.0 ns (1.76 ns measured through the CDAC at ss_cold). The fast corner has 0.85 ns of setup slack and 0.16 ns of hold slack.
+
+## CDAC settling with the drawn islands (R22)
+
+cdac_settling is locked at 1.5 ns. Before drawing, the schematic had to settle the largest step to 0.15 LSB in 1.3 ns at ss_cold with 0.4 fF a unit on every bottom plate, which the kit's MIM model leaves out. Every figure is bench cdac_settling at ss_cold on 2026-12-21.
+
+| Attempt | Change | Schematic, 0.4 fF a unit (ns) | Drawn (ns) | Run |
+|---|---|---|---|---|
+| start | gain unit, full transmission gates to both references | 1.467 (1.451 without the load) | | build/cdac_island |
+| 1 | one switch per reference, vrefp pfet 2.52/0.35 um a unit, no seln inverter | 1.203 | | build/cdac_single_switch |
+| 2 | as 1, replica selects scaled with its units | 1.212 | 2.021, then 1.941 with chained logic and the arrays over their switches | build/cdac_replica_s8, build/cdac_drawn2 |
+| 3 | as 2, 1 um track pitch with vss shields | | 1.701 | build/cdac_drawn3 |
+| 4 | as 3, delay stages 1/2 um and doubled plate drivers | 1.214 | 1.563, then 1.522 with the plate tracks placed first | build/cdac_timing_sch, build/cdac_drawn5 |
+| 5 | as 4, vrefp pfet 1.68/0.35 um a unit | 1.173 | 1.4425 | build/cdac_final_sch, build/cdac_signoff |
+
+The schematic met 1.3 ns from attempt 1. Zeroing wiring in copies of the drawn decks located the rest: without any bottom-plate wiring the drawn CDAC settled in 1.278 ns, without the MSB island's wiring alone in 1.384 ns, and without the vrefp or vrefn wiring in 1.418 and 1.491 ns. Other variants run on the schematic and not kept: pfet wells on vdda 1.178 ns (rejected for supply coupling into vin), a vrefn nfet of 2.1 um 1.223 ns, logic 1.5 times wider 1.207 ns, an MSB boost of 2 1.213 ns.

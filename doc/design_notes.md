@@ -252,3 +252,28 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: make test took 106 to 176.5 CPU-minutes of the same commit, against 80 scaled CPU-minutes before four more blocks are extracted into every column bench.
 - Cause: the offset search spent four steps a sample and the ripple search 33 a corner, each step one ngspice process of about half a CPU-minute, while most turns lay within a grid step or two of a known place.
 - Fix: the offset search starts at each corner's expected transition and steps outward on its own 5/16 LSB grid, and the ripple searches start at expected thresholds and shifts on the 1/16 LSB grid, both within the same spans. The expected places are kept in one table each and cost only steps when stale. Six offset samples took 13 steps against 25 with identical results, and the ripple bench at tt 12 steps against 33 with the same table.
+
+## CDAC references settled slowly at ss_cold
+- Symptom: the CDAC schematic settled its largest step in 1.45 ns at ss_cold (1.47 ns with 0.4 fF a unit of island load), against 1.3 ns needed before drawing. With 1 Ohm references in place of the 100 Ohm sources it settled in 0.62 ns.
+- Cause: each reference switch was a full transmission gate. At ss_cold the nfet to vrefp and the pfet to vrefn are nearly off, but their gate charge and junctions still landed on the references, which then recovered through 100 Ohm.
+- Fix: one switch per reference, a pfet to vrefp (1.68/0.35 um a unit) and an nfet to vrefn, and no seln inverter. The schematic with the island load settles in 0.92 / 1.17 / 0.83 ns at tt / ss_cold / ff_hot (bench cdac_settling, `--schematic --at island=0.4`, 2026-12-21).
+
+## Drawn replica not held at the MSB trial
+- Symptom: in the first extracted CDAC the replica's bottom plate rose 45 mV at the MSB trial even with ideal references.
+- Cause: the replica's vrefn switch gate was still at 0.97 V 4 ns after the sample, because a unit NOR drove 97 um of gate and its wiring.
+- Fix: the replica's select drivers scale with its units (s = 8 and 2).
+
+## Drawn bottom plates released late
+- Symptom: drawn, bot_on fell 3 ns after track, and the small bits' bottom plates were still 40 mV off at the MSB trial.
+- Cause: the minimum-size delay stages each carried about 14 fF of wiring.
+- Fix: 1/2 um delay stages and the bot_on and bot_on_b drivers doubled.
+
+## Dummy bottom plate kicked while sampling
+- Symptom: drawn, the dummy unit's bottom plate was pushed to 1.5 V before bot_on fell, a sampling error.
+- Cause: its track ran beside bot_on_b with 28 fF of coupling.
+- Fix: the switch tracks on a 1 um pitch with vss shields between groups, which left 0.98 fF.
+
+## Top plate coupled to the replica
+- Symptom: the first drawing coupled top and replica by 45 fF.
+- Cause: both tracks ran to port labels at the west end of the device row.
+- Fix: each array's plate leaves right over its own reset switch and is labelled on met4 there.
