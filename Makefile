@@ -129,10 +129,10 @@ linearity: build
 	$(PYTHON) -m luzsum.linearity --runs build/linearity --corners $(LINEARITY_CORNERS) --frames $(LINEARITY_FRAMES) --seed 1 \
 		--record doc/linearity.md --plot doc/plots/linearity.png --transfer-plot doc/plots/transfer.png
 
-picture: build/gds/mac_core.gds
-	$${PYTHON_EXE:-python3} layout/picture.py $< doc/plots/mac_core.png
+picture: $(DRAWN)
+	for gds in $(DRAWN); do $${PYTHON_EXE:-python3} layout/picture.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; done
 
-summary: build/gds/mac_core.gds
+summary: $(DRAWN)
 	$(PYTHON) -m luzsum.summary
 	$${PYTHON_EXE:-python3} -m luzsum.area
 

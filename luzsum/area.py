@@ -1,4 +1,4 @@
-"""Area estimates of the blocks from their schematics, scaled by the drawn core."""
+"""Area of the drawn blocks from their layouts, beside each schematic's device footprint."""
 
 import argparse
 import re
@@ -83,56 +83,59 @@ def footprint(name, library, params=None, depth=0):
     return transistors, capacitors
 
 
-def estimates(spice_folder, drawn_core_um2):
-    """[(block, rule um2, estimate um2)], scaled so that mac_core's rule gives its drawn area."""
-    rule = {}
+def footprints(spice_folder):
+    """{block: device footprint in um2} from each block's schematic."""
+    found = {}
     for block in BLOCKS:
         library = subcircuits((spice_folder / f"{block}.sp").read_text())
         if block not in library:
             raise NetlistError(f"{block}.sp holds no subcircuit {block}")
-        rule[block] = sum(footprint(block, library))
-    scale = drawn_core_um2 / rule["mac_core"]
-    return [(block, rule[block], rule[block] * scale) for block in BLOCKS], scale
+        found[block] = sum(footprint(block, library))
+    return found
 
 
-BEGIN = "<!-- area: written by make summary (python3 -m luzsum.area) from spice/ and the drawn core -->"
+BEGIN = "<!-- area: written by make summary (python3 -m luzsum.area) from the layouts and spice/ -->"
 END = "<!-- end of area -->"
 
 
-def drawn_um2(gds):
-    """Area of the top cell's bounding box in um2."""
+def drawn_size(gds):
+    """(width, height) in um of the top cell's bounding box."""
     import klayout.db
 
+    if not gds.is_file():
+        raise FileNotFoundError(f"no layout {gds}")
     layout = klayout.db.Layout()
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
-    return box.width() * box.height()
+    return box.width(), box.height()
 
 
-def table(rows, drawn, scale):
-    lines = [f"The drawn core's ratio of drawn area to device footprint is {scale:.1f}.", "",
-             "| Block | Device footprint (um2) | Estimate (um2) |", "|---|---|---|"]
-    for block, rule, estimate in rows:
-        shown = f"{drawn:,.0f} (drawn)" if block == "mac_core" else f"{estimate:,.0f}"
-        lines.append(f"| {block} | {rule:,.0f} | {shown} |")
+def table(sizes, rules):
+    lines = ["| Block | Drawn (um) | Area (um2) | Device footprint (um2) | Area over footprint |", "|---|---|---|---|---|"]
+    for block in BLOCKS:
+        width, height = sizes[block]
+        lines.append(f"| {block} | {width:.2f} x {height:.2f} | {width * height:,.0f} | {rules[block]:,.0f} | "
+                     f"{width * height / rules[block]:.1f} |")
+    total = sum(width * height for width, height in sizes.values())
+    lines.append(f"| all blocks | | {total:,.0f} | {sum(rules.values()):,.0f} | |")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write area estimates of the blocks into the datasheet")
+    parser = argparse.ArgumentParser(description="write the drawn area of every block into the datasheet")
     parser.add_argument("--spice", type=Path, default=Path("spice"))
-    parser.add_argument("--gds", type=Path, default=Path("build/gds/mac_core.gds"))
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of BLOCK.gds")
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args(argv)
     try:
-        drawn = drawn_um2(args.gds)
-        rows, scale = estimates(args.spice, drawn)
+        rules = footprints(args.spice)
+        sizes = {block: drawn_size(args.gds / f"{block}.gds") for block in BLOCKS}
         text = args.datasheet.read_text()
     except (OSError, ImportError, NetlistError, KeyError) as error:
-        print(f"area estimate failed: {error}", file=sys.stderr)
+        print(f"area failed: {error}", file=sys.stderr)
         return 1
     try:
-        args.datasheet.write_text(markers.replace_block(text, BEGIN, END, table(rows, drawn, scale)))
+        args.datasheet.write_text(markers.replace_block(text, BEGIN, END, table(sizes, rules)))
     except ValueError as error:
         print(f"{args.datasheet}: {error}", file=sys.stderr)
         return 1

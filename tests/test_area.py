@@ -31,9 +31,30 @@ def test_garbled_size_fails():
         area.footprint("top", area.subcircuits(NETLIST.replace("w=1.4", "w=1.4x")))
 
 
-def test_estimates_scale_every_block_by_the_drawn_core(tmp_path):
+def test_footprints_read_every_block(tmp_path):
     for block in area.BLOCKS:
         (tmp_path / f"{block}.sp").write_text(NETLIST.replace("top", block))
-    rows, scale = area.estimates(tmp_path, 1000.0)
-    assert rows[0][2] == pytest.approx(1000.0)
-    assert all(estimate == pytest.approx(rule * scale) for _, rule, estimate in rows)
+    rules = area.footprints(tmp_path)
+    assert set(rules) == set(area.BLOCKS)
+    assert rules["cdac"] == pytest.approx(sum(area.footprint("top", area.subcircuits(NETLIST))))
+
+
+def test_missing_block_schematic_fails(tmp_path):
+    for block in area.BLOCKS[1:]:
+        (tmp_path / f"{block}.sp").write_text(NETLIST.replace("top", block))
+    with pytest.raises(OSError):
+        area.footprints(tmp_path)
+
+
+def test_table_gives_each_area_and_the_total():
+    sizes = {block: (10.0 + index, 2.0) for index, block in enumerate(area.BLOCKS)}
+    rules = {block: 4.0 for block in area.BLOCKS}
+    text = area.table(sizes, rules)
+    assert "| mac_core | 10.00 x 2.00 | 20 | 4 | 5.0 |" in text
+    assert "| comparator | 14.00 x 2.00 | 28 | 4 | 7.0 |" in text
+    assert f"| all blocks | | {2 * sum(10 + i for i in range(5)):,} | 20 | |" in text
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    assert area.main(["--gds", str(tmp_path), "--datasheet", str(tmp_path / "datasheet.md")]) == 1
+    assert "area failed" in capsys.readouterr().err

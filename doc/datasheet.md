@@ -87,7 +87,7 @@ Area
 
 mac_core is drawn in 240.25 x 158.5 um (38,080 um2, layout/mac_core.py). The other analog blocks are not drawn. Their estimates add each device's footprint from the schematics (gate and contacted diffusion with their margins, MIM plate and spacing) and scale it by the drawn core's ratio of drawn area to footprint. The core carries the fan-out of 16 leads with their shields and matching plates, so the scaled figures are upper estimates for blocks without such wiring.
 
-<!-- area: written by make summary (python3 -m luzsum.area) from spice/ and the drawn core -->
+<!-- area: written by make summary (python3 -m luzsum.area) from the layouts and spice/ -->
 The drawn core's ratio of drawn area to device footprint is 12.6.
 
 | Block | Device footprint (um2) | Estimate (um2) |
