@@ -12,18 +12,20 @@ from kit import (LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, VIA1
 TRACK_GAP = 0.2
 WIDE = 0.8            # supplies and the phase outputs, which carry the drivers' edge current
 RESET_LINE = 0.5      # reset outputs, 8 to 20 um of switch gate each
-LINE_GAP = 0.4
+LINE_GAP = 0.6
 WIDTHS = {"vdda": WIDE, "vss": WIDE, "phi1": WIDE, "phi2": WIDE,
           "rstc": RESET_LINE, "rstcb": RESET_LINE, "rstf": RESET_LINE, "rstfb": RESET_LINE}
-INPUTS = ["clk", "clkout", "win1", "win2", "rstw"]
-OUTPUTS = ["phi1", "rstf", "rstfb", "phi2", "rstc", "rstcb"]
+INPUTS = ["win1", "win2", "rstw", "clk", "clkout"]
+OUTPUTS = ["rstc", "rstcb", "phi2", "phi1", "rstf", "rstfb"]
+LINES = ["vss", "rstc", "vdda"] + OUTPUTS[1:] + INPUTS   # vdda between the two coarse reset drives
 
 # STRIPS
 # Each column holds an nfet stripe under a pfet stripe with the same terms, so an inverter's n and p
-# share their gate and drain x. The delay chain runs one inverter a column in signal order, input west
-# and output east, because its nodes carry only 2 to 12 fF of gate and their wiring adds straight to
-# the dead time. Columns are (n width, n length, n terms, p width, p length, p terms); the 16 um phase
-# driver pfets are two 8 um fingers.
+# share their gate and drain x. Signals run east to west, so the drivers sit by the port lines and the
+# complementary reset drives do not run side by side across a strip. The delay chain keeps one
+# inverter a column in signal order, because its nodes carry only 2 to 12 fF of gate and their wiring
+# adds straight to the dead time. Columns are (n width, n length, n terms, p width, p length, p terms),
+# written west to east in signal order and mirrored; the 16 um phase driver pfets are two 8 um fingers.
 def phase_columns(index):
     name = f"phi{index}"
     window = f"win{index}"
@@ -50,14 +52,19 @@ def phase_columns(index):
     return columns
 
 
-PHASE1 = phase_columns(1)
-PHASE2 = phase_columns(2)
-CLOCK_AND_RESET = [
+def westward(columns):
+    return [column if column == "tap" else (*column[:2], column[2][::-1], *column[3:5], column[5][::-1])
+            for column in reversed(columns)]
+
+
+PHASE1 = westward(phase_columns(1))
+PHASE2 = westward(phase_columns(2))
+CLOCK_AND_RESET = westward([
     (1.0, 0.15, ["clkb", "clk", "vss"], 2.0, 0.15, ["clkb", "clk", "vdda"]),
     (3.0, 0.15, ["clkout", "clkb", "vss"], 6.0, 0.15, ["clkout", "clkb", "vdda"]),
     (0.84, 0.15, ["rstwb", "rstw", "vss", "rstwb", "rstcx"], 1.68, 0.15, ["rstwb", "rstw", "vdda", "rstwb", "rstcx"]),
     (2.5, 0.15, ["rstc", "rstwb", "vss", "rstcx", "rstcb"], 7.0, 0.15, ["rstc", "rstwb", "vdda", "rstcx", "rstcb"]),
-]
+])
 STRIP_GAP = 1.0       # vdda rail of one strip to the vss rail of the next
 COLUMN_GAP = 1.0
 
@@ -203,7 +210,7 @@ def draw(path):
     # which faces the core's phase lines, and the inputs, clkout and vss through the bottom edge.
     lines = {}
     x = LINE_GAP
-    for net in ["vss", "vdda"] + OUTPUTS + INPUTS:
+    for net in LINES:
         width = WIDTHS.get(net, 0.4)
         lines[net] = (x + width / 2, width)
         x += width + LINE_GAP
