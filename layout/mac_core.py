@@ -34,7 +34,7 @@ TRIM_BASE = 1.35      # length of the plate on the row with the heaviest lead
 # Lengths added to each row's plate (um, by row) after extraction, for what the estimate misses:
 # coupling to the shields and to the neighbouring leads.
 TRIM_EXTRA = [8.96, 13.1, 6.9, 4.32, 0.0, 1.92, 12.21, 16.74, 10.41, 11.02, 6.88, 5.3, 14.38, 16.68, 13.27, 9.2]
-SUM_PLATE = (40.0, 75.0)   # met4 on the summing node over the vss plate, trimmed for equal gain
+SUM_PLATE = (40.0, 73.9)   # met4 on the summing node over the vss plate, trimmed for equal gain
 
 # COMMON CENTROID PATTERN, C = row capacitor, S = summing unit
 PATTERN = [
