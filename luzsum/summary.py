@@ -12,19 +12,29 @@ BEGIN = "<!-- results: written by make summary from each configuration's spec/va
 END = "<!-- end of results -->"
 
 # What each bench simulates. signoff's own netlist column reads "schematic" for every
-# bench of the models configuration, although the drawn core is extracted in all of them.
+# bench of the models configuration, although the drawn blocks are extracted in all of them.
 SOURCES = {
-    "column": "extracted core, other blocks schematic",
-    "offset": "extracted core, other blocks schematic",
-    "ripple": "extracted core, other blocks schematic",
-    "power": "extracted core, other blocks schematic, logic as kit cells",
-    "buffer": "schematic",
-    "core": "extracted core",
-    "model": "model against extracted core and schematics",
-    "model_fit": "model, parameters from schematic and extracted core",
+    "column": "extracted core and readout",
+    "offset": "extracted core and readout",
+    "ripple": "extracted core and readout",
+    "power": "extracted core and readout, logic as kit cells",
+    "buffer": "extracted buffer and CDAC",
+    "core": "extracted core and buffer",
+    "model": "model against extracted core and readout",
+    "model_fit": "model, parameters from extracted core and readout",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
 }
+
+# Rows of a block alone, whose bench shares its name with a column bench.
+ROW_SOURCES = {
+    "buffer_alone_phase_margin": "extracted buffer, CDAC load schematic",
+    "cdac_settling": "extracted CDAC, comparator load schematic",
+    "comparator_decision": "extracted comparator",
+    "phase_dead_time": "extracted phase generator, core load as devices",
+}
+
+CONFIGS = ["luzsum", "mac_core", "buffer", "cdac", "comparator", "phase_generator"]
 
 
 def read_limits(paths):
@@ -49,7 +59,8 @@ def worst_rows(values_path, limits_paths):
             found.setdefault(record["row"], []).append(record)
     rows = []
     for name, (about, bound, low, high, unit, stretch, bench) in read_limits(limits_paths).items():
-        if bench not in SOURCES:
+        source = ROW_SOURCES.get(name, SOURCES.get(bench))
+        if source is None:
             raise KeyError(f"no source recorded for bench {bench}")
         records = found.get(name, [])
         if not records:
@@ -61,7 +72,7 @@ def worst_rows(values_path, limits_paths):
             return min(([value - low] if low is not None else []) + ([high - value] if high is not None else []), default=0)
 
         worst = min(records, key=margin)
-        rows.append((name + " (stretch)" * stretch, about, bound, f"{float(worst['value']):.4g}", unit, worst["where"], SOURCES[bench]))
+        rows.append((name + " (stretch)" * stretch, about, bound, f"{float(worst['value']):.4g}", unit, worst["where"], source))
     return rows
 
 
@@ -78,8 +89,8 @@ def main(argv=None):
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args(argv)
-    configs = args.config or [("build/signoff/luzsum/spec/values.csv", "signoff/luzsum.limits.toml,signoff/luzsum.toml"),
-                              ("build/signoff/mac_core/spec/values.csv", "signoff/mac_core.limits.toml")]
+    configs = args.config or [(f"build/signoff/{name}/spec/values.csv", f"signoff/{name}.limits.toml,signoff/{name}.toml")
+                              for name in CONFIGS]
     try:
         rows = [row for values, limits in configs for row in worst_rows(values, limits.split(","))]
         documents = {path: path.read_text() for path in (args.readme, args.datasheet)}

@@ -84,3 +84,13 @@ def test_garbled_value_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,seventy,deg,extracted\n")
     with pytest.raises(ValueError):
         summary.worst_rows(tmp_path / "values.csv", [tmp_path / "limits.toml"])
+
+
+def test_block_row_takes_its_own_source(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "buffer_alone_phase_margin"\nfigure = "buffer.phase_margin_deg"\nmin = 60.0\n'
+                                          '[[spec]]\nname = "buffer_phase_margin"\nfigure = "buffer.phase_margin_deg"\nmin = 60.0\n')
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nbuffer_alone_phase_margin,tt,70,deg,extracted\n"
+                                         "buffer_phase_margin,tt,69,deg,extracted\n")
+    rows = {row[0]: row for row in summary.worst_rows(tmp_path / "values.csv", [tmp_path / "limits.toml"])}
+    assert rows["buffer_alone_phase_margin"][6] == summary.ROW_SOURCES["buffer_alone_phase_margin"]
+    assert rows["buffer_phase_margin"][6] == summary.SOURCES["buffer"]
