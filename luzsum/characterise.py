@@ -32,9 +32,12 @@ SWITCH_LEVELS = (0.5, 1.5, 0.05)
 # COMPARATOR SEARCH
 # The buffered input is stepped against vcm with the MSB trial set, so the CDAC sits at vcm.
 # The search runs on a 1/4 mV grid from 0 outward to 16 mV. Its slope is alpha (1 + g/64),
-# and the LSB trial beside the MSB at the buffered input's first step gives alpha alone.
+# and bit 4's trial beside the MSB at the buffered input's first step gives alpha alone. The
+# LSB's step was used first, but 0.05 LSB of its settling left at the read instant (drawn
+# CDAC) moved g by 4 units, so alpha is read from a step sixteen times larger.
 MSB_TRIAL = 32
-LSB_TRIAL = 33
+ALPHA_TRIAL = 48
+ALPHA_STEP_LSB = ALPHA_TRIAL - MSB_TRIAL
 GAIN_UNITS_SPAN = 8.0
 SEARCH_FIRST_MV = 1.0
 SEARCH_SPAN_MV = 16.0
@@ -318,7 +321,7 @@ def buffer_error(records):
 # COMPARATOR
 def column_case(trial=MSB_TRIAL):
     """The comparator bench's column case with the CDAC at the trial code, MSB_TRIAL as the bench has it
-    or LSB_TRIAL with d0 on the MSB's drive as well."""
+    or ALPHA_TRIAL with d4 on the MSB's drive as well."""
     path = BENCH / "comparator_column.sp"
     text = path.read_text()
     lines = [line for line in text.splitlines() if line.split()[:1] == ["xcdac"]]
@@ -327,8 +330,8 @@ def column_case(trial=MSB_TRIAL):
     fields = lines[0].split()
     if fields[6:12] != ["low"] * 5 + ["msb"]:
         raise CharacterisationError(f"{path} no longer sets the MSB trial alone: {lines[0]}")
-    if trial == LSB_TRIAL:
-        fields[6] = "msb"
+    if trial == ALPHA_TRIAL:
+        fields[10] = "msb"
     elif trial != MSB_TRIAL:
         raise CharacterisationError(f"trial code {trial} is not one the search runs")
     return text.replace(lines[0], " ".join(fields))
@@ -401,12 +404,12 @@ def comparator_fit(steps, bracket):
     return -slope, intercept, vcmp
 
 
-def gain_units(slope, msb_difference, lsb_difference):
-    """(alpha, g): alpha from the LSB trial's step at one buffered level, and g from the buffered
-    input's slope alpha (1 + g/64)."""
-    alpha = (lsb_difference - msb_difference) / transfer.LSB
+def gain_units(slope, msb_difference, trial_difference):
+    """(alpha, g): alpha from bit 4's step at one buffered level, and g from the buffered input's
+    slope alpha (1 + g/64)."""
+    alpha = (trial_difference - msb_difference) / (ALPHA_STEP_LSB * transfer.LSB)
     if not 0.5 < alpha < 1.0:
-        raise CharacterisationError(f"top-plate gain {alpha:.3f} from the LSB trial is not a CDAC's attenuation")
+        raise CharacterisationError(f"top-plate gain {alpha:.3f} from bit 4's trial is not a CDAC's attenuation")
     g = model.UNITS * (slope / alpha - 1)
     if abs(g) > GAIN_UNITS_SPAN:
         raise CharacterisationError(f"gain unit of {g:.2f} units lies beyond {GAIN_UNITS_SPAN:g}")
@@ -415,7 +418,7 @@ def gain_units(slope, msb_difference, lsb_difference):
 
 def search_comparator(simulate, log=print):
     """(alpha, g, pedestal, vcmp): the search of the buffered offset at which the MSB decision turns, and
-    the LSB trial at the first step's offset; simulate(offset_mv, trial) gives (top minus replica, dec high)
+    bit 4's trial at the first step's offset; simulate(offset_mv, trial) gives (top minus replica, dec high)
     of one step."""
     steps = {}
 
@@ -430,9 +433,9 @@ def search_comparator(simulate, log=print):
     except search.BracketError as error:
         raise CharacterisationError(f"comparator search: {error}") from None
     slope, pedestal, vcmp = comparator_fit(steps, (round(low, 6), round(high, 6)))
-    lsb_difference, _ = simulate(0.0, LSB_TRIAL)
-    log(f"comparator at +0.0000 mV, trial {LSB_TRIAL}: top - replica {lsb_difference * 1e3:+.4f} mV")
-    alpha, g = gain_units(slope, steps[0.0][0], lsb_difference)
+    trial_difference, _ = simulate(0.0, ALPHA_TRIAL)
+    log(f"comparator at +0.0000 mV, trial {ALPHA_TRIAL}: top - replica {trial_difference * 1e3:+.4f} mV")
+    alpha, g = gain_units(slope, steps[0.0][0], trial_difference)
     return alpha, g, pedestal, vcmp
 
 

@@ -348,26 +348,29 @@ def test_comparator_search_known_answer(pedestal, vcmp, g):
     assert found_vcmp == pytest.approx(vcmp, abs=0.912 * (1 + g / 64) * characterise.SEARCH_WIDTH_MV / 2000 + 1e-12)
 
 
-@pytest.mark.parametrize("slope, msb, lsb, expected", [
-    (0.912, 0.4e-3, 0.4e-3 + 0.912 * transfer.LSB, (0.912, 0.0)),
-    (0.912 * (1 + 0.75 / 64), 0.4e-3, 0.4e-3 + 0.912 * transfer.LSB, (0.912, 0.75)),
-    (0.912, -1e-3, -1e-3 + 0.912 / (1 + 0.75 / 64) * transfer.LSB, (0.912 / (1 + 0.75 / 64), 0.75)),
-    (0.912, 0.0, 0.912 * (1 + 0.75 / 64) * transfer.LSB, (0.912 * (1 + 0.75 / 64), -64 * 0.75 / 64.75)),
+STEP = characterise.ALPHA_STEP_LSB * transfer.LSB
+
+
+@pytest.mark.parametrize("slope, msb, trial, expected", [
+    (0.912, 0.4e-3, 0.4e-3 + 0.912 * STEP, (0.912, 0.0)),
+    (0.912 * (1 + 0.75 / 64), 0.4e-3, 0.4e-3 + 0.912 * STEP, (0.912, 0.75)),
+    (0.912, -1e-3, -1e-3 + 0.912 / (1 + 0.75 / 64) * STEP, (0.912 / (1 + 0.75 / 64), 0.75)),
+    (0.912, 0.0, 0.912 * (1 + 0.75 / 64) * STEP, (0.912 * (1 + 0.75 / 64), -64 * 0.75 / 64.75)),
 ])
-def test_gain_units_known_answer(slope, msb, lsb, expected):
-    alpha, g = characterise.gain_units(slope, msb, lsb)
+def test_gain_units_known_answer(slope, msb, trial, expected):
+    alpha, g = characterise.gain_units(slope, msb, trial)
     assert alpha == pytest.approx(expected[0], rel=1e-9)
     assert g == pytest.approx(expected[1], abs=1e-9)
 
 
-@pytest.mark.parametrize("msb, lsb", [
-    (0.4e-3 + 0.912 * transfer.LSB, 0.4e-3),           # trials swapped
-    (0.4e-3, 0.4e-3 + 2 * 0.912 * transfer.LSB),       # the LSB trial read as two LSB
-    (0.4e-3, 0.4e-3 + 0.912 * 1.2 * transfer.LSB),     # g of -10.7 units
+@pytest.mark.parametrize("msb, trial", [
+    (0.4e-3 + 0.912 * STEP, 0.4e-3),                   # trials swapped
+    (0.4e-3, 0.4e-3 + 0.912 * transfer.LSB),           # one LSB read where bit 4 moved
+    (0.4e-3, 0.4e-3 + 0.912 * 1.2 * STEP),             # g of -10.7 units
 ])
-def test_gain_units_garbled_fails(msb, lsb):
+def test_gain_units_garbled_fails(msb, trial):
     with pytest.raises(characterise.CharacterisationError):
-        characterise.gain_units(0.912, msb, lsb)
+        characterise.gain_units(0.912, msb, trial)
 
 
 def test_comparator_with_reversed_inputs_fails():
@@ -386,10 +389,10 @@ def test_comparator_trip_beyond_the_span_fails():
 def test_column_case_sets_the_trial_code():
     plain = characterise.column_case()
     assert plain == (characterise.BENCH / "comparator_column.sp").read_text()
-    lsb = characterise.column_case(characterise.LSB_TRIAL)
-    [line] = [line for line in lsb.splitlines() if line.startswith("xcdac")]
-    assert line.split()[6:12] == ["msb", "low", "low", "low", "low", "msb"]
-    assert lsb.replace(line, "") == plain.replace([each for each in plain.splitlines() if each.startswith("xcdac")][0], "")
+    both = characterise.column_case(characterise.ALPHA_TRIAL)
+    [line] = [line for line in both.splitlines() if line.startswith("xcdac")]
+    assert line.split()[6:12] == ["low", "low", "low", "low", "msb", "msb"]
+    assert both.replace(line, "") == plain.replace([each for each in plain.splitlines() if each.startswith("xcdac")][0], "")
     with pytest.raises(characterise.CharacterisationError):
         characterise.column_case(31)
 
