@@ -26,6 +26,10 @@ LINES = ["vss", "rstc", "vdda"] + OUTPUTS[1:] + INPUTS   # vdda between the two 
 # inverter a column in signal order, because its nodes carry only 2 to 12 fF of gate and their wiring
 # adds straight to the dead time. Columns are (n width, n length, n terms, p width, p length, p terms),
 # written west to east in signal order and mirrored; the 16 um phase driver pfets are two 8 um fingers.
+DELAY_N_LENGTH = 1.9   # as the schematic's delay stages
+DELAY_P_LENGTH = 1.1
+
+
 def phase_columns(index):
     name = f"phi{index}"
     window = f"win{index}"
@@ -33,8 +37,8 @@ def phase_columns(index):
     columns = []
     for stage, (before, after) in enumerate(zip(chain, chain[1:])):
         long = stage in (1, 2)
-        columns.append((0.42, 2.2 if long else 0.15, ["vss", before, after],
-                        0.42 if long else 0.84, 1.3 if long else 0.15, ["vdda", before, after]))
+        columns.append((0.42, DELAY_N_LENGTH if long else 0.15, ["vss", before, after],
+                        0.42 if long else 0.84, DELAY_P_LENGTH if long else 0.15, ["vdda", before, after]))
     columns += [
         "tap",
         (1.0, 0.15, [f"{name}n", f"{window}dly", None, window, "vss"],

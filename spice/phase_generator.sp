@@ -12,10 +12,10 @@ xmck2p clkout clkb vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 
 * over the corners.
 xm1an win1b win1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, drives one long inverter
 xm1ap win1b win1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ p twice n
-xm1bn win1d1 win1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
-xm1bp win1d1 win1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, first half of the dead time
-xm1cn win1d2 win1d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, second half of the dead time
-xm1cp win1d2 win1d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
+xm1bn win1d1 win1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
+xm1bp win1d1 win1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, first half of the dead time
+xm1cn win1d2 win1d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, second half of the dead time
+xm1cp win1d2 win1d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
 xm1dn win1dly win1d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, squares up the slow chain output
 xm1dp win1dly win1d2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ p twice n
 
@@ -44,10 +44,10 @@ xm1lp rstfb phi1m vdda vdda sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.59 as=1.59
 * PHASE 2 DELAY
 xm2an win2b win2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, drives one long inverter
 xm2ap win2b win2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ p twice n
-xm2bn win2d1 win2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
-xm2bp win2d1 win2b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, first half of the dead time
-xm2cn win2d2 win2d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, second half of the dead time
-xm2cp win2d2 win2d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
+xm2bn win2d1 win2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
+xm2bp win2d1 win2b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, first half of the dead time
+xm2cn win2d2 win2d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, second half of the dead time
+xm2cp win2d2 win2d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long channel, sets the delay of the falling window only
 xm2dn win2dly win2d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, squares up the slow chain output
 xm2dp win2dly win2d2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ p twice n
 

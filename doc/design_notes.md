@@ -277,3 +277,23 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: the first drawing coupled top and replica by 45 fF.
 - Cause: both tracks ran to port labels at the west end of the device row.
 - Fix: each array's plate leaves right over its own reset switch and is labelled on met4 there.
+
+## Drawn phase generator lengthened the dead time
+- Symptom: the extracted phase generator gave dead times of 2.67 / 4.09 / 2.02 ns at tt / ss_cold / ff_hot against 2.07 / 3.13 / 1.56 ns on the schematic, and phi1 fell to 20.67 ns at ss_cold.
+- Cause: each delay node carries 1.7 to 2.6 fF of wiring beside 2 to 12 fF of gate, and the long-channel stages drive it with their full length.
+- Fix: the delay stages shortened from 2.2 / 1.3 um (n / p) to 1.9 / 1.1 um in the schematic and the drawing. Drawn, the dead time is 2.07 / 3.20 / 1.54 ns and phi1 22.78 / 21.58 / 23.34 ns (bench phase_generator, extracted, build/int_pg, 2026-12-21).
+
+## Buffer dummies kept by LVS
+- Symptom: LVS counted the buffer's end dummies as extra devices.
+- Cause: netgen drops a dummy only when its gate, drain and source are one net, and their gates were on vss or vdda.
+- Fix: each dummy's gate is tied to its end contact's net, and the mirror's ends sit at vdda.
+
+## Phase generator delay nodes crossed the strip
+- Symptom: the first drawn phase generator gave a 6.01 ns dead time at tt.
+- Cause: every nfet sat in one half of each strip and every pfet in the other, so each delay node crossed the strip with 13 to 15 fF of wiring.
+- Fix: each inverter's nfet under its pfet, and the delay chain one inverter a column in signal order.
+
+## Buffer input raised the summing node's Cp
+- Symptom: with the drawn buffer the core's Cp / Cx rose from 19.994 to 20.100 at tt (0.53%).
+- Cause: the buffer's input wiring adds 3.9 fF to the summing node.
+- Fix: the summing plate retrimmed from 40 x 75 to 40 x 73.9 um, which gives 19.997 at tt (bench core with the extracted buffer, build/int_core_tt, 2026-12-21).
