@@ -1,172 +1,298 @@
-"""Draws the comparator (StrongARM stage, SR latch, clock gate) as one row of devices under a bundle of met2 tracks."""
+"""Draws the comparator (StrongARM stage, SR latch, clock gate) as stacked rows of devices with a bundle of met2 tracks between each two rows."""
 
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from kit import MET1, MET2, NSDM, NWELL, PSDM, VIA1, label, rect, square, stripe, tap
+from kit import MET1, MET2, MET3, NSDM, NWELL, PSDM, VIA1, VIA2, label, nm, rect, square, stripe, tap
 
-# TRACKS
+# PLAN
+# The decision waits for the tail to discharge the tail, drain and latch nodes, so every fF of their
+# wiring adds to it. The rows are stacked so that these nets stay short: the input pair with the tail
+# track under it and the drains over it, the latch nfets right above the drains and the latch pfets
+# mirrored over the latch tracks. The SR latch, output and clock gate form the bottom row, and met3
+# risers at the east side join the nets that reach more than one bundle.
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
-ROW_TOP = 0.0
-# Bottom up. Each matched pair sits between two vss shields, so both of its nets have the same
-# neighbours, and no other track lies between them.
-TRACKS = ["vss", "inp", "inn", "vss", "drainp", "drainn", "vss", "latchn", "latchp", "vss",
-          "tail", "gated", "setp", "setn", "hold", "holdb", "gatedb", "clk", "en", "dec", "vdda"]
-PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "setn")]
-WEST = ["inp", "inn"]                                  # the side that faces the CDAC
-EAST = ["clk", "en", "dec", "vdda", "vss"]
+RISER_WIDTH = 0.4
+RISER_PITCH = 0.8
 ISLAND_GAP = 0.4
+SEARCH_STEP = 0.05    # row offset step while looking for a place where no two stubs meet
+SEARCH_COUNT = 200
+
+# TRACKS
+# Bottom up within each bundle; None leaves a track empty. Each matched pair is mirrored about its
+# middle, so both nets of a pair see the same neighbours.
+LOGIC_TRACKS = ["vss", "hold", "holdb", "dec", "setp", "setn", "gatedb", "clk", "en", "gated", "vdda", None, "tail"]
+DRAIN_TRACKS = ["vss", "inp", "inn", "vss", "gated", "vdda", "vss", None, "drainp", None, "drainn", None, "vss"]
+# The latch nets have a track pair for each row of the latch, joined at the east end of the latch,
+# since stubs from both rows could not share one pair without meeting. Swapping the sides and turning
+# the bundle upside down gives the same bundle, so gated and the set nets couple alike to both sides.
+LATCH_TRACKS = ["latchn", None, "latchp", None, "setp", None, "gated", None, "setn", None, "latchn", None, "latchp"]
+JOINED = ["latchn", "latchp"]
+PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "setn")]   # lower track first
+RISERS = ["gated", "setp", "setn", "vdda", "vss"]
+WEST = ["inp", "inn"]                                  # the side that faces the CDAC
+EAST = ["clk", "en", "dec"]
 
 # DEVICES
 # The input pair is ABBA in units of two fingers that share a drain: a row of ABAB would leave the
 # two centroids a unit apart, while ABBA puts both in the middle of the row. Every drain contact lies
 # between two gates of its own device, so drainp and drainn carry equal junctions. The latch pairs
-# have no shared source node (n) or would end on one drain (p), so they are split into islands whose
-# drains all sit at island ends.
+# cannot share a diffusion that way, so they are islands that end on the latch's drains (or the first
+# stage's), with dummies placed so that every island end faces a dummy or the other side's island.
 PAIR = ["tail", "inp", "drainp", "inp", "tail", "inn", "drainn", "inn",
         "tail", "inn", "drainn", "inn", "tail", "inp", "drainp", "inp", "tail"]
-
-
-def dummy(width, length, kind):
-    rail = "vss" if kind == "n" else "vdda"
-    return ("stripe", width, length, kind, [rail] * 3)
+LATCH_N = ["drainp", "latchp", "latchn", "latchp", "drainp"]
+LATCH_N_MIRROR = ["drainn", "latchn", "latchp", "latchn", "drainn"]
+LATCH_P = ["latchn", "latchp", "vdda", "latchn", "latchp"]
 
 
 def islands(width, length, kind, groups):
-    items = [dummy(width, length, kind)]
+    """Stripes ISLAND_GAP apart; a group of None is a dummy with every terminal on its rail."""
+    items = []
     for terms in groups:
-        items += [("gap", ISLAND_GAP), ("stripe", width, length, kind, terms)]
-    return items + [("gap", ISLAND_GAP), dummy(width, length, kind)]
+        if terms is None:
+            terms = ["vss" if kind == "n" else "vdda"] * 3
+        items += [("stripe", width, length, kind, terms), ("gap", ISLAND_GAP)]
+    return items[:-1]
 
 
-ITEMS = [
+def well(items):
+    """pfets in an n-well with a tap at each end; the gaps keep ndiff 0.95 um from the well."""
+    return [("gap", 0.95), ("well",), ("gap", 0.65), ("tap", "n"), ("gap", 0.8), *items,
+            ("gap", 0.8), ("tap", "n"), ("gap", 0.65), ("end",)]
+
+
+# ROWS
+# Each row is drawn with its gates toward its heads bundle; nets in far leave the other way, to the
+# far bundle, and so do the row's tap stubs when taps says so.
+PAIR_ROW = [
     ("tap", "p"), ("gap", 0.8),
+    *islands(6.0, 1.0, "n", [None, PAIR, None]), ("gap", 0.6),
+    ("stripe", 1.0, 0.15, "n", ["vss", "gated", "tail"]), ("gap", 0.8),
+    ("tap", "p"),
+    *well([
+        ("stripe", 0.5, 0.15, "p", ["drainp", "gated", "vdda", "gated", "drainn"]), ("gap", 0.6),
+        ("stripe", 0.5, 0.15, "p", ["vdda", "gated", "tail"]),
+    ]),
+]
 
-    # input pair, 4 fingers of 6 um each
-    *islands(6.0, 1.0, "n", [PAIR]), ("gap", 1.0),
-
-    # tail, clock gate
-    ("stripe", 1.0, 0.15, "n", ["tail", "gated", "vss", "en", None, "clk", "gatedb"]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "n", ["vss", "gatedb", "gated"]), ("gap", 1.0),
+LATCH_N_ROW = [
     ("tap", "p"), ("gap", 0.8),
+    *islands(0.5, 0.4, "n", [None, LATCH_N, LATCH_N_MIRROR, None, LATCH_N_MIRROR, LATCH_N, None]), ("gap", 0.6),
+    ("stripe", 0.5, 0.15, "n", ["setp", "latchn", "vss", "latchp", "setn"]), ("gap", 0.8),
+    ("tap", "p"),
+]
 
-    # latch nfets, A B B A
-    *islands(1.0, 0.4, "n", [["drainp", "latchp", "latchn"], ["latchp", "latchn", "drainn"],
-                             ["drainn", "latchn", "latchp"], ["latchn", "latchp", "drainp"]]), ("gap", 1.0),
+LATCH_P_ROW = well([
+    ("stripe", 0.5, 0.15, "p", ["latchn", "gated", "vdda", "gated", "latchp"]), ("gap", 0.6),
+    *islands(0.75, 0.3, "p", [None, LATCH_P, None, LATCH_P[::-1], None]), ("gap", 0.6),
+    ("stripe", 1.0, 0.15, "p", ["setp", "latchn", "vdda", "latchp", "setn"]),
+])[1:]
 
-    # SR latch and output, nfets
-    ("stripe", 0.5, 0.15, "n", ["setp", "latchn", "vss", "latchp", "setn"]), ("gap", 0.6),
+LOGIC_ROW = [
+    ("tap", "p"), ("gap", 0.8),
     ("stripe", 0.5, 0.15, "n", ["hold", "setn", "vss", "holdb", "hold"]), ("gap", 0.6),
     ("stripe", 0.5, 0.15, "n", ["holdb", "setp", "vss", "hold", "holdb"]), ("gap", 0.6),
-    ("stripe", 0.6, 0.15, "n", ["dec", "holdb", "vss"]), ("gap", 0.8),
-    ("tap", "p"), ("gap", 1.6), ("well",), ("tap", "n"), ("gap", 0.8),
-
-    # reset
-    ("stripe", 0.5, 0.15, "p", ["drainp", "gated", "vdda", "gated", "drainn"]), ("gap", 0.6),
-    ("stripe", 0.5, 0.15, "p", ["latchn", "gated", "vdda", "gated", "latchp"]), ("gap", 0.6),
-    ("stripe", 0.5, 0.15, "p", ["tail", "gated", "vdda"]), ("gap", 1.0),
-
-    # latch pfets, A B in one island and B A in the other
-    *islands(0.75, 0.3, "p", [["latchn", "latchp", "vdda", "latchn", "latchp"],
-                              ["latchp", "latchn", "vdda", "latchp", "latchn"]]), ("gap", 0.8),
-    ("tap", "n"), ("gap", 0.8),
-
-    # SR latch and output, pfets
-    ("stripe", 1.0, 0.15, "p", ["setp", "latchn", "vdda", "latchp", "setn"]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "p", ["hold", "holdb", None, "setn", "vdda", "setp", None, "hold", "holdb"]), ("gap", 0.6),
-    ("stripe", 1.2, 0.15, "p", ["dec", "holdb", "vdda"]), ("gap", 1.0),
-
-    # clock gate, pfets
-    ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]),
-    ("gap", 0.8), ("tap", "n"), ("gap", 0.4),
+    ("stripe", 0.6, 0.15, "n", ["dec", "holdb", "vss"]), ("gap", 0.6),
+    ("stripe", 1.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss", "gatedb", "gated"]), ("gap", 0.8),
+    ("tap", "p"),
+    *well([
+        ("stripe", 1.0, 0.15, "p", ["hold", "holdb", None, "setn", "vdda", "setp", None, "hold", "holdb"]), ("gap", 0.6),
+        ("stripe", 1.2, 0.15, "p", ["dec", "holdb", "vdda"]), ("gap", 0.6),
+        ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]), ("gap", 0.6),
+        ("stripe", 1.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]),
+    ]),
 ]
+
+
+def place(cell, items, far):
+    """Draws a row with its diffusion tops on y = 0 and gates above; returns stubs, right edge and depth.
+
+    Stubs are (x, net, low, high, away): away is True for those that leave downward, from the lowest
+    contact of a net in far, or over its own diffusion for a gate on such a net (dummies).
+    """
+    x = 0.0
+    stubs = []
+    runs = []
+    wells = []
+    depth = 0.84
+    for item in items:
+        if item[0] == "gap":
+            x += item[1]
+        elif item[0] == "well":
+            wells.append([x, x])
+        elif item[0] == "end":
+            wells[-1][1] = x
+        elif item[0] == "tap":
+            runs.append(None)
+            (stub_x, net, low, high), x = tap(cell, x, 0.0, item[1])
+            stubs.append((stub_x, net, low, high, "tap"))
+        else:
+            width, length, kind, terms = item[1:]
+            depth = max(depth, width)
+            if not runs or runs[-1] is None:
+                runs.append([kind, x, x, 0.0])
+            found, x, gates = stripe(cell, x, 0.0, width, length, terms, kind, False, far)
+            runs[-1][2:] = [x, max(runs[-1][3], width)]
+            for stub_x, net, low, high in found:
+                away = net in far
+                if away and stub_x in gates:
+                    low = -width
+                stubs.append((stub_x, net, low, high, away))
+
+    # one implant over each run of stripes, since the gaps between them are under the implant spacing
+    for kind, left, right, width in filter(None, runs):
+        rect(cell, NSDM if kind == "n" else PSDM, left - 0.125, -width - 0.125, right + 0.125, 0.125)
+    for left, right in wells:
+        rect(cell, NWELL, left, -depth - 0.65, right, 0.6)
+    return stubs, x, depth
 
 
 def draw(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("comparator")
-    heights = {}
-    for index, net in enumerate(TRACKS):
-        heights.setdefault(net, []).append(ROW_TOP + 1.0 + index * TRACK_PITCH)
+    top = layout.create_cell("comparator")
 
-    # DEVICES
-    x = 0.0
-    stubs = []
-    taps = []
-    wells = []
-    runs = []
-    for item in ITEMS:
-        if item[0] in ("tap", "well"):
-            runs.append(None)
-        if item[0] == "gap":
-            x += item[1]
-        elif item[0] == "tap":
-            stub, x = tap(cell, x, ROW_TOP, item[1])
-            (taps if item[1] == "p" else stubs).append(stub)
-            if item[1] == "n":
-                wells[-1][1] = x
-        elif item[0] == "well":
-            wells.append([x, x, 0.0])
-        else:
-            width, length, kind, terms = item[1:]
-            if not runs or runs[-1] is None or runs[-1][0] != kind:
-                runs.append([kind, x, x, 0.0])
-            found, x, _ = stripe(cell, x, ROW_TOP, width, length, terms, kind, False)
-            runs[-1][2:] = [x, max(runs[-1][3], width)]
-            stubs += found
-            if kind == "p":
-                wells[-1][2] = max(wells[-1][2], width)
-    right = x
+    # BUNDLE HEIGHTS
+    # tail under the pair, the logic bundle under that; drains over the pair, latch tracks over the latch nfets
+    depth_pair = 6.0
+    tail_y = -depth_pair - 0.6
+    logic_base = tail_y - (len(LOGIC_TRACKS) - 1) * TRACK_PITCH
+    latch_n_top = 1.0 + (len(DRAIN_TRACKS) - 1) * TRACK_PITCH + 1.5
+    latch_base = latch_n_top + 1.0
+    mirror = latch_base + (len(LATCH_TRACKS) - 1) * TRACK_PITCH + 1.0
+    bundles = {}
+    for name, base, names in (("logic", logic_base, LOGIC_TRACKS), ("drain", 1.0, DRAIN_TRACKS),
+                              ("latch", latch_base, LATCH_TRACKS)):
+        bundles[name] = {}
+        for index, net in enumerate(names):
+            if net:
+                bundles[name].setdefault(net, []).append(base + index * TRACK_PITCH)
 
-    # one implant over each run of stripes, since the gaps between them are under the implant spacing
-    for kind, left, run_right, width in filter(None, runs):
-        implant = NSDM if kind == "n" else PSDM
-        rect(cell, implant, left - 0.125, ROW_TOP - width - 0.125, run_right + 0.125, ROW_TOP + 0.125)
-    for left, well_right, width in wells:
-        rect(cell, NWELL, left - 0.65, ROW_TOP - width - 0.65, well_right + 0.65, ROW_TOP + 0.6)
+    # ROWS
+    # (cell, items, far nets, diffusion top, mirrored, heads bundle, far bundle, taps go far)
+    rows = [
+        ("comparator_pair", PAIR_ROW, {"tail"}, 0.0, False, "drain", "logic", False),
+        ("comparator_logic", LOGIC_ROW, set(), logic_base - 1.0, False, "logic", None, False),
+        ("comparator_latch_n", LATCH_N_ROW, {"drainp", "drainn", "vss"}, latch_n_top, False, "latch", "drain", True),
+        ("comparator_latch_p", LATCH_P_ROW, {"vdda"}, mirror, True, "latch", "rail", True),
+    ]
+    placed = []
+    right = 0.0
+    rail_y = None
+    for name, items, far, row_y, mirrored, heads, away_bundle, taps_far in rows:
+        cell = layout.create_cell(name)
+        found, width, depth = place(cell, items, far)
+        if mirrored:
+            rail_y = row_y + depth + 0.6
+        sign = -1 if mirrored else 1
+        candidates = []
+        for stub_x, net, low, high, away in found:
+            if away == "tap":
+                away = taps_far
+            bundle = away_bundle if away else heads
+            above = (sign > 0) != bool(away)    # the bundle lies above the row
+            if bundle == "rail":
+                own = end = rail_y
+            else:
+                own = bundles[bundle][net][0 if above else -1]
+                end = own
+                for first, second in PAIRS:
+                    if net in (first, second) and first in bundles[bundle] and second in bundles[bundle]:
+                        other = bundles[bundle][second if net == first else first][0 if above else -1]
+                        end = max(own, other) if above else min(own, other)
+            start = row_y + sign * (high if away else low)
+            if end > start:
+                candidates.append((stub_x, net, start, end + 0.16, own))
+            else:
+                candidates.append((stub_x, net, end - 0.16, start, own))
+
+        # OFFSET SEARCH
+        # The first offset, in steps of SEARCH_STEP, at which no stub meets one already placed.
+        for step in range(SEARCH_COUNT):
+            shift = step * SEARCH_STEP
+            clash = any(abs(x1 + shift - x2) < 0.4 and low1 < high2 + 0.14 and low2 < high1 + 0.14
+                        for x1, _, low1, high1, _ in candidates for x2, _, low2, high2, _ in placed)
+            if not clash:
+                break
+        assert not clash, f"no place for {name} within {SEARCH_COUNT} steps"
+        trans = db.Trans(db.Trans.M0 if mirrored else db.Trans.R0, nm(shift), nm(row_y))
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+        placed += [(x + shift, net, low, high, y) for x, net, low, high, y in candidates]
+        right = max(right, shift + width)
 
     # MET1 STUBS
-    # Device stubs end on their net's lowest track. Substrate tap stubs rise through every vss
-    # track, which ties the shields together.
     extent = {}
-    for stub_x, net, low, _ in stubs:
-        y = heights[net][0]
-        rect(cell, MET1, stub_x - 0.13, low, stub_x + 0.13, y + 0.16)
-        square(cell, VIA1, stub_x, y, 0.15)
-        extent.setdefault(net, []).append(stub_x)
-    for stub_x, net, low, _ in taps:
-        rect(cell, MET1, stub_x - 0.13, low, stub_x + 0.13, heights["vss"][-1] + 0.16)
-        for y in heights["vss"]:
-            square(cell, VIA1, stub_x, y, 0.15)
+    for x, net, low, high, y in placed:
+        rect(top, MET1, x - 0.13, low, x + 0.13, high)
+        square(top, VIA1, x, y, 0.15)
+        extent.setdefault((net, y), []).append(x)
 
-    # MET2 TRACKS
-    spans = {net: [min(xs) - 0.2, max(xs) + 0.2] for net, xs in extent.items()}
+    # MET2 TRACKS AND MET3 RISERS
+    # vss tracks run the full width, as shields, and every track of a net in RISERS reaches its riser.
+    riser_x = {net: right + 1.0 + index * RISER_PITCH for index, net in enumerate(RISERS)}
+    east = right + 1.0 + len(RISERS) * RISER_PITCH
+    spans = {}
+    for bundle in bundles.values():
+        for net, ys in bundle.items():
+            for y in ys:
+                xs = extent.get((net, y), [])
+                if net in RISERS:
+                    xs = xs + [riser_x[net]]
+                spans[net, y] = [min(xs) - 0.2, max(xs) + 0.2]
+                if net in WEST or net == "vss":
+                    spans[net, y][0] = 0.0
+                if net in EAST:
+                    spans[net, y][1] = east
     for first, second in PAIRS:
-        union = [min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1])]
-        spans[first] = spans[second] = union
-    for net in WEST:
-        spans[net][0] = 0.0
-    for net in EAST:
-        spans[net][1] = right
-    spans["vss"] = [0.0, right]
-    for net, ys in heights.items():
+        for bundle in bundles.values():
+            for end in (0, -1) if first in bundle and second in bundle else ():
+                keys = [(first, bundle[first][end]), (second, bundle[second][end])]
+                union = [min(spans[key][0] for key in keys), max(spans[key][1] for key in keys)]
+                for key in keys:
+                    spans[key] = list(union)
+    latch_right = max(spans[net, y][1] for net in JOINED for y in bundles["latch"][net])
+    for index, net in enumerate(JOINED):
+        x = latch_right + 0.4 + index * RISER_PITCH
+        ys = bundles["latch"][net]
         for y in ys:
-            rect(cell, MET2, spans[net][0], y - TRACK_WIDTH / 2, spans[net][1], y + TRACK_WIDTH / 2)
+            spans[net, y][1] = latch_right + 0.6 + (len(JOINED) - 1) * RISER_PITCH
+        rect(top, MET3, x - RISER_WIDTH / 2, ys[0] - 0.2, x + RISER_WIDTH / 2, ys[-1] + 0.2)
+        for y in ys:
+            square(top, VIA2, x, y, 0.2)
+    for first, second in PAIRS[2:3]:
+        for end in (0, -1):
+            keys = [(first, bundles["latch"][first][end]), (second, bundles["latch"][second][end])]
+            left = min(spans[key][0] for key in keys)
+            for key in keys:
+                spans[key][0] = left
+    levels = {net: [] for net in RISERS}
+    for (net, y), (x1, x2) in spans.items():
+        rect(top, MET2, x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+        if net in RISERS:
+            levels[net].append(y)
+    levels["vdda"].append(rail_y)
+    rect(top, MET2, min(x for x, *_, y in placed if y == rail_y) - 0.2, rail_y - TRACK_WIDTH / 2,
+         riser_x["vdda"] + 0.2, rail_y + TRACK_WIDTH / 2)
+    for net, x in riser_x.items():
+        rect(top, MET3, x - RISER_WIDTH / 2, min(levels[net]) - 0.2, x + RISER_WIDTH / 2, max(levels[net]) + 0.2)
+        for y in levels[net]:
+            square(top, VIA2, x, y, 0.2)
 
     # PORTS
     for net in WEST:
-        label(cell, MET2, net, 0.15, heights[net][0])
+        label(top, MET2, net, 0.15, bundles["drain"][net][0])
     for net in EAST:
-        label(cell, MET2, net, right - 0.15, heights[net][-1])
+        label(top, MET2, net, east - 0.15, bundles["logic"][net][0])
+    for net in ("vdda", "vss"):
+        label(top, MET3, net, riser_x[net], min(levels[net]), 0.4)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
-    box = cell.bbox()
+    box = top.bbox()
     print(f"comparator: {box.width() * 1e-3:.2f} x {box.height() * 1e-3:.2f} um, "
           f"{box.width() * box.height() * 1e-6:.0f} um2")
 
