@@ -24,15 +24,15 @@ SEARCH_COUNT = 200
 # TRACKS
 # Bottom up within each bundle; None leaves a track empty. Each matched pair is mirrored about its
 # middle, so both nets of a pair see the same neighbours.
-LOGIC_TRACKS = ["vss", "hold", "holdb", "dec", "setp", "setn", "gatedb", "clk", "en", "gated", "vdda", None, "tail"]
-DRAIN_TRACKS = ["vss", "inp", "inn", "vss", "gated", "vdda", "vss", None, "drainp", None, "drainn", None, "vss"]
+LOGIC_TRACKS = ["vss", "hold", "holdb", "dec", "setp", "setn", "clk", "en", "gatedb", "vdda", None, "tail"]
+DRAIN_TRACKS = ["vss", "inp", "inn", "vss", "gatedb", "gated", "vdda", "vss", None, "drainp", None, "drainn", None, "vss"]
 # The latch nets have a track pair for each row of the latch, joined at the east end of the latch,
 # since stubs from both rows could not share one pair without meeting. Swapping the sides and turning
 # the bundle upside down gives the same bundle, so gated and the set nets couple alike to both sides.
-LATCH_TRACKS = ["latchn", None, "latchp", None, "setp", None, "gated", None, "setn", None, "latchn", None, "latchp"]
+LATCH_TRACKS = ["latchn", None, "latchp", None, "setp", "gated", "setn", None, "latchn", None, "latchp"]
 JOINED = ["latchn", "latchp"]
 PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "setn")]   # lower track first
-RISERS = ["gated", "setp", "setn", "vdda", "vss"]
+RISERS = ["gatedb", "gated", "setp", "setn", "vdda", "vss"]
 WEST = ["inp", "inn"]                                  # the side that faces the CDAC
 EAST = ["clk", "en", "dec"]
 
@@ -41,11 +41,12 @@ EAST = ["clk", "en", "dec"]
 # two centroids a unit apart, while ABBA puts both in the middle of the row. Every drain contact lies
 # between two gates of its own device, so drainp and drainn carry equal junctions. The latch pairs
 # cannot share a diffusion that way, so they are islands that end on the latch's drains (or the first
-# stage's), with dummies placed so that every island end faces a dummy or the other side's island.
+# stage's), with dummies placed so that every island end faces a dummy or the other side's island:
+# the first stage's drains face dummies, latchn faces latchp.
 PAIR = ["tail", "inp", "drainp", "inp", "tail", "inn", "drainn", "inn",
         "tail", "inn", "drainn", "inn", "tail", "inp", "drainp", "inp", "tail"]
-LATCH_N = ["drainp", "latchp", "latchn", "latchp", "drainp"]
-LATCH_N_MIRROR = ["drainn", "latchn", "latchp", "latchn", "drainn"]
+LATCH_N = ["drainp", "latchp", "latchn"]
+LATCH_N_MIRROR = ["latchp", "latchn", "drainn"]
 LATCH_P = ["latchn", "latchp", "vdda", "latchn", "latchp"]
 
 
@@ -71,17 +72,18 @@ def well(items):
 PAIR_ROW = [
     ("tap", "p"), ("gap", 0.8),
     *islands(6.0, 1.0, "n", [None, PAIR, None]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "n", ["vss", "gated", "tail"]), ("gap", 0.8),
+    ("stripe", 1.0, 0.15, "n", ["tail", "gated", "vss", "gatedb", "gated", "gatedb", "vss"]), ("gap", 0.8),
     ("tap", "p"),
     *well([
         ("stripe", 0.5, 0.15, "p", ["drainp", "gated", "vdda", "gated", "drainn"]), ("gap", 0.6),
-        ("stripe", 0.5, 0.15, "p", ["vdda", "gated", "tail"]),
+        ("stripe", 0.5, 0.15, "p", ["vdda", "gated", "tail"]), ("gap", 0.6),
+        ("stripe", 2.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]),
     ]),
 ]
 
 LATCH_N_ROW = [
     ("tap", "p"), ("gap", 0.8),
-    *islands(0.5, 0.4, "n", [None, LATCH_N, LATCH_N_MIRROR, None, LATCH_N_MIRROR, LATCH_N, None]), ("gap", 0.6),
+    *islands(1.0, 0.4, "n", [None, LATCH_N, LATCH_N_MIRROR, None, LATCH_N_MIRROR[::-1], LATCH_N[::-1], None]), ("gap", 0.6),
     ("stripe", 0.5, 0.15, "n", ["setp", "latchn", "vss", "latchp", "setn"]), ("gap", 0.8),
     ("tap", "p"),
 ]
@@ -97,13 +99,12 @@ LOGIC_ROW = [
     ("stripe", 0.5, 0.15, "n", ["hold", "setn", "vss", "holdb", "hold"]), ("gap", 0.6),
     ("stripe", 0.5, 0.15, "n", ["holdb", "setp", "vss", "hold", "holdb"]), ("gap", 0.6),
     ("stripe", 0.6, 0.15, "n", ["dec", "holdb", "vss"]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss", "gatedb", "gated"]), ("gap", 0.8),
+    ("stripe", 2.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
     ("tap", "p"),
     *well([
         ("stripe", 1.0, 0.15, "p", ["hold", "holdb", None, "setn", "vdda", "setp", None, "hold", "holdb"]), ("gap", 0.6),
         ("stripe", 1.2, 0.15, "p", ["dec", "holdb", "vdda"]), ("gap", 0.6),
-        ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]), ("gap", 0.6),
-        ("stripe", 1.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]),
+        ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]),
     ]),
 ]
 
