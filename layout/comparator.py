@@ -10,9 +10,9 @@ from kit import MET1, MET2, MET3, NSDM, NWELL, PSDM, VIA1, VIA2, label, nm, rect
 # PLAN
 # The decision waits for the tail to discharge the tail, drain and latch nodes, so every fF of their
 # wiring adds to it. The rows are stacked so that these nets stay short: the input pair with the tail
-# track under it and the drains over it, the latch nfets right above the drains and the latch pfets
-# mirrored over the latch tracks. The SR latch, output and clock gate form the bottom row, and met3
-# risers at the east side join the nets that reach more than one bundle.
+# track under it, the clock gate beside it and the drains over it, the latch nfets right above the
+# drains and the latch pfets mirrored over the latch tracks, each latch row with its half of the SR
+# latch. met3 risers at the east side join the nets that reach more than one bundle.
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 RISER_WIDTH = 0.4
@@ -23,16 +23,18 @@ SEARCH_COUNT = 200
 
 # TRACKS
 # Bottom up within each bundle; None leaves a track empty. Each matched pair is mirrored about its
-# middle, so both nets of a pair see the same neighbours.
-LOGIC_TRACKS = ["vss", "hold", "holdb", "dec", "setp", "setn", "clk", "en", "gatedb", "vdda", None, "tail"]
-DRAIN_TRACKS = ["vss", "inp", "inn", "vss", "gatedb", "gated", "vdda", "vss", None, "drainp", None, "drainn", None, "vss"]
-# The latch nets have a track pair for each row of the latch, joined at the east end of the latch,
-# since stubs from both rows could not share one pair without meeting. Swapping the sides and turning
-# the bundle upside down gives the same bundle, so gated and the set nets couple alike to both sides.
-LATCH_TRACKS = ["latchn", None, "latchp", None, "setp", "gated", "setn", None, "latchn", None, "latchp"]
-JOINED = ["latchn", "latchp"]
-PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "setn")]   # lower track first
-RISERS = ["gatedb", "gated", "setp", "setn", "vdda", "vss"]
+# middle, so both nets of a pair see the same neighbours. The latch and SR latch nets have a track in
+# each half of the latch bundle, one for each row, joined east of their devices, since stubs from both
+# rows could not share a track without meeting. Swapping the sides and turning the latch bundle upside
+# down gives the same bundle, so gated couples alike to both sides.
+TAIL_TRACKS = ["tail"]
+DRAIN_TRACKS = ["vss", "inp", "inn", "vss", "clk", "en", "gatedb", "gated", "vdda", "vss", None, "drainp", None,
+                "drainn", None, "vss"]
+LATCH_TRACKS = ["dec", "hold", "holdb", "setp", "setn", None, "latchn", None, "latchp", None, "gated", None,
+                "latchn", None, "latchp", None, "setp", "setn", "hold", "holdb", "dec"]
+PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "setn"), ("hold", "holdb")]
+JOINED = ["latchn", "latchp", "setp", "setn", "hold", "holdb", "dec"]
+RISERS = ["gated", "vdda", "vss"]
 WEST = ["inp", "inn"]                                  # the side that faces the CDAC
 EAST = ["clk", "en", "dec"]
 
@@ -72,41 +74,34 @@ def well(items):
 PAIR_ROW = [
     ("tap", "p"), ("gap", 0.8),
     *islands(6.0, 1.0, "n", [None, PAIR, None]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "n", ["tail", "gated", "vss", "gatedb", "gated", "gatedb", "vss"]), ("gap", 0.8),
+    ("stripe", 1.0, 0.15, "n", ["tail", "gated", "vss", "gatedb", "gated", "gatedb", "vss"]), ("gap", 0.6),
+    ("stripe", 2.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
     ("tap", "p"),
     *well([
         ("stripe", 0.5, 0.15, "p", ["drainp", "gated", "vdda", "gated", "drainn"]), ("gap", 0.6),
         ("stripe", 0.5, 0.15, "p", ["vdda", "gated", "tail"]), ("gap", 0.6),
-        ("stripe", 2.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]),
+        ("stripe", 2.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]), ("gap", 0.6),
+        ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]),
     ]),
 ]
 
 LATCH_N_ROW = [
     ("tap", "p"), ("gap", 0.8),
     *islands(1.0, 0.4, "n", [None, LATCH_N, LATCH_N_MIRROR, None, LATCH_N_MIRROR[::-1], LATCH_N[::-1], None]), ("gap", 0.6),
-    ("stripe", 0.5, 0.15, "n", ["setp", "latchn", "vss", "latchp", "setn"]), ("gap", 0.8),
+    ("stripe", 0.5, 0.15, "n", ["setp", "latchn", "vss", "latchp", "setn"]), ("gap", 0.6),
+    ("stripe", 0.5, 0.15, "n", ["hold", "setn", "vss", "holdb", "hold"]), ("gap", 0.6),
+    ("stripe", 0.5, 0.15, "n", ["holdb", "setp", "vss", "hold", "holdb"]), ("gap", 0.6),
+    ("stripe", 0.6, 0.15, "n", ["dec", "holdb", "vss"]), ("gap", 0.8),
     ("tap", "p"),
 ]
 
 LATCH_P_ROW = well([
     ("stripe", 0.5, 0.15, "p", ["latchn", "gated", "vdda", "gated", "latchp"]), ("gap", 0.6),
     *islands(0.75, 0.3, "p", [None, LATCH_P, None, LATCH_P[::-1], None]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "p", ["setp", "latchn", "vdda", "latchp", "setn"]),
+    ("stripe", 1.0, 0.15, "p", ["setp", "latchn", "vdda", "latchp", "setn"]), ("gap", 0.6),
+    ("stripe", 1.0, 0.15, "p", ["hold", "holdb", None, "setn", "vdda", "setp", None, "hold", "holdb"]), ("gap", 0.6),
+    ("stripe", 1.2, 0.15, "p", ["dec", "holdb", "vdda"]),
 ])[1:]
-
-LOGIC_ROW = [
-    ("tap", "p"), ("gap", 0.8),
-    ("stripe", 0.5, 0.15, "n", ["hold", "setn", "vss", "holdb", "hold"]), ("gap", 0.6),
-    ("stripe", 0.5, 0.15, "n", ["holdb", "setp", "vss", "hold", "holdb"]), ("gap", 0.6),
-    ("stripe", 0.6, 0.15, "n", ["dec", "holdb", "vss"]), ("gap", 0.6),
-    ("stripe", 2.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
-    ("tap", "p"),
-    *well([
-        ("stripe", 1.0, 0.15, "p", ["hold", "holdb", None, "setn", "vdda", "setp", None, "hold", "holdb"]), ("gap", 0.6),
-        ("stripe", 1.2, 0.15, "p", ["dec", "holdb", "vdda"]), ("gap", 0.6),
-        ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]),
-    ]),
-]
 
 
 def place(cell, items, far):
@@ -158,15 +153,13 @@ def draw(path):
     top = layout.create_cell("comparator")
 
     # BUNDLE HEIGHTS
-    # tail under the pair, the logic bundle under that; drains over the pair, latch tracks over the latch nfets
-    depth_pair = 6.0
-    tail_y = -depth_pair - 0.6
-    logic_base = tail_y - (len(LOGIC_TRACKS) - 1) * TRACK_PITCH
+    # tail under the pair, drains over it, latch bundle over the latch nfets
+    tail_y = -6.0 - 0.6
     latch_n_top = 1.0 + (len(DRAIN_TRACKS) - 1) * TRACK_PITCH + 1.5
     latch_base = latch_n_top + 1.0
     mirror = latch_base + (len(LATCH_TRACKS) - 1) * TRACK_PITCH + 1.0
     bundles = {}
-    for name, base, names in (("logic", logic_base, LOGIC_TRACKS), ("drain", 1.0, DRAIN_TRACKS),
+    for name, base, names in (("tail", tail_y, TAIL_TRACKS), ("drain", 1.0, DRAIN_TRACKS),
                               ("latch", latch_base, LATCH_TRACKS)):
         bundles[name] = {}
         for index, net in enumerate(names):
@@ -176,8 +169,7 @@ def draw(path):
     # ROWS
     # (cell, items, far nets, diffusion top, mirrored, heads bundle, far bundle, taps go far)
     rows = [
-        ("comparator_pair", PAIR_ROW, {"tail"}, 0.0, False, "drain", "logic", False),
-        ("comparator_logic", LOGIC_ROW, set(), logic_base - 1.0, False, "logic", None, False),
+        ("comparator_pair", PAIR_ROW, {"tail"}, 0.0, False, "drain", "tail", False),
         ("comparator_latch_n", LATCH_N_ROW, {"drainp", "drainn", "vss"}, latch_n_top, False, "latch", "drain", True),
         ("comparator_latch_p", LATCH_P_ROW, {"vdda"}, mirror, True, "latch", "rail", True),
     ]
@@ -255,21 +247,23 @@ def draw(path):
                 union = [min(spans[key][0] for key in keys), max(spans[key][1] for key in keys)]
                 for key in keys:
                     spans[key] = list(union)
-    latch_right = max(spans[net, y][1] for net in JOINED for y in bundles["latch"][net])
-    for index, net in enumerate(JOINED):
-        x = latch_right + 0.4 + index * RISER_PITCH
+    # JOINS
+    # A met3 line east of each net's devices joins its two tracks; both nets of a pair run to the
+    # farther of their two joins.
+    join_x = {}
+    for first, second in [("latchn", "latchp"), ("setp", "setn"), ("hold", "holdb"), ("dec", None)]:
+        nets = [net for net in (first, second) if net]
+        reach = max(spans[net, y][1] for net in nets for y in bundles["latch"][net])
+        for index, net in enumerate(nets):
+            join_x[net] = reach + 0.2 + index * RISER_PITCH
+        for net in nets:
+            for y in bundles["latch"][net]:
+                spans[net, y][1] = max(join_x[net] for net in nets) + 0.2
+    for net, x in join_x.items():
         ys = bundles["latch"][net]
-        for y in ys:
-            spans[net, y][1] = latch_right + 0.6 + (len(JOINED) - 1) * RISER_PITCH
         rect(top, MET3, x - RISER_WIDTH / 2, ys[0] - 0.2, x + RISER_WIDTH / 2, ys[-1] + 0.2)
         for y in ys:
             square(top, VIA2, x, y, 0.2)
-    for first, second in PAIRS[2:3]:
-        for end in (0, -1):
-            keys = [(first, bundles["latch"][first][end]), (second, bundles["latch"][second][end])]
-            left = min(spans[key][0] for key in keys)
-            for key in keys:
-                spans[key][0] = left
     levels = {net: [] for net in RISERS}
     for (net, y), (x1, x2) in spans.items():
         rect(top, MET2, x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
@@ -287,7 +281,7 @@ def draw(path):
     for net in WEST:
         label(top, MET2, net, 0.15, bundles["drain"][net][0])
     for net in EAST:
-        label(top, MET2, net, east - 0.15, bundles["logic"][net][0])
+        label(top, MET2, net, east - 0.15, (bundles["drain"] | bundles["latch"])[net][0])
     for net in ("vdda", "vss"):
         label(top, MET3, net, riser_x[net], min(levels[net]), 0.4)
 
