@@ -30,9 +30,13 @@ SEARCH_COUNT = 200
 TAIL_TRACKS = ["tail"]
 DRAIN_TRACKS = ["vss", "inp", "inn", "vss", "clk", "en", "gatedb", "gated", "vdda", "vss", None, "drainp", None,
                 "drainn", None, "vss"]
-LATCH_TRACKS = ["dec", "hold", "holdb", "setp", "setn", None, "latchn", None, "latchp", None, "gated", None,
-                "latchn", None, "latchp", None, "setp", "setn", "hold", "holdb", "dec"]
+LATCH_TRACKS = ["latchn", None, "latchp", None, "dec", "hold", "setp", "holdb", "setn", None, "gated", None,
+                "setp", "hold", "setn", "holdb", "dec", None, "latchn", None, "latchp"]
 PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "setn"), ("hold", "holdb")]
+# Stubs of the lower net of these pairs run on to the upper net's track, for equal length. The
+# cross-coupled pairs are left out: crossing each other's track would add to the capacitance between
+# them, which slows regeneration twice over.
+EXTENDED = PAIRS[:2]
 JOINED = ["latchn", "latchp", "setp", "setn", "hold", "holdb", "dec"]
 RISERS = ["gated", "vdda", "vss"]
 WEST = ["inp", "inn"]                                  # the side that faces the CDAC
@@ -74,13 +78,13 @@ def well(items):
 PAIR_ROW = [
     ("tap", "p"), ("gap", 0.8),
     *islands(6.0, 1.0, "n", [None, PAIR, None]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "n", ["tail", "gated", "vss", "gatedb", "gated", "gatedb", "vss"]), ("gap", 0.6),
-    ("stripe", 2.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
+    ("stripe", 1.0, 0.15, "n", ["tail", "gated", "vss", "gatedb", "gated"]), ("gap", 0.6),
+    ("stripe", 1.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
     ("tap", "p"),
     *well([
         ("stripe", 0.5, 0.15, "p", ["drainp", "gated", "vdda", "gated", "drainn"]), ("gap", 0.6),
         ("stripe", 0.5, 0.15, "p", ["vdda", "gated", "tail"]), ("gap", 0.6),
-        ("stripe", 2.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]), ("gap", 0.6),
+        ("stripe", 1.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]), ("gap", 0.6),
         ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]),
     ]),
 ]
@@ -193,7 +197,7 @@ def draw(path):
             else:
                 own = bundles[bundle][net][0 if above else -1]
                 end = own
-                for first, second in PAIRS:
+                for first, second in EXTENDED:
                     if net in (first, second) and first in bundles[bundle] and second in bundles[bundle]:
                         other = bundles[bundle][second if net == first else first][0 if above else -1]
                         end = max(own, other) if above else min(own, other)

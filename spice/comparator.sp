@@ -1,14 +1,12 @@
 .subckt comparator inp inn clk en dec vdda vss
 
 * CLOCK GATE
-* The driver is twice the size it had with no wiring: the drawn gated net carries about
-* 20 fF of track, and its rise sets when the tail turns on.
-xnandn1 gatedb clk nandmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ series pair, fast fall of gatedb
-xnandn2 nandmid en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ series pair, fast fall of gatedb
+xnandn1 gatedb clk nandmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one inverter only
+xnandn2 nandmid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one inverter only
 xnandp1 gatedb clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one inverter only
 xnandp2 gatedb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one inverter only
-xgaten gated gatedb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ releases the tail and precharge
-xgatep gated gatedb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ fast rise on the tail and six reset gates
+xgaten gated gatedb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ releases the tail and precharge
+xgatep gated gatedb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast rise on the tail and six reset gates
 
 * TAIL
 * The tail is narrow so the pair turns on over about 0.3 ns. At 1.5 um it drew its
