@@ -37,7 +37,6 @@ PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "s
 # cross-coupled pairs are left out: crossing each other's track would add to the capacitance between
 # them, which slows regeneration twice over.
 EXTENDED = PAIRS[:2]
-JOINED = ["latchn", "latchp", "setp", "setn", "hold", "holdb", "dec"]
 RISERS = ["gated", "vdda", "vss"]
 WEST = ["inp", "inn"]                                  # the side that faces the CDAC
 EAST = ["clk", "en", "dec"]
@@ -118,7 +117,7 @@ def place(cell, items, far):
     stubs = []
     runs = []
     wells = []
-    depth = 0.84
+    depth = well_depth = 0.84
     for item in items:
         if item[0] == "gap":
             x += item[1]
@@ -135,19 +134,17 @@ def place(cell, items, far):
             depth = max(depth, width)
             if not runs or runs[-1] is None:
                 runs.append([kind, x, x, 0.0])
-            found, x, gates = stripe(cell, x, 0.0, width, length, terms, kind, False, far)
+            found, x, _ = stripe(cell, x, 0.0, width, length, terms, kind, False, far)
             runs[-1][2:] = [x, max(runs[-1][3], width)]
-            for stub_x, net, low, high in found:
-                away = net in far
-                if away and stub_x in gates:
-                    low = -width
-                stubs.append((stub_x, net, low, high, away))
+            stubs += [(stub_x, net, low, high, net in far) for stub_x, net, low, high in found]
+            if kind == "p":
+                well_depth = max(well_depth, width)
 
     # one implant over each run of stripes, since the gaps between them are under the implant spacing
     for kind, left, right, width in filter(None, runs):
         rect(cell, NSDM if kind == "n" else PSDM, left - 0.125, -width - 0.125, right + 0.125, 0.125)
     for left, right in wells:
-        rect(cell, NWELL, left, -depth - 0.65, right, 0.6)
+        rect(cell, NWELL, left, -well_depth - 0.65, right, 0.6)
     return stubs, x, depth
 
 
