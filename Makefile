@@ -57,11 +57,20 @@ test: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The column's configuration runs beside the blocks' own, whose runs are short, and its log is
+# printed once it ends.
+COLUMN_CONFIG := signoff/luzsum.toml
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; \
+	$(SIGNOFF) run $(COLUMN_CONFIG) > build/signoff_column.log 2>&1 & column=$$!; \
+	for config in $(filter-out $(COLUMN_CONFIG),$(CONFIGS)); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	wait $$column || status=1; \
+	echo "== $(SIGNOFF) run $(COLUMN_CONFIG)"; \
+	cat build/signoff_column.log; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -94,7 +103,7 @@ ripple-edges: build
 		sed -n '/^level  quiet/,/^code_shift_lsb/p' build/ripple_edges/spec/ripple_edges/$$corner/command.log; \
 	done; } > doc/ripple_phases/edges.txt
 
-CROSSED_BENCHES := core switches phase_generator buffer comparator
+CROSSED_BENCHES := core switches phase_generator buffer comparator cdac_settling
 
 crossed: build
 	-$(SIGNOFF) sim bench/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
@@ -120,10 +129,10 @@ linearity: build
 	$(PYTHON) -m luzsum.linearity --runs build/linearity --corners $(LINEARITY_CORNERS) --frames $(LINEARITY_FRAMES) --seed 1 \
 		--record doc/linearity.md --plot doc/plots/linearity.png --transfer-plot doc/plots/transfer.png
 
-picture: build/gds/mac_core.gds
-	$${PYTHON_EXE:-python3} layout/picture.py $< doc/plots/mac_core.png
+picture: $(DRAWN)
+	for gds in $(DRAWN); do $${PYTHON_EXE:-python3} layout/picture.py $$gds doc/plots/$$(basename $$gds .gds).png || exit 1; done
 
-summary: build/gds/mac_core.gds
+summary: $(DRAWN)
 	$(PYTHON) -m luzsum.summary
 	$${PYTHON_EXE:-python3} -m luzsum.area
 
