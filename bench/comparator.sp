@@ -3,38 +3,7 @@ luzsum comparator block bench
 .include $ROOT/spice/comparator.sp
 .include $ROOT/spice/cdac.sp
 
-* SUPPLIES AND REFERENCE
-vsupply supply 0 {vdd}
-rsupply supply vdda 1
-vwell well 0 {vdd}
-vreference reference 0 1.0
-rreference reference vcm 100
-
-* CLOCK, ENABLE AND TRACK
-vclock clocksource 0 pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)
-rclock clocksource clk 50
-venable enablesource 0 pulse(0 {vdd} 59.375n 1n 1n 36.5n 100n)
-renable enablesource en 1k
-vtrack tracksource 0 pulse(0 {vdd} 6.25n 100p 100p 49.9n 100n)
-rtrack tracksource track 50
-vtrackb trackbsource 0 pulse({vdd} 0 6.25n 100p 100p 49.9n 100n)
-rtrackb trackbsource trackb 50
-
-* TEST INPUT
-vsearch searched vcm dc 0
-vstep stepped searched pwl(0 0 100n 0 101n 4m 200n 4m 201n 0)
-
-* TOP PLATE AND REPLICA
-xtrackpn stepped track inp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrackpp stepped trackb inp well sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtop inp 0 sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-xtracknn vcm track inn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtracknp vcm trackb inn well sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica inn 0 sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
-
-* COMPARATOR AND LOGIC INPUT
-xcomparator inp inn clk en dec vdda 0 comparator
-cbridge dec 0 5f
+.include $ROOT/bench/comparator_fixture.sp
 
 * IN THE COLUMN
 * The second comparator, fed through the CDAC and the replica array.
@@ -124,6 +93,8 @@ let supply = v(vdda)[0]
 let index = vector(length(time))
 
 * DECISION DELAY AND KICKBACK
+* A decision counts when dec is still at its old level as the clock crosses and at
+* its new one when the window closes. Any other edge reads 1 us, so the delay fails.
 * The kick is the largest change of the difference between the inputs from just
 * before an edge to the end of that cycle.
 foreach case 0 1
@@ -139,14 +110,28 @@ foreach case 0 1
   let delay = 0
   foreach edge 162.5e-9 262.5e-9
     let window = (time ge $edge) & (time le $edge + 3.1e-9)
+    let ending = vecmax(index*window)
     let after = vecmin(index + length(time)*(1 - (window & (clock ge supply/2))))
-    let clockcross = time[after-1] + (supply/2 - clock[after-1])*(time[after] - time[after-1])/(clock[after] - clock[after-1])
     let target = supply*($edge lt 200e-9)
     let level = target + 0.1*supply*(1 - 2*(target gt 0))
-    let last = vecmax(index*(window & (abs(decision - target) gt 0.1*supply)))
-    let settle = time[last] + (level - decision[last])*(time[last+1] - time[last])/(decision[last+1] - decision[last])
-    if settle - clockcross > delay
-      let delay = settle - clockcross
+    let away = abs(decision - target) gt 0.1*supply
+    let found = 0
+    if after < ending
+      if away[after] > 0
+        if away[ending] = 0
+          let found = 1
+        end
+      end
+    end
+    let taken = 1e-6
+    if found > 0
+      let clockcross = time[after-1] + (supply/2 - clock[after-1])*(time[after] - time[after-1])/(clock[after] - clock[after-1])
+      let last = vecmax(index*(window & away))
+      let settle = time[last] + (level - decision[last])*(time[last+1] - time[last])/(decision[last+1] - decision[last])
+      let taken = settle - clockcross
+    end
+    if taken > delay
+      let delay = taken
     end
   end
   let kick = 0
