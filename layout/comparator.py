@@ -26,12 +26,14 @@ SEARCH_COUNT = 200
 # middle, so both nets of a pair see the same neighbours. The latch and SR latch nets have a track in
 # each half of the latch bundle, one for each row, joined east of their devices, since stubs from both
 # rows could not share a track without meeting. Swapping the sides and turning the latch bundle upside
-# down gives the same bundle, so gated couples alike to both sides.
+# down gives the same bundle, so gated couples alike to both sides. latchn and latchp sit two
+# tracks apart, with dec between them where it runs, since every fF between the cross-coupled
+# nodes counts twice against regeneration (1 um apart they shared 4.6 fF, 2 um apart 3.8 fF).
 TAIL_TRACKS = ["tail"]
 DRAIN_TRACKS = ["vss", "inp", "inn", "vss", "clk", "en", "gatedb", "gated", "vdda", "vss", None, "drainp", None,
                 "drainn", None, "vss"]
-LATCH_TRACKS = ["latchn", None, "latchp", None, "dec", "hold", "setp", "holdb", "setn", None, "gated", None,
-                "setp", "hold", "setn", "holdb", "dec", None, "latchn", None, "latchp"]
+LATCH_TRACKS = ["latchn", None, "dec", None, "latchp", None, "hold", "setp", "holdb", "setn", None, "gated", None,
+                "setp", "hold", "setn", "holdb", None, "latchn", None, "dec", None, "latchp"]
 PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "setn"), ("hold", "holdb")]
 # Stubs of the lower net of these pairs run on to the upper net's track, for equal length. The
 # cross-coupled pairs are left out: crossing each other's track would add to the capacitance between
@@ -77,33 +79,34 @@ def well(items):
 PAIR_ROW = [
     ("tap", "p"), ("gap", 0.8),
     *islands(6.0, 1.0, "n", [None, PAIR, None]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "n", ["tail", "gated", "vss", "gatedb", "gated"]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
+    ("stripe", 1.25, 0.15, "n", ["tail", "gated", "vss", "gated", "tail"]), ("gap", 0.6),
+    ("stripe", 1.5, 0.15, "n", ["gated", "gatedb", "vss", "gatedb", "gated"]), ("gap", 0.6),
+    ("stripe", 3.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
     ("tap", "p"),
     *well([
         ("stripe", 0.5, 0.15, "p", ["drainp", "gated", "vdda", "gated", "drainn"]), ("gap", 0.6),
         ("stripe", 0.5, 0.15, "p", ["vdda", "gated", "tail"]), ("gap", 0.6),
-        ("stripe", 1.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]), ("gap", 0.6),
-        ("stripe", 1.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]),
+        ("stripe", 3.0, 0.15, "p", ["gated", "gatedb", "vdda", "gatedb", "gated"]), ("gap", 0.6),
+        ("stripe", 3.0, 0.15, "p", ["gatedb", "clk", "vdda", "en", "gatedb"]),
     ]),
 ]
 
 LATCH_N_ROW = [
     ("tap", "p"), ("gap", 0.8),
-    *islands(1.0, 0.4, "n", [None, LATCH_N, LATCH_N_MIRROR, None, LATCH_N_MIRROR[::-1], LATCH_N[::-1], None]), ("gap", 0.6),
+    *islands(1.0, 0.2, "n", [None, LATCH_N, LATCH_N_MIRROR, None, LATCH_N_MIRROR[::-1], LATCH_N[::-1], None]), ("gap", 0.6),
     ("stripe", 0.5, 0.15, "n", ["setp", "latchn", "vss", "latchp", "setn"]), ("gap", 0.6),
-    ("stripe", 0.5, 0.15, "n", ["hold", "setn", "vss", "holdb", "hold"]), ("gap", 0.6),
-    ("stripe", 0.5, 0.15, "n", ["holdb", "setp", "vss", "hold", "holdb"]), ("gap", 0.6),
-    ("stripe", 0.6, 0.15, "n", ["dec", "holdb", "vss"]), ("gap", 0.8),
+    ("stripe", 1.5, 0.15, "n", ["hold", "setn", "vss", "holdb", "hold"]), ("gap", 0.6),
+    ("stripe", 1.5, 0.15, "n", ["holdb", "setp", "vss", "hold", "holdb"]), ("gap", 0.6),
+    ("stripe", 1.8, 0.15, "n", ["dec", "holdb", "vss"]), ("gap", 0.8),
     ("tap", "p"),
 ]
 
 LATCH_P_ROW = well([
     ("stripe", 0.5, 0.15, "p", ["latchn", "gated", "vdda", "gated", "latchp"]), ("gap", 0.6),
-    *islands(0.75, 0.3, "p", [None, LATCH_P, None, LATCH_P[::-1], None]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "p", ["setp", "latchn", "vdda", "latchp", "setn"]), ("gap", 0.6),
-    ("stripe", 1.0, 0.15, "p", ["hold", "holdb", None, "setn", "vdda", "setp", None, "hold", "holdb"]), ("gap", 0.6),
-    ("stripe", 1.2, 0.15, "p", ["dec", "holdb", "vdda"]),
+    *islands(0.75, 0.15, "p", [None, LATCH_P, None, LATCH_P[::-1], None]), ("gap", 0.6),
+    ("stripe", 2.0, 0.15, "p", ["setp", "latchn", "vdda", "latchp", "setn"]), ("gap", 0.6),
+    ("stripe", 3.0, 0.15, "p", ["hold", "holdb", None, "setn", "vdda", "setp", None, "hold", "holdb"]), ("gap", 0.6),
+    ("stripe", 3.6, 0.15, "p", ["dec", "holdb", "vdda"]),
 ])[1:]
 
 
@@ -156,7 +159,8 @@ def draw(path):
     # BUNDLE HEIGHTS
     # tail under the pair, drains over it, latch bundle over the latch nfets
     tail_y = -6.0 - 0.6
-    latch_n_top = 1.0 + (len(DRAIN_TRACKS) - 1) * TRACK_PITCH + 1.5
+    latch_n_depth = max(item[1] for item in LATCH_N_ROW if item[0] == "stripe")
+    latch_n_top = 1.0 + (len(DRAIN_TRACKS) - 1) * TRACK_PITCH + max(1.5, latch_n_depth + 0.5)
     latch_base = latch_n_top + 1.0
     mirror = latch_base + (len(LATCH_TRACKS) - 1) * TRACK_PITCH + 1.0
     bundles = {}
