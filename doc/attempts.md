@@ -125,3 +125,27 @@ cdac_settling is locked at 1.5 ns. Before drawing, the schematic had to settle t
 | 5 | as 4, vrefp pfet 1.68/0.35 um a unit | 1.173 | 1.4425 | build/cdac_final_sch, build/cdac_signoff |
 
 The schematic met 1.3 ns from attempt 1. Zeroing wiring in copies of the drawn decks located the rest: without any bottom-plate wiring the drawn CDAC settled in 1.278 ns, without the MSB island's wiring alone in 1.384 ns, and without the vrefp or vrefn wiring in 1.418 and 1.491 ns. Other variants run on the schematic and not kept: pfet wells on vdda 1.178 ns (rejected for supply coupling into vin), a vrefn nfet of 2.1 um 1.223 ns, logic 1.5 times wider 1.207 ns, an MSB boost of 2 1.213 ns.
+
+## Decision time of the drawn comparator (comparator_decision)
+
+comparator_decision is locked at 2.0 ns from the clock edge to dec for a 2 mV input with each input on 600 fF, on the drawn comparator at every corner. The schematic took 1.31, 1.75 and 1.09 ns at tt, ss_cold and ff_hot, and the first drawing put 3 to 11 fF of wiring on each internal node. At ss_cold every drawn stage fell further behind the schematic's: the gated clock crossed mid-supply 0.36 ns after the edge against 0.15 ns, the drains 1.29 against 0.88 ns and the latch 1.83 against 1.25 ns, and the SR latch had not turned when the 3.1 ns window closed. Every figure below is the drawn comparator in bench comparator of signoff/comparator.toml on 2026-12-21 unless its run says otherwise.
+
+| Attempt | Change | tt (ns) | ss_cold (ns) | ff_hot (ns) | Run |
+|---|---|---|---|---|---|
+| 1 | first drawing, schematic sizes, tail 1 um | 2.44 | no decision within the window | 1.94 | build/comparator2_base |
+| 2 | tail 3 um, SR latch NORs and output inverter three times, set inverters twice, clock gate twice | 1.49 | 2.19 | | build/comparator_mend_tt, build/comparator_mend_ss_cold (the characterisation bench) |
+| 3 | tail 1 um, clock gate twice, latch lengths 0.2 um (nfets) and 0.15 um (pfets), set pfets 2 um, SR latch NORs and output inverter three times | 1.82 | 2.57 | 1.51 | build/comparator2_a1 |
+| 4 | as 3, latchn and latchp tracks 2 um apart, which took their coupling from 4.6 to 3.8 fF | 1.81 | 2.49 | 1.51 | build/comparator2_a2 |
+| 5 | as 4, tail 2.5 um, clock gate three times | 1.31 | 1.82 | 1.08 | build/comparator2_a3, build/comparator2_signoff |
+
+Attempt 5 is kept. The sizes of attempts 3 and 4 take nothing from the column's offset, and they were not enough. Scratch reruns of attempt 4's extracted netlist at ss_cold, with devices rescaled in place, showed where the rest lay. The latch widths doubled, or its pfets at two thirds or twice their width, left 2.49 ns as it was, and a smaller output inverter or SR latch was slower. Taking every wiring capacitor off one group of nets gave 2.10 ns for the latch nodes, 2.18 ns for the SR latch and dec, and 2.21 ns for gated, the tail and the drains, so no single redrawing would close the gap. The tail set the pace: 2.18, 1.94 and 1.77 ns at 1.5, 2 and 3 um in the same reruns. On attempt 5, latch lengths back at 0.4 and 0.3 um read 2.10 ns, so the shorter latch is kept, at about 0.85 mV of input-referred sigma by area instead of 0.6 mV.
+
+The wider tail costs offset in the column, because the pair takes its channel charge from top and replica sooner. Bench comparator of signoff/luzsum.toml (schematic, column case) read these column offsets:
+
+| Tail | tt (mV) | ss_cold (mV) | ff_hot (mV) | Run |
+|---|---|---|---|---|
+| 1 um, first sizes | -0.69 | -1.14 | -0.76 | main before this change |
+| 3 um, attempt 2's sizes | | -2.65 | | build/comparator_mend_sch_ss |
+| 2.5 um, attempt 5 | -1.34 | -2.12 | -1.43 | build/comparator2_column_a3 |
+
+With the drawn comparator in the same bench (a scratch copy of signoff/luzsum.toml with the comparator's layout key, build/comparator2_column_drawn) the column offset read +1.98, +0.87 and +2.44 mV and the decision through the CDAC 1.34, 1.85 and 1.12 ns. The drawn comparator's own offset on plain inputs is +3.14, +2.74 and +3.62 mV, where the schematic's is under 0.02 mV. Its paired nodes are within 0.22 fF of each other (hold and holdb aside, 1.3 fF, as holdb alone drives dec), but some couplings to other nets are not: latchn has 0.68 fF to gated against 0.41 fF on latchp, and 3.29 fF to vss against 2.57 fF.
