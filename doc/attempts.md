@@ -144,7 +144,7 @@ The wider tail costs offset in the column, because the pair takes its channel ch
 
 | Tail | tt (mV) | ss_cold (mV) | ff_hot (mV) | Run |
 |---|---|---|---|---|
-| 1 um, first sizes | -0.69 | -1.14 | -0.76 | main before this change |
+| 1 um, first sizes | -0.69 | -1.14 | -0.76 | build/comparator2_column_tail1 |
 | 3 um, attempt 2's sizes | | -2.65 | | build/comparator_mend_sch_ss |
 | 2.5 um, attempt 5 | -1.34 | -2.12 | -1.43 | build/comparator2_column_a3 |
 
