@@ -127,17 +127,19 @@ def plate_switch(plate):
             + device("p", True, 6.0, 0.35, plate, "track_b", "vcm", "vdda"))
 
 
-# Row order: the largest bits next to the plate switches, under their arrays. Every other slice is
-# mirrored, so neighbours share their vrefp or vdda well.
+# ROWS
+# The bit slices sit in a row above the main array, the MSB over its centre and the single units farther
+# out. The plate switches, the timing and the replica's slices sit in a row below both arrays. Every other
+# slice is mirrored, so neighbours share their vrefp or vdda well.
 MAIN_SLICES = [
-    ("g", gain_slice("g", "vin", "ret")),
     ("bd", bit_slice("bd", 1, 1, "vin", "vss")),
-    ("b0", bit_slice("b0", 1, 1, "vin", "d0")),
     ("b1", bit_slice("b1", 2, 1, "vin", "d1")),
-    ("b2", bit_slice("b2", 4, 2, "vin", "d2")),
     ("b3", bit_slice("b3", 8, 4, "vin", "d3")),
-    ("b4", bit_slice("b4", 16, 8, "vin", "d4")),
     ("b5", bit_slice("b5", 32, 16, "vin", "d5", 1.5)),
+    ("b4", bit_slice("b4", 16, 8, "vin", "d4")),
+    ("b2", bit_slice("b2", 4, 2, "vin", "d2")),
+    ("b0", bit_slice("b0", 1, 1, "vin", "d0")),
+    ("g", gain_slice("g", "vin", "ret")),
 ]
 REPLICA_SLICES = [
     ("r", bit_slice("r", 58, 8, "vrefn", "vss")),
@@ -166,12 +168,12 @@ def groups(slices):
     return merged
 
 
-def draw_row(cell, slices):
-    """Places the groups left to right, a tap at least every TAP_REACH um.
+def draw_row(cell, slices, origin=0.0):
+    """Places the groups left to right from origin, a tap at least every TAP_REACH um.
 
     Returns the met1 stubs as (x, net, y_low, y_high), the row's right edge and the number of gates.
     """
-    x = 0.0
+    x = origin
     stubs = []
     gates = 0
     for index, (well, stripes) in enumerate(groups(slices)):
@@ -227,8 +229,12 @@ def unit_nets(pattern_nets):
     return {(column, row): pattern_nets[PATTERN[row][column]] for row in range(len(PATTERN)) for column in range(len(PATTERN[0]))}
 
 
-def draw_array(cell, origin_x, origin_y, nets, mirrored, plate_net):
-    """One array with its ring; returns {net: [x of each riser]}, the exit x of the plate net and the array's box."""
+def draw_array(cell, origin_x, origin_y, nets, mirrored, up):
+    """One array with its ring; returns {net: [x of each riser]}, the plate's exit x, the lines' exit y and the box.
+
+    The bottom-plate lines leave above the array when up is set and below it otherwise; the plate always
+    leaves below.
+    """
     columns, rows = len(PATTERN[0]), len(PATTERN)
 
     def centre(column, row):
@@ -267,6 +273,7 @@ def draw_array(cell, origin_x, origin_y, nets, mirrored, plate_net):
     # PLATES AND LINES
     risers = {}
     exit_y = low_y - EXIT_DROP
+    line_exit = high_y + EXIT_DROP if up else exit_y
     for column in range(columns):
         in_column = [nets[column, row] for row in range(rows)]
         order = list(dict.fromkeys(in_column))
@@ -291,12 +298,16 @@ def draw_array(cell, origin_x, origin_y, nets, mirrored, plate_net):
             line_x = x0 + offset
             rows_on = [row for row in range(rows) if nets[column, row] == net]
             if len(order) == 1:
-                rows_on = [0]
+                # a one-bit column's strip is reached between its two units nearest the exit
+                rows_on = [rows - 1] if up else [0]
             tabs = [centre(column, row)[1] - TAB_VIA for row in rows_on]
-            rect(cell, MET2, line_x - LINE_WIDTH / 2, exit_y - 0.3, line_x + LINE_WIDTH / 2, max(tabs) + 0.3)
+            if up:
+                rect(cell, MET2, line_x - LINE_WIDTH / 2, min(tabs) - 0.3, line_x + LINE_WIDTH / 2, line_exit + 0.3)
+            else:
+                rect(cell, MET2, line_x - LINE_WIDTH / 2, exit_y - 0.3, line_x + LINE_WIDTH / 2, max(tabs) + 0.3)
             for tab_y in tabs:
                 square(cell, VIA2, line_x, tab_y, 0.2)
-            square(cell, VIA2, line_x, exit_y, 0.2)
+            square(cell, VIA2, line_x, line_exit, 0.2)
             risers.setdefault(net, []).append(line_x)
 
     # TOP PLATE
@@ -313,92 +324,126 @@ def draw_array(cell, origin_x, origin_y, nets, mirrored, plate_net):
     rect(cell, MET4, exit_x - 0.3, exit_y - 0.3, exit_x + 0.3, centre(0, rows - 1)[1] + TOP_LINE / 2)
     box = (low_x - half, low_y - half - TAB, high_x + half, high_y + half) if not mirrored else \
         (high_x - half, low_y - half - TAB, low_x + half, high_y + half)
-    return risers, exit_x, exit_y, box
+    return risers, exit_x, line_exit, box
+
+
+def tracks(extent):
+    """Track heights: plates first, right above the devices, so the wide switches' drain stubs stay short.
+
+    Then vin, the select nets, the supplies and references, and the sample controls, a vss shield between
+    each group. A plate track beside a select or bot_on_b track took a 0.5 V kick. vin and the select
+    nets come next to the plates because their stubs load the buffer and the select drivers.
+    """
+    plates = [net for net in extent if net.endswith(".bot") or net in ("top", "rep")]
+    slots, following = assign_tracks(extent, plates, 0)
+    if "vin" in extent:
+        slots["vin"] = following
+        following += 1
+    shields = [following]
+    order = ["vss", "vdda", "vrefp", "vrefn", None, "bot_on", "bot_on_b"]
+    selects = [net for net in extent if net not in slots and net not in order]
+    found, index = assign_tracks(extent, selects, following + 1)
+    slots.update(found)
+    shields.append(index)
+    index += 1
+    for net in order:
+        if net is None:
+            shields.append(index)
+        elif net in extent:
+            slots[net] = index
+        else:
+            continue
+        index += 1
+    track_y = {net: TOP + FIRST_TRACK + slot * TRACK_PITCH for net, slot in slots.items()}
+    shield_y = [TOP + FIRST_TRACK + slot * TRACK_PITCH for slot in shields]
+    return track_y, shield_y
+
+
+def draw_band(cell, slices, origin, reach):
+    """One device row with its stubs and tracks; reach holds x points that a net's track must also reach.
+
+    Returns the track heights, the top shield's height, each net's track span and the number of gates.
+    """
+    stubs, _, gates = draw_row(cell, slices, origin)
+    extent = {}
+    for x, net, _, _ in stubs:
+        extent.setdefault(net, []).append(x)
+    for net, xs in reach.items():
+        extent.setdefault(net, []).extend(xs)
+    extent = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in extent.items()}
+    track_y, shield_y = tracks(extent)
+    for x, net, low, high in stubs:
+        ys = [track_y[net]] if net != "vss" else [track_y["vss"]] + shield_y
+        rect(cell, MET1, x - 0.13, low, x + 0.13, max(ys) + 0.16)
+        for y in ys:
+            square(cell, VIA1, x, y, 0.15)
+    for net, (low, high) in extent.items():
+        for y in [track_y[net]] if net != "vss" else [track_y["vss"]] + shield_y:
+            rect(cell, MET2, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+    return track_y, max(shield_y), extent, gates
+
+
+def span(slices, origin=0.0):
+    """x span of each net's stubs in a row drawn from origin, found in a scratch cell."""
+    scratch = layout.create_cell("scratch")
+    stubs, _, _ = draw_row(scratch, slices, origin)
+    layout.delete_cell(scratch.cell_index())
+    found = {}
+    for x, net, _, _ in stubs:
+        low, high = found.get(net, (x, x))
+        found[net] = (min(low, x), max(high, x))
+    return found
 
 
 def draw(path):
     top = layout.create_cell("cdac")
-    slices = MAIN_SLICES + [("top", plate_switch("top")), ("timing", timing_slice()), ("rep", plate_switch("rep"))] + REPLICA_SLICES
-    stubs, right, gates = draw_row(top, slices)
-
-    # ARRAYS ABOVE THE TRACKS
+    lower_slices = [("top", plate_switch("top")), ("timing", timing_slice()), ("rep", plate_switch("rep"))] + REPLICA_SLICES
     main_nets = unit_nets(MAIN_NETS)
     replica_nets = unit_nets(REPLICA_NETS)
     width = (len(PATTERN[0]) + 2) * PITCH_X
-    span = {}
-    for x, net, _, _ in stubs:
-        low, high = span.get(net, (x, x))
-        span[net] = (min(low, x), max(high, x))
-    # each plate leaves its array right over its switch, between the two columns nearest the timing slice
-    main_x = sum(span["top"]) / 2 - (len(PATTERN[0]) + 0.0) * PITCH_X
-    replica_x = sum(span["rep"]) / 2 - 2.0 * PITCH_X
-    assert replica_x > main_x + width + 2.0, "the arrays overlap"
 
-    # TRACKS
-    extent = {}
-    for x, net, _, _ in stubs:
-        extent.setdefault(net, []).append(x)
-    ports = ["vin", "vcm", "vrefp", "vrefn", "track", "d0", "d1", "d2", "d3", "d4", "d5", "top", "rep", "vdda", "vss", "ret"]
-    # supplies and references reach the west edge; the other ports are labelled where their tracks run
-    for net in ("vss", "vdda", "vrefp", "vrefn", "vin"):
-        extent[net].append(0.0)
+    # ARRAYS OVER THE PLATE SWITCHES
+    # each plate leaves its array right over its switch, between the two columns nearest the timing slice
+    lower_span = span(lower_slices)
+    main_x = sum(lower_span["top"]) / 2 - len(PATTERN[0]) * PITCH_X
+    replica_x = sum(lower_span["rep"]) / 2 - 2.0 * PITCH_X
+    assert replica_x > main_x + width + 2.0, "the arrays overlap"
     # the arrays' columns fix where the risers land; a scratch copy finds them before the tracks are known
     scratch = layout.create_cell("scratch")
-    main_risers, main_exit, _, main_box = draw_array(scratch, main_x, 0.0, main_nets, False, "top")
-    replica_risers, replica_exit, _, replica_box = draw_array(scratch, replica_x, 0.0, replica_nets, True, "rep")
+    main_risers, main_exit, _, main_box = draw_array(scratch, main_x, 0.0, main_nets, False, True)
+    replica_risers, replica_exit, _, replica_box = draw_array(scratch, replica_x, 0.0, replica_nets, True, False)
     layout.delete_cell(scratch.cell_index())
-    risers = {}
-    for found in (main_risers, replica_risers):
-        for net, xs in found.items():
-            risers.setdefault(f"{net}.bot", []).extend(xs)
-            extent[f"{net}.bot"].extend(xs)
-    extent["top"].append(main_exit)
-    extent["rep"].append(replica_exit)
+
+    # shared nets cross between the rows on met3 in the gap between the arrays
+    shared = ["vss", "vdda", "vrefp", "vrefn", "bot_on", "bot_on_b"]
+    strap_x = {net: main_box[2] + 2.0 + index * 1.6 for index, net in enumerate(shared)}
+    assert max(strap_x.values()) < replica_box[0] - 2.0, "no room for the straps between the arrays"
+
+    # UPPER ROW, MSB CENTRED OVER THE MAIN ARRAY
+    upper_span = span(MAIN_SLICES)
+    upper_origin = (main_box[0] + main_box[2]) / 2 - sum(upper_span["b5.bot"]) / 2
+
+    # LOWER ROW
     ring_strap = (main_box[0] + 0.5, replica_box[2] - 0.5)
-    extent["vss"].extend(ring_strap)
-    extent = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in extent.items()}
-    # Plates first, right above the devices, so the wide switches' drain stubs stay short. Then the
-    # supplies, references and vin, the sample controls and the select nets, a vss shield between
-    # each group: a plate track beside a select or bot_on_b track took a 0.5 V kick.
-    plates = [net for net in extent if net.endswith(".bot") or net in ("top", "rep")]
-    slots, following = assign_tracks(extent, plates, 0)
-    shields = [following]
-    order = ["vss", "vdda", "vrefp", "vrefn", "vin", None, "bot_on", "bot_on_b", None]
-    for index, net in enumerate(order, start=following + 1):
-        if net is None:
-            shields.append(index)
-        else:
-            slots[net] = index
-    selects = [net for net in extent if net not in slots and net not in order]
-    found, following = assign_tracks(extent, selects, following + 1 + len(order))
-    slots.update(found)
-    shields.append(following)
-    track_y = {net: TOP + FIRST_TRACK + index * TRACK_PITCH for net, index in slots.items()}
-    shield_y = [TOP + FIRST_TRACK + index * TRACK_PITCH for index in shields]
-    array_y = max(shield_y) + 4.0
-    _, _, exit_y, main_box = draw_array(top, main_x, array_y, main_nets, False, "top")
-    _, _, _, replica_box = draw_array(top, replica_x, array_y, replica_nets, True, "rep")
-
-    # STUBS AND TRACKS
-    for x, net, low, high in stubs:
-        ys = [track_y[net]] if net != "vss" else [track_y["vss"]] + shield_y
-        rect(top, MET1, x - 0.13, low, x + 0.13, max(ys) + 0.16)
-        for y in ys:
-            square(top, VIA1, x, y, 0.15)
-    for net, (low, high) in extent.items():
-        for y in [track_y[net]] if net != "vss" else [track_y["vss"]] + shield_y:
-            rect(top, MET2, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
-
-    # RISERS FROM THE BOTTOM PLATES
-    for net, xs in risers.items():
-        y = track_y[net]
+    reach = {f"{net}.bot": xs for net, xs in replica_risers.items()}
+    reach["top"] = [main_exit]
+    reach["rep"] = [replica_exit]
+    reach["vss"] = list(ring_strap)
+    for net in shared:
+        reach.setdefault(net, []).append(strap_x[net])
+    lower_y, lower_top, lower_extent, lower_gates = draw_band(top, lower_slices, 0.0, reach)
+    array_y = lower_top + 4.0
+    _, _, up_exit, main_box = draw_array(top, main_x, array_y, main_nets, False, True)
+    _, _, exit_y, replica_box = draw_array(top, replica_x, array_y, replica_nets, True, False)
+    for net, xs in replica_risers.items():
+        y = lower_y[f"{net}.bot"]
         for x in xs:
             rect(top, MET3, x - RISER / 2, y - 0.185, x + RISER / 2, exit_y + 0.185)
             square(top, VIA2, x, y, 0.2)
 
     # TOP PLATES DOWN TO THEIR SWITCHES
     for net, x in (("top", main_exit), ("rep", replica_exit)):
-        y = track_y[net]
+        y = lower_y[net]
         rect(top, MET4, x - 0.3, y - 0.3, x + 0.3, exit_y + 0.3)
         square(top, VIA3, x, y, 0.2)
         square(top, MET3, x, y, 0.5)
@@ -406,22 +451,47 @@ def draw(path):
 
     # RINGS TO VSS
     for x, box in ((ring_strap[0], main_box), (ring_strap[1], replica_box)):
-        rect(top, MET3, x - 0.3, track_y["vss"] - 0.2, x + 0.3, box[1] + 0.3)
-        cuts(top, VIA2, 0.2, 0.2, x - 0.2, track_y["vss"] - 0.12, x + 0.2, track_y["vss"] + 0.12)
+        rect(top, MET3, x - 0.3, lower_y["vss"] - 0.2, x + 0.3, box[1] + 0.3)
+        cuts(top, VIA2, 0.2, 0.2, x - 0.2, lower_y["vss"] - 0.12, x + 0.2, lower_y["vss"] + 0.12)
+
+    # UPPER ROW, DRAWN FACING UP AND FLIPPED OVER THE ARRAYS
+    upper = layout.create_cell("upper")
+    reach = {f"{net}.bot": xs for net, xs in main_risers.items()}
+    for net in shared:
+        reach.setdefault(net, []).append(strap_x[net])
+    upper_y, upper_top, upper_extent, upper_gates = draw_band(upper, MAIN_SLICES, upper_origin, reach)
+    local_exit = upper_top + (exit_y - lower_top)
+    for net, xs in main_risers.items():
+        y = upper_y[f"{net}.bot"]
+        for x in xs:
+            rect(upper, MET3, x - RISER / 2, y - 0.185, x + RISER / 2, local_exit + 0.185)
+            square(upper, VIA2, x, y, 0.2)
+    flip = up_exit + local_exit
+    top.insert(db.CellInstArray(upper.cell_index(), db.Trans(db.Trans.M0, 0, nm(flip))))
+    top.flatten(-1, True)
+    upper_y = {net: flip - y for net, y in upper_y.items()}
+
+    # STRAPS BETWEEN THE ROWS
+    for net, x in strap_x.items():
+        low, high = sorted((lower_y[net], upper_y[net]))
+        rect(top, MET3, x - RISER / 2, low - 0.185, x + RISER / 2, high + 0.185)
+        square(top, VIA2, x, low, 0.2)
+        square(top, VIA2, x, high, 0.2)
 
     # PORTS
+    ports = ["vin", "vcm", "vrefp", "vrefn", "track", "d0", "d1", "d2", "d3", "d4", "d5", "vdda", "vss", "ret"]
     for net in ports:
-        if net in ("vss", "vdda", "vrefp", "vrefn", "vin"):
-            label(top, MET2, net, 0.15, track_y[net])
-        elif net not in ("top", "rep"):
-            label(top, MET2, net, extent[net][0] + 0.15, track_y[net])
+        if net in lower_y:
+            label(top, MET2, net, lower_extent[net][0] + 0.15, lower_y[net])
+        else:
+            label(top, MET2, net, upper_extent[net][0] + 0.15, upper_y[net])
     label(top, MET4, "top", main_exit, exit_y - 1.0, 0.6)
     label(top, MET4, "rep", replica_exit, exit_y - 1.0, 0.6)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     bbox = top.bbox()
-    print(f"cdac: {bbox.width() * 1e-3:.1f} x {bbox.height() * 1e-3:.1f} um, {gates} gates, row {right:.1f} um")
+    print(f"cdac: {bbox.width() * 1e-3:.1f} x {bbox.height() * 1e-3:.1f} um, {lower_gates + upper_gates} gates")
 
 
 if __name__ == "__main__":
