@@ -31,6 +31,9 @@ LINE_WIDTH = 0.3
 RISER = 0.37          # met3 from the lines down to the tracks
 TOP_LINE = 0.4        # met4 over each unit row
 EXIT_DROP = 2.6       # met3 risers start this far below the ring's centre line
+# The MSB's plate and select tracks sit lowest, so its drain and gate stubs are the shortest; the MSB
+# step sets the settling time.
+FIRST_TRACKS = ["b5.bot", "b4.bot", "b3.bot", "b5.selp_b", "b5.seln", "b5.selp", "b5.d_b"]
 
 # COMMON CENTROID PATTERN, bottom row first
 # 5 to 0 the bits, D the dummy unit, G the gain unit
@@ -210,10 +213,14 @@ def draw_row(cell, slices, origin=0.0):
 
 
 def assign_tracks(extent, nets, first):
-    """Track index for each of nets from first up; nets share an index where their spans stay 1 um apart."""
+    """Track index for each of nets from first up; nets share an index where their spans stay 1 um apart.
+
+    Nets in FIRST_TRACKS take the lowest indices, in that order, and the others follow from west to east.
+    """
     slots = {}
     ends = {}
-    for net in sorted(nets, key=lambda net: extent[net][0]):
+    leading = [net for net in FIRST_TRACKS if net in nets]
+    for net in leading + sorted(set(nets) - set(leading), key=lambda net: extent[net][0]):
         low, high = extent[net]
         index = first
         while any(not (high + 1.0 < a or low - 1.0 > b) for a, b in ends.get(index, [])):
