@@ -26,7 +26,7 @@ PLATE = 0.14          # met3 beyond capm
 TAB = 0.4             # met3 below each plate, where the via2 to its line lands clear of capm
 TAB_VIA = 1.28        # via2 centre below the unit's centre
 TAB_HALF = 1.25
-LINE_PITCH = 0.68     # met2 lines under a column, one for each net in it
+LINE_PITCH = 1.0      # met2 lines under a column, one for each net in it, closer where four share it
 LINE_WIDTH = 0.3
 RISER = 0.37          # met3 from the lines down to the tracks
 TOP_LINE = 0.4        # met4 over each unit row
@@ -285,7 +285,9 @@ def draw_array(cell, origin_x, origin_y, nets, mirrored, up):
         in_column = [nets[column, row] for row in range(rows)]
         order = list(dict.fromkeys(in_column))
         x0, _ = centre(column, 0)
-        offsets = [(index - (len(order) - 1) / 2) * LINE_PITCH for index in range(len(order))]
+        # every line's via2 must land on the tab under its units
+        pitch = min(LINE_PITCH, 2.1 / max(1, len(order) - 1))
+        offsets = [(index - (len(order) - 1) / 2) * pitch for index in range(len(order))]
         if mirrored:
             offsets = offsets[::-1]
         if len(order) == 1:
