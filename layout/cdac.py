@@ -31,6 +31,7 @@ LINE_WIDTH = 0.3
 RISER = 0.37          # met3 from the lines down to the tracks
 TOP_LINE = 0.4        # met4 over each unit row
 EXIT_DROP = 2.6       # met3 risers start this far below the ring's centre line
+COLLECT = 1.0         # MSB collector beyond the line exits
 # The MSB's plate and select tracks sit lowest, so its drain and gate stubs are the shortest; the MSB
 # step sets the settling time.
 FIRST_TRACKS = ["b5.bot", "b4.bot", "b3.bot", "b5.selp_b", "b5.seln", "b5.selp", "b5.d_b"]
@@ -236,11 +237,12 @@ def unit_nets(pattern_nets):
     return {(column, row): pattern_nets[PATTERN[row][column]] for row in range(len(PATTERN)) for column in range(len(PATTERN[0]))}
 
 
-def draw_array(cell, origin_x, origin_y, nets, mirrored, up):
+def draw_array(cell, origin_x, origin_y, nets, mirrored, up, collect=None):
     """One array with its ring; returns {net: [x of each riser]}, the plate's exit x, the lines' exit y and the box.
 
     The bottom-plate lines leave above the array when up is set and below it otherwise; the plate always
-    leaves below.
+    leaves below. The lines of the net collect join on a met2 collector beyond the exits instead, and
+    only its two lines nearest the array's centre get risers.
     """
     columns, rows = len(PATTERN[0]), len(PATTERN)
 
@@ -310,14 +312,23 @@ def draw_array(cell, origin_x, origin_y, nets, mirrored, up):
                 # a one-bit column's strip is reached between its two units nearest the exit
                 rows_on = [rows - 1] if up else [0]
             tabs = [centre(column, row)[1] - TAB_VIA for row in rows_on]
-            if up:
-                rect(cell, MET2, line_x - LINE_WIDTH / 2, min(tabs) - 0.3, line_x + LINE_WIDTH / 2, line_exit + 0.3)
-            else:
-                rect(cell, MET2, line_x - LINE_WIDTH / 2, exit_y - 0.3, line_x + LINE_WIDTH / 2, max(tabs) + 0.3)
+            end = line_exit + (COLLECT if net == collect else 0.0) * (1 if up else -1)
+            rect(cell, MET2, line_x - LINE_WIDTH / 2, min(tabs + [end]) - 0.3, line_x + LINE_WIDTH / 2, max(tabs + [end]) + 0.3)
             for tab_y in tabs:
                 square(cell, VIA2, line_x, tab_y, 0.2)
-            square(cell, VIA2, line_x, line_exit, 0.2)
+            if net != collect:
+                square(cell, VIA2, line_x, line_exit, 0.2)
             risers.setdefault(net, []).append(line_x)
+
+    # MSB COLLECTOR
+    if collect is not None:
+        xs = risers[collect]
+        collector_y = line_exit + (COLLECT if up else -COLLECT)
+        rect(cell, MET2, min(xs) - LINE_WIDTH / 2, collector_y - 0.3, max(xs) + LINE_WIDTH / 2, collector_y + 0.3)
+        middle = (min(xs) + max(xs)) / 2
+        risers[collect] = sorted(sorted(xs, key=lambda x: abs(x - middle))[:2])
+        for x in risers[collect]:
+            square(cell, VIA2, x, collector_y, 0.2)
 
     # TOP PLATE
     xs = [centre(column, 0)[0] for column in range(columns)]
@@ -371,7 +382,7 @@ def tracks(extent):
 def draw_band(cell, slices, origin, reach):
     """One device row with its stubs and tracks; reach holds x points that a net's track must also reach.
 
-    Returns the track heights, the top shield's height, each net's track span and the number of gates.
+    Returns the track heights, the highest track's height, each net's track span and the number of gates.
     """
     stubs, _, gates = draw_row(cell, slices, origin)
     extent = {}
@@ -389,7 +400,7 @@ def draw_band(cell, slices, origin, reach):
     for net, (low, high) in extent.items():
         for y in [track_y[net]] if net != "vss" else [track_y["vss"]] + shield_y:
             rect(cell, MET2, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
-    return track_y, max(shield_y), extent, gates
+    return track_y, max(list(track_y.values()) + shield_y), extent, gates
 
 
 def span(slices, origin=0.0):
@@ -419,7 +430,7 @@ def draw(path):
     assert replica_x > main_x + width + 2.0, "the arrays overlap"
     # the arrays' columns fix where the risers land; a scratch copy finds them before the tracks are known
     scratch = layout.create_cell("scratch")
-    main_risers, main_exit, _, main_box = draw_array(scratch, main_x, 0.0, main_nets, False, True)
+    main_risers, main_exit, _, main_box = draw_array(scratch, main_x, 0.0, main_nets, False, True, "b5")
     replica_risers, replica_exit, _, replica_box = draw_array(scratch, replica_x, 0.0, replica_nets, True, False)
     layout.delete_cell(scratch.cell_index())
 
@@ -441,8 +452,8 @@ def draw(path):
     for net in shared:
         reach.setdefault(net, []).append(strap_x[net])
     lower_y, lower_top, lower_extent, lower_gates = draw_band(top, lower_slices, 0.0, reach)
-    array_y = lower_top + 4.0
-    _, _, up_exit, main_box = draw_array(top, main_x, array_y, main_nets, False, True)
+    array_y = lower_top + 2.0
+    _, _, up_exit, main_box = draw_array(top, main_x, array_y, main_nets, False, True, "b5")
     _, _, exit_y, replica_box = draw_array(top, replica_x, array_y, replica_nets, True, False)
     for net, xs in replica_risers.items():
         y = lower_y[f"{net}.bot"]
@@ -469,11 +480,12 @@ def draw(path):
     for net in shared:
         reach.setdefault(net, []).append(strap_x[net])
     upper_y, upper_top, upper_extent, upper_gates = draw_band(upper, MAIN_SLICES, upper_origin, reach)
-    local_exit = upper_top + (exit_y - lower_top)
+    local_exit = upper_top + (exit_y - lower_top) + COLLECT
     for net, xs in main_risers.items():
         y = upper_y[f"{net}.bot"]
+        end = local_exit - (COLLECT if net == "b5" else 0.0)
         for x in xs:
-            rect(upper, MET3, x - RISER / 2, y - 0.185, x + RISER / 2, local_exit + 0.185)
+            rect(upper, MET3, x - RISER / 2, y - 0.185, x + RISER / 2, end + 0.185)
             square(upper, VIA2, x, y, 0.2)
     flip = up_exit + local_exit
     top.insert(db.CellInstArray(upper.cell_index(), db.Trans(db.Trans.M0, 0, nm(flip))))
