@@ -297,3 +297,23 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: with the drawn buffer the core's Cp / Cx rose from 19.994 to 20.100 at tt (0.53%).
 - Cause: the buffer's input wiring adds 3.9 fF to the summing node.
 - Fix: the summing plate retrimmed from 40 x 75 to 40 x 73.9 um, which gives 19.997 at tt (bench core with the extracted buffer, build/int_core_tt, 2026-12-21).
+
+## Comparator bench passed a comparator that never decided
+- Symptom: with the first drawn comparator, a run with no decision printed a delay of 0 ns, which passes the row, and at ss_cold a late edge printed 7502 ns.
+- Cause: the delay started at 0 and was only raised, and the settle point was taken from whatever sample came last.
+- Fix: a decision counts only if dec is at its old level when the clock crosses mid-supply and at its new level when the 3.1 ns window closes; anything else reads 1 us, so the row fails. tests/test_comparator_decision.py runs the deck's own control code on stand-in waveforms.
+
+## Drawn comparator too slow
+- Symptom: the first drawn comparator decided in 2.44 ns at tt and not at all within 3.1 ns at ss_cold, against 1.31 / 1.75 ns on the schematic.
+- Cause: 3 to 11 fF of wiring on every internal node. With a 1 um tail, the tail current set the pace of the drains and the latch, and no single net's wiring removed in a scratch deck closed the gap.
+- Fix: tail 2.5 um, clock gate three times, latch lengths 0.2 / 0.15 um, wider set pfets, SR latch and output. Drawn it decides in 1.31 / 1.82 / 1.08 ns (bench comparator of signoff/comparator.toml, 2026-12-21). The wider tail doubles the column offset on the schematic (-1.34 / -2.12 / -1.43 mV against -0.69 / -1.14 / -0.76 mV).
+
+## CDAC bottom-plate wiring slowed the drawn settling
+- Symptom: the first drawn CDAC settled in 1.44 ns at ss_cold against 1.17 ns on the schematic with its island load, and put 134 fF of wiring on vin.
+- Cause: the device row was 505 um long against two 55 um arrays, so the small bits' switches sat up to 200 um from their islands, and met1 stubs ran side by side up through the track band. Without any wiring the extracted CDAC settled in 1.04 ns.
+- Fix: the bit slices in a row above the main array with the MSB at its centre, the plate switches, timing and replica below, vin and the selects next to the plates, and the MSB's lines joined on a collector beyond the array. Drawn it settles in 1.17 / 1.36 / 1.08 ns with 108 fF on vin (bench cdac_settling, signoff/cdac.toml, 2026-12-21).
+
+## LSB step short at the characterisation's read instant
+- Symptom: with the drawn CDAC, bench model_fit read g = 5.37 units where 0.8 are drawn, and model_code_error rose to 3.06 LSB at tt.
+- Cause: alpha was read from the LSB's step beside the MSB trial, and the drawn LSB had 6% of its step left at the read instant. g is 64 (slope / alpha - 1), so that error grew 64 times.
+- Fix: alpha is read from bit 4's step (sixteen LSB). The same run then reads g = 0.81 and alpha = 0.885 at tt (build/int_fit_tt2).
