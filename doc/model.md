@@ -46,13 +46,13 @@ One `name value` pair a line in SI units, with `#` starting a comment line. The 
 | q0, q1 | charge switch injection | row steps when phi1 opens, frames deck |
 | qt0, qt1 | transfer switch channel charge | summing node against charge conservation, frames deck |
 | buffer_level0..2, buffer_error0..2 | summing-node level and `Vbuf - V` at the sample instant | frames deck |
-| alpha | top-plate attenuation | comparator search: the step of top minus replica from the MSB trial to the MSB and LSB trial, at the same buffered input |
+| alpha | top-plate attenuation | comparator search: the step of top minus replica from the MSB trial to the MSB and bit 4 trial (16 LSB), at the same buffered input |
 | g | gain unit in CDAC units | comparator search: `64 (slope / alpha - 1)`, where the slope is that of top minus replica against the buffered input with the MSB trial set |
 | vreturn | the gain unit's level during the conversion, the buffer's mirror node | frames deck, the mean of the mirror node just before the first and the last decision edge of the frames whose conversion lies within the run |
 | pedestal | top minus replica with the MSB trial set and the buffered input at vcm | comparator search |
 | vcmp | top minus replica at which dec turns | comparator search |
 
-The frames deck runs the phase generator, extracted core, buffer, tracking CDAC and an idle comparator for three frames with every weight set, driven by windows with the logic's timing (0.95 ns after each clock edge). The inputs put the ideal summing node at 0.78, 1.0 and 1.22 V. The comparator search runs the column case of bench/comparator.sp (bench/comparator_column.sp) on a shorter timeline, one ngspice process a step, from the buffered input at vcm outward on a 0.25 mV grid. One more step at the first step's buffered input sets the LSB trial beside the MSB, which gives alpha alone. In that case the gain unit returns to vcm, so g, alpha, the pedestal and Vcmp are measured apart from the return level. The switch and capacitance decks take their circuits from bench/ in the same way: the row drive of the switches bench (bench/row_drive.sp) and the load and AC probes of the core bench (bench/core_load.sp).
+The frames deck runs the phase generator, extracted core, buffer, tracking CDAC and an idle comparator for three frames with every weight set, driven by windows with the logic's timing (0.95 ns after each clock edge). The inputs put the ideal summing node at 0.78, 1.0 and 1.22 V. The comparator search runs the column case of bench/comparator.sp (bench/comparator_column.sp) on a shorter timeline, one ngspice process a step, from the buffered input at vcm outward on a 0.25 mV grid. One more step at the first step's buffered input sets bit 4's trial beside the MSB, which gives alpha alone. The LSB's step was used first, but on the drawn CDAC the LSB still had 6% of its step to settle at the read instant, which moved g by 4 units; a 16 LSB step makes that error sixteen times smaller. In that case the gain unit returns to vcm, so g, alpha, the pedestal and Vcmp are measured apart from the return level. The switch and capacitance decks take their circuits from bench/ in the same way: the row drive of the switches bench (bench/row_drive.sp) and the load and AC probes of the core bench (bench/core_load.sp).
 
 ## Benches
 
