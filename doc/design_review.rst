@@ -136,12 +136,12 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - cdac_settling is locked at 1.5 ns and the schematic reads 1.47 ns at ss_cold. Each drawn unit's met3 square adds about 0.4 fF to its bottom plate (13 fF on the MSB island), which the kit's MIM model does not hold, and the gain unit adds 0.6%, so the drawn CDAC would settle in 1.57 to 1.60 ns.
      - blocking
      - Before drawing, the schematic with the gain unit and 0.4 fF a unit on the bottom plates settles in 1.3 ns or less at ss_cold, and the CDAC's settling is recorded at ss, 1.62 V and 100 C with the crossed corners.
-     - Not yet built. The drawn readout will be covered by cdac_settling on the drawn CDAC at every corner and by the crossed-corner record.
+     - Bench ``cdac_settling`` with ``--schematic --at island=0.4`` (0.4 fF on every unit's bottom plate, 0.92 / 1.17 / 0.83 ns at tt / ss_cold / ff_hot after the reference switches became single devices, doc/attempts.md); row cdac_settling on the drawn CDAC alone at every corner (signoff/cdac.toml, 1.17 / 1.36 / 1.08 ns, build/cdac2_signoff, 2026-12-21); the crossed-corner record with the drawn blocks, which holds ss, 1.62 V, 100 C (doc/crossed_corners.md).
    * - R23
      - make test took 176.5 CPU-minutes on a slow day against 180. The drawn readout, four block configurations and the 3-bit rows with their model agreement bring it to at least 237. Each finger of a drawn switch extracts as a device of its own, so a CDAC drawn one switch per unit would carry about 800 devices where the schematic has about 60 multiplied ones.
      - blocking
      - A scaled budget (make test's CPU times 1.6 over the core bench's CPU at tt in the same run) of 80 CPU-minutes after the savings, 100 with the readout drawn and 110 with the 3-bit mode. Savings come before anything is added, the 3-bit frames share the 1-bit transients, each fault aims at the shortest bench, and every new part is a measured line. Each bit's CDAC switches are drawn as a few wide fingers.
-     - The README's CPU record from ``make test`` with its scaled CPU. The CDAC's fingers are part of the drawn readout, not yet built.
+     - The README's CPU record from ``make test`` with its scaled CPU. The drawn CDAC's switches are a few wide fingers a bit: its extraction holds 253 transistors against the schematic's 182 instances (1,082 with m), and the comparator's block configuration runs a decision deck of its own row alone (about 35 s a corner).
    * - R24
      - The directed set reads 1.11 LSB at ss_cold, but the model over 100,000 random frames reads 0.88 / 1.54 / 1.36 LSB at tt / ss_cold / ff_hot. The five-transistor buffer loses 1.1 / 1.7 / 0.6% of the swing from vcm and the readout's offset sits at -0.06 / +0.56 / -0.69 LSB, so with the mismatch record's 3 sigma on top a part at an outer corner misses 2 LSB on vectors that the directed set does not hold.
      - serious
