@@ -1,7 +1,7 @@
 luzsum
 ======
 
-luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR readout, in SKY130 (sky130A, `sky130_fd_pr` devices), for an edge inference accelerator. Each row samples an input from 0.5 to 1.5 V on a 100 fF MIM capacitor when its 1-bit weight is set, and the weighted capacitors share their charge with a 2 pF summing capacitor reset to 1.0 V. A five-transistor buffer drives a 6-bit binary CDAC, and a StrongARM comparator with SystemVerilog SAR logic converts the summing node to a code, one result every 100 ns from a 160 MHz clock. A gain unit of 0.8 CDAC units samples the buffer with the array and returns to the buffer's mirror node for the conversion, which cancels the follower's loss of swing and its offset over the corners. The switch array, weight capacitors and summing node (mac_core) are drawn by a klayout.db script, checked in Magic and netgen, and every column bench simulates the extracted core.
+luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR readout, in SKY130 (sky130A, `sky130_fd_pr` devices), for an edge inference accelerator. Each row samples an input from 0.5 to 1.5 V on a 100 fF MIM capacitor when its 1-bit weight is set, and the weighted capacitors share their charge with a 2 pF summing capacitor reset to 1.0 V. A five-transistor buffer drives a 6-bit binary CDAC, and a StrongARM comparator with SystemVerilog SAR logic converts the summing node to a code, one result every 100 ns from a 160 MHz clock. A gain unit of 0.8 CDAC units samples the buffer with the array and returns to the buffer's mirror node for the conversion, which cancels the follower's loss of swing and its offset over the corners. Every analog block (mac_core, phase_generator, buffer, cdac and comparator) is drawn by a short klayout.db script of its own, checked in KLayout, Magic and netgen, and signed off alone on its own row, and every column bench simulates the extracted blocks.
 
 ```
  in[i] --1k--+                          vcm   vrefp  vrefn
@@ -66,14 +66,24 @@ The block benches have no row of their own. These figures are schematic. The swi
 | phi1 width (ns) | 22.9 | 21.8 | 23.4 |
 | CDAC settling of the largest trial step to 0.15 LSB (ns, bench cdac_settling) | 1.24 | 1.45 | 1.09 |
 
-Drawn core
-----------
+Drawn blocks
+------------
 
-![mac_core layout](doc/plots/mac_core.png)
+Each block is drawn by its own script in layout/, which writes build/gds/BLOCK.gds from make (layout/kit.py holds the kit's layers and the shapes every script places). Each has a configuration of kind analog in signoff/ that includes its locked limits, lists the block alone with its layout and schematic, and runs the row on the extracted block at every corner. The block rows are in the results table above. The area of every block is in the datasheet.
 
-layout/mac_core.py draws mac_core in 240.25 x 158.5 um (38,080 um2). The row cell (gating, charge switch, transfer switch and its half-size dummies) is drawn once and placed 16 times along the left edge. The 36 MIM units (16 row capacitors interleaved with 20 summing units in a 6 x 6 common-centroid pattern) sit inside a ring of dummy units, on met3 strips tied to vss, one strip for each row of units, so the met4 leads run over field. Each row capacitor has its own met4 lead to its row, with grounded shields between the leads, and the summing units join on a met4 bus. The reset switches sit where the bus leaves for the buffer.
+| Block | Drawing | What it holds for matching and speed |
+|---|---|---|
+| mac_core | ![mac_core](doc/plots/mac_core.png) | row cell placed 16 times, 6 x 6 common-centroid MIM array inside a dummy ring, shielded met4 leads with matching plates, summing plate trimmed for equal gain |
+| cdac | ![cdac](doc/plots/cdac.png) | 64 units and the gain unit in a 5 x 13 common-centroid pattern inside a dummy ring, the replica array mirrored beside it, one met3 island a bit at 1.2 um spacing, each bit's switches a few wide fingers in a row above its island with the MSB at the centre |
+| comparator | ![comparator](doc/plots/comparator.png) | input pair in fingers in a common-centroid row with dummies, latch pairs likewise, inputs as a mirrored pair of equal length between vss shields |
+| buffer | ![buffer](doc/plots/buffer.png) | input pair and mirror each interdigitated ABBA with shorted end dummies, tail and bias beside them, inp on met4 at the edge that faces the core's summing bus |
+| phase_generator | ![phase_generator](doc/plots/phase_generator.png) | three strips of nfet and pfet columns, the delay chain one inverter a column in signal order, the phase and reset drivers by the met3 port lines that face the core |
 
-The gain errors of the row nodes and the summing node cancel while the summing node's parasitic Cp stays 20 times each row node's Cx. The leads give each row node about 34 fF of wiring, so each row node carries a met4 matching plate sized from an estimate of its lead plus a length fitted to the extraction, and the summing node carries a 40 x 75 um plate. The core bench (`signoff sim signoff/mac_core.toml core`, extracted, 2026-12-20, final circuits) reads them with AC probes at 1 MHz:
+Magic extracts every finger as a device of its own, and device evaluation is most of a column transient, so each bit's CDAC switches are drawn as a few wide fingers (253 extracted transistors against 182 instances in the schematic, 1,082 with m).
+
+### Drawn core
+
+The gain errors of the row nodes and the summing node cancel while the summing node's parasitic Cp stays 20 times each row node's Cx. The leads give each row node about 34 fF of wiring, so each row node carries a met4 matching plate sized from an estimate of its lead plus a length fitted to the extraction, and the summing node carries a plate trimmed with the drawn buffer's input on it (40 x 73.9 um). signoff/mac_core.toml lists the buffer beside the core, so the core bench reads Cp with the buffer's extracted input. The core bench (`signoff sim signoff/mac_core.toml core`, extracted, 2026-12-20, final circuits, with the buffer's schematic input and the 40 x 75 um plate of that day) reads them with AC probes at 1 MHz:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -84,7 +94,7 @@ The gain errors of the row nodes and the summing node cancel while the summing n
 | worst row-to-summing-node coupling (fF) | 0.081 | 0.081 | 0.082 |
 | MAC error of the core alone (% of full scale) | 0.235 | 0.248 | 0.462 |
 
-The junctions on the two nodes move differently with the corner (the wide reset switches on the summing node, small switch junctions and overlaps on the row nodes), which a metal plate cannot follow, so the plates are trimmed for equal gain at tt. A floating row's coupling to the summing node acts as extra Cp that depends on how many weights are clear. It is held under 0.1 fF by vss guard tracks beside the summing track, a vss fence over each transfer gate, and shields on both sides of every lead channel.
+With the drawn buffer's input on the summing node and the plate at 40 x 73.9 um, the same bench reads Cp 740.2 fF, a ratio of 19.997 and a core MAC error of 0.244% at tt (extracted core and buffer, build/int_core_tt, 2026-12-21). The buffer's input had raised the ratio by 0.53% on the 40 x 75 um plate. The junctions on the two nodes move differently with the corner (the wide reset switches on the summing node, small switch junctions and overlaps on the row nodes), which a metal plate cannot follow, so the plates are trimmed for equal gain at tt. A floating row's coupling to the summing node acts as extra Cp that depends on how many weights are clear. It is held under 0.1 fF by vss guard tracks beside the summing track, a vss fence over each transfer gate, and shields on both sides of every lead channel.
 
 Switch sizes
 ------------
