@@ -39,19 +39,26 @@ PAIRS = [("inp", "inn"), ("drainp", "drainn"), ("latchn", "latchp"), ("setp", "s
 # cross-coupled pairs are left out: crossing each other's track would add to the capacitance between
 # them, which slows regeneration twice over.
 EXTENDED = PAIRS[:2]
+# Beside a gated stub the latch stubs run on to the farther latch track as well, since gated rises
+# as the decision starts and any difference in its coupling to the two latch nodes reads as offset.
+GATED_SIDE = 0.7
 RISERS = ["gated", "vdda", "vss"]
 WEST = ["inp", "inn"]                                  # the side that faces the CDAC
 EAST = ["clk", "en", "dec"]
 
 # DEVICES
-# The input pair is ABBA in units of two fingers that share a drain: a row of ABAB would leave the
-# two centroids a unit apart, while ABBA puts both in the middle of the row. Every drain contact lies
-# between two gates of its own device, so drainp and drainn carry equal junctions. The latch pairs
-# cannot share a diffusion that way, so they are islands that end on the latch's drains (or the first
-# stage's), with dummies placed so that every island end faces a dummy or the other side's island:
-# the first stage's drains face dummies, latchn faces latchp.
-PAIR = ["tail", "inp", "drainp", "inp", "tail", "inn", "drainn", "inn",
-        "tail", "inn", "drainn", "inn", "tail", "inp", "drainp", "inp", "tail"]
+# The input pair is ABBA BAAB in units of two fingers that share a drain. Both centroids lie in the
+# middle of the row, and each side has one unit at an end of the row. With ABBA alone the units at the
+# ends were both inp's, and their drain and gate stubs took about 0.2 fF more to vss than inn's, which
+# read as +0.7 mV of offset. Every drain contact lies between two gates of its own device, so drainp
+# and drainn carry equal junctions. The latch pairs cannot share a diffusion that way, so they are
+# islands that end on the latch's drains (or the first stage's), with dummies placed so that every
+# island end faces a dummy or the other side's island: the first stage's drains face dummies, latchn
+# faces latchp.
+UNIT_P = ["tail", "inp", "drainp", "inp"]
+UNIT_N = ["tail", "inn", "drainn", "inn"]
+PAIR = [*UNIT_P, *UNIT_N, *UNIT_N, *UNIT_P, *UNIT_N, *UNIT_P, *UNIT_P, *UNIT_N, "tail"]
+PAIR_WIDTH = 3.0
 LATCH_N = ["drainp", "latchp", "latchn"]
 LATCH_N_MIRROR = ["latchp", "latchn", "drainn"]
 LATCH_P = ["latchn", "latchp", "vdda", "latchn", "latchp"]
@@ -78,7 +85,7 @@ def well(items):
 # far bundle, and so do the row's tap stubs when taps says so.
 PAIR_ROW = [
     ("tap", "p"), ("gap", 0.8),
-    *islands(6.0, 1.0, "n", [None, PAIR, None]), ("gap", 0.6),
+    *islands(PAIR_WIDTH, 1.0, "n", [None, PAIR, None]), ("gap", 0.6),
     ("stripe", 1.25, 0.15, "n", ["tail", "gated", "vss", "gated", "tail"]), ("gap", 0.6),
     ("stripe", 1.5, 0.15, "n", ["gated", "gatedb", "vss", "gatedb", "gated"]), ("gap", 0.6),
     ("stripe", 3.0, 0.15, "n", ["gatedb", "clk", None, "en", "vss"]), ("gap", 0.8),
@@ -158,7 +165,7 @@ def draw(path):
 
     # BUNDLE HEIGHTS
     # tail under the pair, drains over it, latch bundle over the latch nfets
-    tail_y = -6.0 - 0.6
+    tail_y = -PAIR_WIDTH - 0.6
     latch_n_depth = max(item[1] for item in LATCH_N_ROW if item[0] == "stripe")
     latch_n_top = 1.0 + (len(DRAIN_TRACKS) - 1) * TRACK_PITCH + max(1.5, latch_n_depth + 0.5)
     latch_base = latch_n_top + 1.0
@@ -188,6 +195,7 @@ def draw(path):
             rail_y = row_y + depth + 0.6
         sign = -1 if mirrored else 1
         candidates = []
+        gated_x = [stub_x for stub_x, net, *_ in found if net == "gated"]
         for stub_x, net, low, high, away in found:
             if away == "tap":
                 away = taps_far
@@ -198,7 +206,10 @@ def draw(path):
             else:
                 own = bundles[bundle][net][0 if above else -1]
                 end = own
-                for first, second in EXTENDED:
+                extended = EXTENDED
+                if any(abs(stub_x - x) < GATED_SIDE for x in gated_x):
+                    extended = EXTENDED + [("latchn", "latchp")]
+                for first, second in extended:
                     if net in (first, second) and first in bundles[bundle] and second in bundles[bundle]:
                         other = bundles[bundle][second if net == first else first][0 if above else -1]
                         end = max(own, other) if above else min(own, other)
