@@ -149,3 +149,33 @@ The wider tail costs offset in the column, because the pair takes its channel ch
 | 2.5 um, attempt 5 | -1.34 | -2.12 | -1.43 | build/comparator2_column_a3 |
 
 With the drawn comparator in the same bench (a scratch copy of signoff/luzsum.toml with the comparator's layout key, build/comparator2_column_drawn) the column offset read +1.98, +0.87 and +2.44 mV and the decision through the CDAC 1.34, 1.85 and 1.12 ns. The drawn comparator's own offset on plain inputs is +3.14, +2.74 and +3.62 mV, where the schematic's is under 0.02 mV. Its paired nodes are within 0.22 fF of each other (hold and holdb aside, 1.3 fF, as holdb alone drives dec), but some couplings to other nets are not: latchn has 0.68 fF to gated against 0.41 fF on latchp, and 3.29 fF to vss against 2.57 fF.
+
+### Offset of the drawn comparator
+
+The schematic's plain offset is under 0.02 mV, while the second drawing read +3.14, +2.74 and +3.62 mV at tt, ss_cold and ff_hot. Scratch reruns of its extracted netlist at tt, with each coupling of a paired net averaged with its mirror (latchn to gated with latchp to gated, and so on), located it. With every coupling averaged the offset fell to +0.01 mV, so the devices themselves are matched. Averaging the latch nodes alone left +0.78 mV, the drains alone +2.44 mV and the SR latch alone +3.63 mV. Two couplings carried most of it:
+
+- On the reset pfets of the latch, the gated stubs run beside a latchn stub that reaches the far latchn track and a latchp stub that stops at the near latchp track. latchn took 0.68 fF from gated against 0.41 fF on latchp. gated rises as the decision starts and lifts latchn more.
+- In the ABBA pair both units at the ends of the row were inp's. Their drain and gate stubs faced the dummies and the field at the ends and took about 0.2 fF more to vss than inn's (drainp 4.63 against 4.39 fF, inp 3.31 against 3.13 fF).
+
+Every figure below is the drawn comparator in bench comparator of signoff/comparator.toml (plain inputs on 600 fF, extracted) on 2026-12-21, with scratch copies of that configuration pointing at each attempt's GDS.
+
+| Attempt | Change | Offset tt (mV) | Offset ss_cold (mV) | Decision tt (ns) | Decision ss_cold (ns) | Run |
+|---|---|---|---|---|---|---|
+| second drawing | | +3.14 | +2.74 | 1.31 | 1.82 | build/comparator2_signoff |
+| 1 | every latch stub runs to the farther latch track | +0.93 | +0.85 | 1.38 | 2.02 | build/comparator3_a1 |
+| 2 | only the latch stubs beside a gated stub run to the farther latch track | +0.93 | +0.81 | 1.31 | 1.83 | build/comparator3_a2 |
+| 3 | as 2, input pair as ABBA BAAB with 3 um fingers (8 units of two fingers instead of 4 of 6 um) | +0.18 | +0.18 | 1.34 | 1.86 | build/comparator3_signoff |
+
+Attempt 1 balanced gated (0.64 against 0.59 fF) but put the extended stubs beside the other latch node's stubs, which took the capacitance between latchn and latchp from 3.77 to 6.31 fF and the decision past 2.0 ns at ss_cold. Attempt 2 extends only the stubs beside gated, for the same balance at 3.84 fF between the latch nodes. Attempt 3 gives each side one unit at an end of the row with both centroids still in the middle, and drainp and drainn are then within 0.01 fF of each other in total, as are inp and inn. The fingers are half as wide, so the row is 12 um longer and the drains carry 14.7 fF instead of 11.4 fF, which costs 0.03 ns at ss_cold against attempt 2. The cell is 58.31 x 31.96 um (1,864 um2) instead of 46.31 x 34.96 um (1,619 um2).
+
+Attempt 3 is kept. At ff_hot it reads +0.18 mV and 1.11 ns (build/comparator3_signoff, SIGNOFF PASS). The rest is in the latch nodes and the SR latch, and the two nearly cancel. latchn still has 0.65 fF more to vss and 0.51 fF less to vdda than latchp, as latchn's outer track lies by the nfet row and latchp's by the pfet row. hold carries 9.0 fF and holdb 10.3 fF, since holdb alone drives dec. In scratch reruns of attempt 3's extracted netlist at tt, averaging the latch nodes' couplings alone takes the offset to +0.01 mV, and averaging the SR latch's alone raises it to +0.60 mV. A dummy inverter on hold, which would be a device in the schematic, would load hold and holdb alike and so was not tried.
+
+The column offset is read at the top plate, fed through the CDAC and the replica array, in bench comparator of a scratch copy of signoff/luzsum.toml with the comparator's layout key, so that every block is extracted (2026-12-21). The same bench reads the plain offset. The second drawing's column offset read +1.98, +0.87 and +2.44 mV with the CDAC as its schematic (build/comparator2_column_drawn).
+
+| Drawing | Plain offset, tt / ss_cold / ff_hot (mV) | Column offset, tt / ss_cold / ff_hot (mV) | Decision through the CDAC (ns) | Run |
+|---|---|---|---|---|
+| second drawing | +3.14 / +2.74 / +3.62 | +2.10 / +1.48 / +2.50 | 1.33 / 1.84 / 1.11 | build/comparator3_column_second |
+| attempt 3 | +0.18 / +0.18 / +0.18 | -0.82 / -1.01 / -0.85 | 1.36 / 1.88 / 1.15 | build/comparator3_column_new |
+| schematic (signoff/luzsum.toml as committed) | +0.02 / -0.02 / +0.02 | -1.08 / -1.39 / -1.15 | 0.79 / 1.02 / 0.68 | build/comparator3_column_schematic |
+
+The drawn comparator's column offset now lies 0.26 to 0.38 mV above the schematic's at every corner, where the second drawing's lay 2.9 to 3.6 mV above it.
