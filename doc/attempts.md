@@ -178,4 +178,4 @@ The column offset is read at the top plate, fed through the CDAC and the replica
 | attempt 3 | +0.18 / +0.18 / +0.18 | -0.82 / -1.01 / -0.85 | 1.36 / 1.88 / 1.15 | build/comparator3_column_new |
 | schematic (signoff/luzsum.toml as committed) | +0.02 / -0.02 / +0.02 | -1.08 / -1.39 / -1.15 | 0.79 / 1.02 / 0.68 | build/comparator3_column_schematic |
 
-The drawn comparator's column offset now lies 0.26 to 0.38 mV above the schematic's at every corner, where the second drawing's lay 2.9 to 3.6 mV above it.
+The drawn comparator's column offset now lies 0.26 to 0.38 mV above the schematic's at every corner, where the second drawing's lay 2.9 to 3.7 mV above it.
