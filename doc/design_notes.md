@@ -317,3 +317,8 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: with the drawn CDAC, bench model_fit read g = 5.37 units where 0.8 are drawn, and model_code_error rose to 3.06 LSB at tt.
 - Cause: alpha was read from the LSB's step beside the MSB trial, and the drawn LSB had 6% of its step left at the read instant. g is 64 (slope / alpha - 1), so that error grew 64 times.
 - Fix: alpha is read from bit 4's step (sixteen LSB). The same run then reads g = 0.81 and alpha = 0.885 at tt (build/int_fit_tt2).
+
+## Drawn comparator offset
+- Symptom: the resized drawn comparator read +3.14 / +2.74 / +3.62 mV of offset at tt / ss_cold / ff_hot with plain inputs, against under 0.02 mV on the schematic.
+- Cause: wiring, not devices (with every coupling of a paired net averaged with its mirror the extracted netlist read +0.01 mV). The latchn stub ran beside the gated stub to its far track while latchp's stopped short (0.68 against 0.41 fF to gated, which rises as the decision starts), and the ABBA pair put both end units on inp, whose stubs faced the dummies and the open field (0.2 fF more to vss on inp and drainp).
+- Fix: only the latch stubs beside a gated stub run to the farther latch track, and the pair is ABBA BAAB in 3 um fingers, so each side has one end unit. Drawn it reads +0.18 mV at every corner and decides in 1.34 / 1.86 / 1.11 ns (signoff/comparator.toml, build/comparator3_signoff, 2026-12-21).
