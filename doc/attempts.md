@@ -60,7 +60,7 @@ Drawing the readout broke the row again. Every figure below is bench column on 2
 |---|---|---|---|---|---|
 | 6 (schematic readout) | none | 0.548 LSB | 0.620 LSB | 0.529 LSB | make test at 017f321 |
 | 6, CDAC drawn | CDAC (first drawing) | 0.529 LSB | not run | not run | build/int_col_cdaconly |
-| 6, buffer and phase generator drawn | buffer, phase generator (CDAC schematic before its single reference switches) | 0.548 LSB | 0.62 LSB | 0.529 LSB | buffer helper's column runs, build/buffer_luzsum.toml |
+| 6, buffer and phase generator drawn | buffer, phase generator (CDAC schematic before its single reference switches) | 0.548 LSB | 0.62 LSB | 0.529 LSB | bench column on a copy of the configuration with only these layouts |
 | 7 | all four, comparator with the 2.5 um tail (second drawing) | 1.056 LSB | 1.056 LSB | 2.056 LSB | build/int_column_tt2, build/int_column_corners |
 | 8 | all four, comparator redrawn symmetric (+0.18 mV plain offset) | 1.056 LSB | see below | 1.056 LSB | build/int_column_final |
 
