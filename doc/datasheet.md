@@ -55,7 +55,7 @@ Every row of the specification is held at three corners: tt (1.80 V, 27 C), ss_c
 Specification
 -------------
 
-The table holds the worst value of each row over its corners, as `signoff run` measured it in `make test` (`bash .ci/run` in a clean clone on 2026-12-21, commit 017f321). Source says what each bench simulates: in every column bench mac_core is the netlist extracted by Magic from its drawn layout, and the other blocks are schematics.
+The table holds the worst value of each row over its corners, as `signoff run` measured it in `make test` (`bash .ci/run` in a clean clone on 2026-12-21, commit 017f321). Source says what each bench simulates: in every column bench each analog block is the netlist extracted by Magic from its drawn layout.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
@@ -85,18 +85,17 @@ The table holds the worst value of each row over its corners, as `signoff run` m
 Area
 ----
 
-mac_core is drawn in 240.25 x 158.5 um (38,080 um2, layout/mac_core.py). The other analog blocks are not drawn. Their estimates add each device's footprint from the schematics (gate and contacted diffusion with their margins, MIM plate and spacing) and scale it by the drawn core's ratio of drawn area to footprint. The core carries the fan-out of 16 leads with their shields and matching plates, so the scaled figures are upper estimates for blocks without such wiring.
+Every analog block is drawn, and the table gives each drawing's bounding box from its GDS (layout/BLOCK.py, built by make) beside the device footprint of its schematic (gate and contacted diffusion with their margins, MIM plate and spacing). The core carries the fan-out of 16 leads with their shields and matching plates, and the CDAC its two arrays with dummy rings and a switch row on each side, so their drawn area is many times their footprint. The logic is not included. Its routed area is in the flow's report.
 
 <!-- area: written by make summary (python3 -m luzsum.area) from the layouts and spice/ -->
-The drawn core's ratio of drawn area to device footprint is 12.6.
-
-| Block | Device footprint (um2) | Estimate (um2) |
-|---|---|---|
-| mac_core | 3,034 | 38,080 (drawn) |
-| phase_generator | 323 | 4,059 |
-| buffer | 711 | 8,924 |
-| cdac | 6,919 | 86,854 |
-| comparator | 230 | 2,887 |
+| Block | Drawn (um) | Area (um2) | Device footprint (um2) | Area over footprint |
+|---|---|---|---|---|
+| mac_core | 240.25 x 158.50 | 38,080 | 3,034 | 12.6 |
+| phase_generator | 48.98 x 60.10 | 2,944 | 321 | 9.2 |
+| buffer | 42.51 x 29.51 | 1,254 | 711 | 1.8 |
+| cdac | 346.23 x 101.90 | 35,281 | 5,120 | 6.9 |
+| comparator | 58.31 x 31.96 | 1,864 | 293 | 6.4 |
+| all blocks | | 79,422 | 9,479 | |
 <!-- end of area -->
 
 Records
@@ -113,7 +112,7 @@ These runs are too long for CI. Each is a make target, and each record names its
 | doc/linearity.md | `make linearity` | the real-number model over 100,000 random frames at every corner |
 | doc/attempts.md | | targets still missed after three attempts |
 
-Mismatch at the outer corners (30 samples each, extracted core, 2026-12-21, gain unit returned to the buffer's mirror node, doc/mismatch.md): column offset -0.65 to +0.94 LSB at ss_cold and -0.56 to +0.91 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB, where it was -0.37 to +1.37 and -1.53 to +0.30 LSB before. Buffer offset -2.35 to +5.13 mV at tt (schematic, same record). The comparator's pair offset over 30 samples at tt, -2.68 to +2.42 mV (schematic, 2026-12-20), was not rerun with the gain unit, because each of its samples took about 12 CPU-minutes on a loaded machine and the comparator's circuit did not change. No sample failed.
+Mismatch at the outer corners (30 samples each, extracted core, 2026-12-21, gain unit returned to the buffer's mirror node, doc/mismatch.md): column offset -0.65 to +0.94 LSB at ss_cold and -0.56 to +0.91 LSB at ff_hot (mean minus and plus three sigma), against 2 LSB, where it was -0.37 to +1.37 and -1.53 to +0.30 LSB before. Buffer offset -2.35 to +5.13 mV at tt (schematic, same record). The comparator's pair offset over 30 samples at tt, -2.68 to +2.42 mV (schematic, 2026-12-20), was not rerun with the gain unit, because each of its samples took about 12 CPU-minutes on a loaded machine. No sample failed. Every record in this paragraph predates the drawn readout. The drawn comparator has a 2.5 um tail and shorter latch devices, which its area estimate puts at about 0.85 mV of input-referred sigma against 0.6 mV before, and its samples were not rerun.
 
 At the crossed corners (`make crossed`) no block stopped working. The charge switch reads 28.0 kOhm at ss_rc_low against the plan's 20 kOhm, the buffer's loop gain misses the plan's 46 dB at every crossing (30.7 to 38.3 dB), and the comparator decides 2 mV in 1.99 ns at ss_hot_low against 2 ns.
 
