@@ -124,3 +124,14 @@ def tap(cell, x0, top, kind):
     rect(cell, LI, x - 0.165, top - 0.755, x + 0.165, top - 0.085)
     square(cell, MCON, x, top - 0.25, 0.17)
     return (x, "vss" if kind == "p" else "vdda", top - 0.395, top - 0.105), x0 + 0.41
+
+
+def tap_column(cell, x0, bottom, top, kind):
+    """A substrate (kind "p") or well (kind "n") tap over a given height; returns its stub."""
+    rect(cell, TAP, x0, bottom, x0 + 0.41, top)
+    rect(cell, PSDM if kind == "p" else NSDM, x0 - 0.125, bottom - 0.125, x0 + 0.535, top + 0.125)
+    x = x0 + 0.205
+    cuts(cell, LICON, 0.17, 0.17, x - 0.085, bottom + 0.12, x + 0.085, top - 0.12)
+    rect(cell, LI, x - 0.165, bottom + 0.035, x + 0.165, top - 0.035)
+    cuts(cell, MCON, 0.17, 0.19, x - 0.085, bottom + 0.12, x + 0.085, top - 0.12)
+    return (x, "vss" if kind == "p" else "vdda", bottom + 0.06, top - 0.06)

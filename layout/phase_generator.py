@@ -5,8 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import (LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, TAP, VIA1, VIA2, cuts, label, nm, rect,
-                 stripe)
+from kit import (MET1, MET2, MET3, NWELL, VIA1, VIA2, cuts, label, nm, rect, stripe, tap_column)
 
 # TRACKS AND LINES
 TRACK_GAP = 0.2
@@ -74,17 +73,6 @@ COLUMN_GAP = 1.0
 
 layout = db.Layout()
 layout.dbu = 0.001
-
-
-def tap_column(cell, x0, bottom, top, kind):
-    """A substrate (kind "p") or well (kind "n") tap over the height of a row; returns its stub."""
-    rect(cell, TAP, x0, bottom, x0 + 0.41, top)
-    rect(cell, PSDM if kind == "p" else NSDM, x0 - 0.125, bottom - 0.125, x0 + 0.535, top + 0.125)
-    x = x0 + 0.205
-    cuts(cell, LICON, 0.17, 0.17, x - 0.085, bottom + 0.12, x + 0.085, top - 0.12)
-    rect(cell, LI, x - 0.165, bottom + 0.035, x + 0.165, top - 0.035)
-    cuts(cell, MCON, 0.17, 0.19, x - 0.085, bottom + 0.12, x + 0.085, top - 0.12)
-    return (x, "vss" if kind == "p" else "vdda", bottom + 0.06, top - 0.06)
 
 
 def flipped_stripe(top, name, x0, bottom, width, length, terms, kind, below):
