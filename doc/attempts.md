@@ -62,7 +62,7 @@ Drawing the readout broke the row again. Every figure below is bench column on 2
 | 6, CDAC drawn | CDAC (first drawing) | 0.529 LSB | not run | not run | build/int_col_cdaconly |
 | 6, buffer and phase generator drawn | buffer, phase generator (CDAC schematic before its single reference switches) | 0.548 LSB | 0.62 LSB | 0.529 LSB | bench column on a copy of the configuration with only these layouts |
 | 7 | all four, comparator with the 2.5 um tail (second drawing) | 1.056 LSB | 1.056 LSB | 2.056 LSB | build/int_column_tt2, build/int_column_corners |
-| 8 | all four, comparator redrawn symmetric (+0.18 mV plain offset) | 1.056 LSB | see below | 1.056 LSB | build/int_column_final |
+| 8 | all four, comparator redrawn symmetric (+0.18 mV plain offset) | 1.056 LSB | 0.548 LSB | 1.056 LSB | build/int_column_final, build/int_column_final_ss |
 
 Attempt 7 moved every mid-scale code up by about 0.4 LSB, which was the second comparator drawing's +2.1 to +2.5 mV column offset, and at ff_hot the full-scale frames read 62 at x = 60.44. Attempt 8 removed that offset in the comparator's drawing, and the mid-scale codes came back, but the full-scale frames (x = 60.44) still read 61 at tt and ff_hot, where the model with the same day's parameters reads 60 at tt. Only the frames near full scale move, where most bottom plates sit on vrefp. Two changes meet there: the CDAC's reference switches became single devices (a 1.68 um pfet to vrefp against a 1.68 um nfet to vrefn), which took back the earlier fix of code-dependent kick return (doc/design_notes.md, 'Comparator kick returned through the references'), and the comparator's tail went from 1 to 2.5 um, which draws more charge at each decision. A wider vrefp pfet costs settling (2.52 um read 1.203 against 1.173 ns at ss_cold on the schematic with the island load), which the drawn CDAC has room for (1.36 ns against 1.5), but it was not tried on the drawn column. code_error, the binding row, reads 1.056 LSB at worst, inside its 2 LSB.
 
