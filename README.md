@@ -52,19 +52,20 @@ The table is the worst value of each row in `make test`, run by `bash .ci/run` i
 
 Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree, and code_error_margin on its sixth, once the CDAC's gain unit returned to the buffer's mirror node (doc/attempts.md). The targets still missed in doc/attempts.md, each worked on three times, are the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
 
-The block benches have no row of their own. These figures are schematic. The switch resistances and the phase generator are from `make blocks` on 2026-12-20, the switches rerun on the same day after the switches bench was corrected (it had held the row near 1.0 V, which read 21.8 kOhm for the charge switch at ss_cold). The comparator and CDAC figures are from `signoff sim signoff/luzsum.toml cdac_settling comparator --corner tt,ss_cold,ff_hot` on 2026-12-21, with the gain unit in the CDAC:
+Each drawn block also has its own configuration and row, which the table above lists. The block figures below are from the drawn and extracted blocks on 2026-12-21. The comparator's offset and decision through the CDAC are the column case of bench comparator with every block extracted, the switch resistances are `make blocks` of 2026-12-20 (the switches did not change), and the rest are the blocks' own configurations (`signoff run signoff/BLOCK.toml`) and bench phase_generator of signoff/phase_generator.toml (build/int_pg):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | charge switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.8 | 28.0 | 6.4 |
 | transfer switch resistance, worst over 0.5 to 1.5 V (kOhm) | 9.8 | 27.8 | 6.4 |
-| comparator offset at the top plate, fed through the CDAC and the replica array, no mismatch (mV) | -0.94 | -1.27 | -1.20 |
-| comparator decision time at 2 mV, fed through the CDAC (ns) | 1.32 | 1.76 | 1.11 |
-| comparator kick difference between its inputs, fed through the CDAC (mV) | 11.1 | 8.0 | 15.4 |
-| comparator decision time at 2 mV, plain 600 fF inputs (ns) | 1.31 | 1.75 | 1.09 |
-| phase generator dead time (ns) | 2.07 | 3.13 | 1.56 |
-| phi1 width (ns) | 22.9 | 21.8 | 23.4 |
-| CDAC settling of the largest trial step to 0.15 LSB (ns, bench cdac_settling) | 1.24 | 1.45 | 1.09 |
+| comparator offset at the top plate, fed through the CDAC and the replica array, no mismatch (mV) | -0.82 | -1.01 | -0.85 |
+| comparator offset with plain 600 fF inputs, no mismatch (mV) | +0.18 | +0.18 | +0.18 |
+| comparator decision time at 2 mV, fed through the CDAC (ns) | 1.36 | 1.88 | 1.15 |
+| comparator decision time at 2 mV, plain 600 fF inputs (ns) | 1.34 | 1.86 | 1.11 |
+| phase generator dead time (ns) | 2.07 | 3.20 | 1.54 |
+| phi1 width (ns) | 22.8 | 21.6 | 23.3 |
+| CDAC settling of the largest trial step to 0.15 LSB (ns) | 1.17 | 1.36 | 1.08 |
+| CDAC top-plate attenuation alpha, every bit moving | 0.872 | 0.887 | 0.853 |
 
 Drawn blocks
 ------------
@@ -135,6 +136,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each pa
 | buffer_mirror_standard_vt | the buffer mirror drawn as pfet_01v8, which leaves the input pair in triode near 1.22 V and moves the model's e(V) | model_code_error |
 | code_register_without_reset | the code register left out of the reset, because valid qualifies it | logic_reset |
 | row_capacitor_via3_missing (signoff/mac_core.toml) | one row capacitor drawn without its via3 array | LVS of mac_core |
+| cdac_unit_on_wrong_bit (signoff/cdac.toml) | one unit of bit 4 drawn on bit 3's line | LVS of cdac |
 
 Records
 -------
@@ -155,7 +157,7 @@ These runs are too long for CI and are kept as records, failures too. Each figur
 Use
 ---
 
-`make` builds the logic, the stimulus and the core's GDS, simulates the whole column at tt on the directed set and prints each frame's code against the ideal one. `make test` is what CI runs: it builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the time it took.
+`make` builds the logic, the stimulus and every drawn block's GDS, simulates the whole column at tt on the directed set and prints each frame's code against the ideal one. `make test` is what CI runs: it builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/, prints signoff/pending and the time it took.
 
 | Target | What it does |
 |---|---|
@@ -169,7 +171,7 @@ Use
 | `make ripple-phases` | disturbance against the phase of the supply square wave, written to doc/ripple_phases/ (one file a corner) |
 | `make ripple-edges` | the ripple bench at both edges and every corner, written to doc/ripple_phases/edges.txt |
 | `make linearity` | the model over 100,000 random frames at every corner, written to doc/linearity.md, doc/plots/linearity.png and doc/plots/transfer.png (needs matplotlib) |
-| `make picture` | doc/plots/mac_core.png from the GDS |
+| `make picture` | doc/plots/BLOCK.png of every drawn block from its GDS |
 | `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 
 `make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-21, 8 cores, commit 017f321) took 160.7 CPU-minutes (9,484 s user, 159 s system) and 2,686 s of wall time. For its first 40 minutes that run shared the machine with the mismatch and offset-frame records, so its wall time and CPU are those of a loaded machine. make test ends by printing its scaled CPU, its own CPU times 1.6 over the core bench's ngspice CPU at tt in the same run (1.6 CPU-minutes is that bench alone at the machine's usual speed, 95 s on 2026-12-20). In this run the core bench took 201.2 s, so the scaled CPU is 76.6 CPU-minutes, against the 80 allowed, or about 40 minutes on a two-core machine at the usual speed. The CPU of each bench in that run, from the bench's own log, and scaled by the same factor (1.6 / 3.35):
@@ -197,7 +199,7 @@ Where things are
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: mac_core, phase_generator, buffer, cdac, comparator; column.sp (luzsum_column); sar_logic_cosim.sp (logic in Icarus) |
-| layout/ | mac_core.py, the klayout.db script that draws the core; picture.py |
+| layout/ | one klayout.db script a drawn block (mac_core.py, cdac.py, comparator.py, buffer.py, phase_generator.py), kit.py with the layers and shapes they share, picture.py |
 | rtl/ | sar_logic.sv |
 | model/ | column_model.sv, the real-number model of the analog path, and column_bench.sv, which runs it with the logic on a vector set |
 | bench/ | ngspice testbenches; crossed.toml, the crossed corners; sar_logic_cosim.sv wraps the logic for d_cosim; sar_logic_bench.sv and sar_logic_reset.sv, the logic bench and reset test in Icarus |
