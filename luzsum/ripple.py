@@ -40,20 +40,20 @@ WORKERS = 2
 # EXPECTED THRESHOLDS
 # {corner: {level: (quiet threshold, {phase: shift})}} in LSB, the quiet threshold as printed
 # (the middle of its grid interval). The quiet thresholds and the shifts at 50 ns are the ripple
-# bench's own tables at each corner on 2026-12-21 (extracted core, gain unit returned to the
-# buffer's mirror node), and the shifts at 56.25 ns come from make ripple-edges
-# (doc/ripple_phases/edges.txt). Refresh them from the bench's table when the readout changes.
-# A stale entry costs steps, never resolution or span.
+# bench's own tables at each corner in make test on 2026-12-21 (every analog block drawn and
+# extracted), and the shifts at 56.25 ns come from make ripple-edges (doc/ripple_phases/edges.txt),
+# which was last run before the readout was drawn. Refresh them from the bench's table when the
+# readout changes. A stale entry costs steps, never resolution or span.
 EXPECTED = {
-    "tt": {4: (-0.0938, {50.0: 0.25, 56.25: 0.125}),
-           32: (0.0938, {50.0: 0.25, 56.25: 0.0625}),
-           60: (-0.2812, {50.0: 0.25, 56.25: 0.0625})},
-    "ss_cold": {4: (-0.1562, {50.0: 0.1875, 56.25: 0.0}),
-                32: (0.1562, {50.0: 0.25, 56.25: 0.125}),
-                60: (0.0938, {50.0: 0.375, 56.25: 0.1875})},
-    "ff_hot": {4: (0.0312, {50.0: 0.25, 56.25: 0.1875}),
-               32: (0.0938, {50.0: 0.25, 56.25: 0.1875}),
-               60: (-0.4062, {50.0: 0.25, 56.25: 0.125})},
+    "tt": {4: (-0.0312, {50.0: 0.5625, 56.25: 0.125}),
+           32: (-0.0312, {50.0: 0.5625, 56.25: 0.0625}),
+           60: (-0.6562, {50.0: 0.5, 56.25: 0.0625})},
+    "ss_cold": {4: (-0.1562, {50.0: 0.4375, 56.25: 0.0}),
+                32: (0.0312, {50.0: 0.5625, 56.25: 0.125}),
+                60: (-0.2812, {50.0: 0.8125, 56.25: 0.1875})},
+    "ff_hot": {4: (0.1562, {50.0: 0.5, 56.25: 0.1875}),
+               32: (-0.0938, {50.0: 0.5625, 56.25: 0.1875}),
+               60: (-0.9688, {50.0: 0.5625, 56.25: 0.125})},
 }
 
 
