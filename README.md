@@ -23,31 +23,35 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
 Results
 -------
 
-The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-21 at commit 017f321 (`signoff run` on signoff/luzsum.toml and signoff/mac_core.toml, both SIGNOFF PASS). Every column bench simulates mac_core as extracted from its layout, with the other blocks as their schematics. The Source column says what each bench simulates. signoff's own netlist label reads "schematic" for the column rows, although each run's cells.spice holds mac_core as extracted by Magic, and core_mac_error is the extracted core alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer row runs at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
+The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-21 at commit bd2b265. That run ended red: every row of the table was measured and signoff/buffer, cdac, comparator, mac_core and phase_generator .toml ended SIGNOFF PASS, but signoff/luzsum.toml ended SIGNOFF FAIL because two planted buffer faults were no longer caught (their patches changed only the buffer's schematic while the benches simulate its extraction; both now patch the drawing too, see signoff/pending). Every column bench simulates every analog block as extracted by Magic from its layout, and the block rows are each block alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer rows run at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|---|
-| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5128 | % | ff_hot | extracted core, other blocks schematic |
-| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2605 | % | tt | extracted core, other blocks schematic |
-| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
-| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.5476 | LSB | tt | extracted core, other blocks schematic |
-| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 0.9129 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
-| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.375 | LSB | ss_cold | extracted core, other blocks schematic |
-| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.59 | deg | ff_hot temp=-20 | schematic |
-| model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and schematics |
-| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2605 | % | tt | extracted core, other blocks schematic |
+| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.4796 | % | ff_hot | extracted core and readout |
+| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2528 | % | tt | extracted core and readout |
+| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.056 | LSB | tt | extracted core and readout |
+| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 1.056 | LSB | tt | extracted core and readout |
+| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 1.086 | LSB | tt, 3sigma of 30 samples | extracted core and readout |
+| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.8125 | LSB | ss_cold | extracted core and readout |
+| power | power from both supplies at 10 MS/s | at most 0.8 | 0.5441 | mW | tt | extracted core and readout, logic as kit cells |
+| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.5441 | mW | tt | extracted core and readout, logic as kit cells |
+| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.86 | deg | ff_hot temp=-20 | extracted buffer and CDAC |
+| model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and readout |
+| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2528 | % | tt | extracted core and readout |
 | logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_reset | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.084 | ns | tt | routed logic, OpenROAD |
 | logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.16 | ns | tt | routed logic, OpenROAD |
 | logic_routing | violations left after detailed routing | at most 0 | 0 |  | tt | routed logic, OpenROAD |
-| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3709 | % | ff_hot | extracted core, other blocks schematic |
-| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
-| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.6556 | LSB | ff_hot | model, parameters from schematic and extracted core |
-| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4597 | % | ff_hot | extracted core |
+| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3464 | % | ff_hot | extracted core and readout |
+| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 1.056 | LSB | tt | extracted core and readout |
+| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.62 | LSB | ss_cold | model, parameters from extracted core and readout |
+| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4577 | % | ff_hot | extracted core and buffer |
+| buffer_alone_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC in its tracking state | at least 60.0 | 68.36 | deg | ff_hot temp=-20 | extracted buffer, CDAC load schematic |
+| cdac_settling | largest trial step settled to 0.15 LSB at the top plate, the share of the clock low half that the logic timing gives the CDAC | at most 1.5 | 1.363 | ns | ss_cold | extracted CDAC, comparator load schematic |
+| comparator_decision | decision valid after the clock edge for a 2 mV input with each input on 600 fF, the budget that the logic timing gives dec | at most 2.0 | 1.856 | ns | ss_cold | extracted comparator |
+| phase_dead_time | shorter dead time between phi1 and phi2, loaded by mac_core | at least 1.0 | 1.543 | ns | ff_hot | extracted phase generator, core load as devices |
 <!-- end of results -->
 
 Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree, and code_error_margin on its sixth, once the CDAC's gain unit returned to the buffer's mirror node (doc/attempts.md). The targets still missed in doc/attempts.md, each worked on three times, are the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
@@ -132,8 +136,8 @@ Each fault is a patch that signoff applies to a copy of the project, and each pa
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
-| buffer_inputs_swapped | the buffer's feedback wired to the non-inverting gate | buffer_phase_margin |
-| buffer_mirror_standard_vt | the buffer mirror drawn as pfet_01v8, which leaves the input pair in triode near 1.22 V and moves the model's e(V) | model_code_error |
+| buffer_inputs_swapped | the buffer's feedback wired to the non-inverting gate, in the drawing and the schematic alike | buffer_phase_margin |
+| buffer_mirror_standard_vt | the buffer mirror drawn as pfet_01v8 (no lvtn over it, and the schematic to match), which leaves the input pair in triode near 1.22 V and moves the model's e(V) | model_code_error |
 | code_register_without_reset | the code register left out of the reset, because valid qualifies it | logic_reset |
 | row_capacitor_via3_missing (signoff/mac_core.toml) | one row capacitor drawn without its via3 array | LVS of mac_core |
 | cdac_unit_on_wrong_bit (signoff/cdac.toml) | one unit of bit 4 drawn on bit 3's line | LVS of cdac |
@@ -174,20 +178,22 @@ Use
 | `make picture` | doc/plots/BLOCK.png of every drawn block from its GDS |
 | `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 
-`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-21, 8 cores, commit 017f321) took 160.7 CPU-minutes (9,484 s user, 159 s system) and 2,686 s of wall time. For its first 40 minutes that run shared the machine with the mismatch and offset-frame records, so its wall time and CPU are those of a loaded machine. make test ends by printing its scaled CPU, its own CPU times 1.6 over the core bench's ngspice CPU at tt in the same run (1.6 CPU-minutes is that bench alone at the machine's usual speed, 95 s on 2026-12-20). In this run the core bench took 201.2 s, so the scaled CPU is 76.6 CPU-minutes, against the 80 allowed, or about 40 minutes on a two-core machine at the usual speed. The CPU of each bench in that run, from the bench's own log, and scaled by the same factor (1.6 / 3.35):
+`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-21, 8 cores, commit bd2b265, every analog block drawn) took 266.3 CPU-minutes (15,757 s user, 229 s system) and 2,534 s of wall time, with the core bench at 169.5 s at tt, so its scaled CPU was 150.8 CPU-minutes (266.3 x 1.6 / 2.83) against the 100 allowed with the readout drawn. The ripple bench's expected thresholds still held the schematic readout's, so it searched 33 to 36 steps a corner instead of about 12; they are refreshed since from this run's tables, which should bring make test near 116 scaled CPU-minutes, still over. The miss is listed in signoff/pending. The CPU of each bench in that run, from the bench's own log, and scaled by the same factor (1.6 / 2.83):
 
 | Bench | In make test | CPU (CPU-min) | Scaled (CPU-min) |
 |---|---|---|---|
-| offset | 30 samples at tt, 71 steps | 43.1 of ngspice | 20.6 |
-| ripple | 3 corners, 12 steps each | 27.0 of ngspice (8.7 to 9.2 a corner) | 12.9 |
-| column | 3 corners | 39.1 of ngspice (13.0 to 13.1 a corner) | 18.7 |
-| model | tt, with the transistor column | 14.5 of ngspice, Icarus and vvp | 6.9 |
-| model_fit | 3 corners | 7.1 of ngspice, Icarus and vvp | 3.4 |
-| model_fit under the buffer mirror fault | 3 corners | 7.1 | 3.4 |
-| power | tt | 5.9 of ngspice | 2.8 |
-| core | 3 corners | 9.9 of ngspice (3.35 at tt) | 4.7 |
-| flow | no corners | 4.3 (337 s wall) | 2.0 |
-| the rest (build, pytest, buffer, logic, DRC, LVS and extraction, the other faults) | | 2.8 | 1.3 |
+| ripple | 3 corners, 33 to 36 steps each | 94.3 of ngspice (30.1 to 34.0 a corner) | 53.3 |
+| offset | 30 samples at tt, 75 steps | 54.5 of ngspice | 30.8 |
+| column | 3 corners | 49.9 of ngspice (16.4 to 16.9 a corner) | 28.2 |
+| model | tt, with the transistor column | 20.0 of ngspice, Icarus and vvp | 11.3 |
+| model_fit | 3 corners | 8.7 of ngspice, Icarus and vvp | 4.9 |
+| model_fit under the buffer mirror fault | 3 corners | 8.7 | 4.9 |
+| core | 3 corners | 8.5 of ngspice (2.83 at tt) | 4.8 |
+| power | tt | 6.2 of ngspice | 3.5 |
+| flow | no corners | 4.1 (332 s wall) | 2.3 |
+| the rest (build, pytest, the four block configurations, buffer, logic, DRC, LVS and extraction, the other faults) | | 11.4 | 6.4 |
+
+The drawn CDAC is the largest part of that growth: the column bench at ff_hot took 1,021 s of ngspice CPU with every block drawn and 811 s with the CDAC as its schematic (build/int_column_final and build/int_col_nocdac, 2026-12-21, the same machine load). Magic extracts every finger and dummy as a device, and the extracted CDAC also carries 1,171 wiring capacitors and its 80 ring dummies.
 
 Before the searches started at the expected transitions and thresholds on their own grids (luzsum/offset.py, luzsum/ripple.py), the same benches took 121 offset steps and 33 or 34 ripple steps a corner, and make test 108 CPU-minutes at the usual speed (commit af19d03). The column bench now takes 0.5 ns as its largest time step, which left every code and phase width as it was. `option bypass=1` was tried and not kept, because it changed three codes of the column at tt (doc/design_notes.md).
 

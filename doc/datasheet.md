@@ -60,26 +60,30 @@ The table holds the worst value of each row over its corners, as `signoff run` m
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|---|
-| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.5128 | % | ff_hot | extracted core, other blocks schematic |
-| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2605 | % | tt | extracted core, other blocks schematic |
-| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
-| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 0.5476 | LSB | tt | extracted core, other blocks schematic |
-| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 0.9129 | LSB | tt, 3sigma of 30 samples | extracted core, other blocks schematic |
-| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.375 | LSB | ss_cold | extracted core, other blocks schematic |
-| power | power from both supplies at 10 MS/s | at most 0.8 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.4705 | mW | tt | extracted core, other blocks schematic, logic as kit cells |
-| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.59 | deg | ff_hot temp=-20 | schematic |
-| model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and schematics |
-| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2605 | % | tt | extracted core, other blocks schematic |
+| mac_error | MAC error at the summing node, share of full scale, 10 MS/s | at most 1.0 | 0.4796 | % | ff_hot | extracted core and readout |
+| mac_error_tt | MAC error at the summing node, typical corner alone | at most 1.0 | 0.2528 | % | tt | extracted core and readout |
+| code_error | output code against ideal, directed set of 16 vectors | at most 2.0 | 1.056 | LSB | tt | extracted core and readout |
+| code_error_tt | output code against ideal, typical corner alone | at most 2.0 | 1.056 | LSB | tt | extracted core and readout |
+| offset | untrimmed offset plus and minus three sigma | at least -2.0 at most 2.0 | 1.086 | LSB | tt, 3sigma of 30 samples | extracted core and readout |
+| supply_ripple | code shift with 50 mV, 10 MHz square wave on the analog supply through 1 ohm | at most 1.0 | 0.8125 | LSB | ss_cold | extracted core and readout |
+| power | power from both supplies at 10 MS/s | at most 0.8 | 0.5441 | mW | tt | extracted core and readout, logic as kit cells |
+| power_low (stretch) | power from both supplies at 10 MS/s | at most 0.5 | 0.5441 | mW | tt | extracted core and readout, logic as kit cells |
+| buffer_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC | at least 60.0 | 69.86 | deg | ff_hot temp=-20 | extracted buffer and CDAC |
+| model_agreement | real-number model code against transistors, directed set | at most 1.0 | 1 | LSB | tt | model against extracted core and readout |
+| mac_error_fine (stretch) | MAC error at the summing node, extracted core | at most 0.25 | 0.2528 | % | tt | extracted core and readout |
 | logic_bench | self-checking SAR logic bench around the model, every run | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_reset | outputs left unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus |
 | logic_setup_slack | worst setup slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.084 | ns | tt | routed logic, OpenROAD |
 | logic_hold_slack | worst hold slack, slow and fast Liberty corners, 5% derate | at least 0.0 | 0.16 | ns | tt | routed logic, OpenROAD |
 | logic_routing | violations left after detailed routing | at most 0 | 0 |  | tt | routed logic, OpenROAD |
-| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3709 | % | ff_hot | extracted core, other blocks schematic |
-| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 0.62 | LSB | ss_cold | extracted core, other blocks schematic |
-| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.6556 | LSB | ff_hot | model, parameters from schematic and extracted core |
-| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4597 | % | ff_hot | extracted core |
+| all_weights_mac_error | MAC error with all 16 weights set, where injection on the rows adds up (review case S1) | at most 1.0 | 0.3464 | % | ff_hot | extracted core and readout |
+| code_error_margin (stretch) | output code against ideal on the directed set, with room for mismatch and extraction inside the 2 LSB limit | at most 1.0 | 1.056 | LSB | tt | extracted core and readout |
+| model_code_error | the model's code error on the directed set with each corner's parameters | at most 2.0 | 0.62 | LSB | ss_cold | model, parameters from extracted core and readout |
+| core_mac_error | MAC error at the summing node of the drawn and extracted core alone, share of full scale, 10 MS/s | at most 1.0 | 0.4577 | % | ff_hot | extracted core and buffer |
+| buffer_alone_phase_margin | buffer phase margin in unity feedback, loaded by the CDAC in its tracking state | at least 60.0 | 68.36 | deg | ff_hot temp=-20 | extracted buffer, CDAC load schematic |
+| cdac_settling | largest trial step settled to 0.15 LSB at the top plate, the share of the clock low half that the logic timing gives the CDAC | at most 1.5 | 1.363 | ns | ss_cold | extracted CDAC, comparator load schematic |
+| comparator_decision | decision valid after the clock edge for a 2 mV input with each input on 600 fF, the budget that the logic timing gives dec | at most 2.0 | 1.856 | ns | ss_cold | extracted comparator |
+| phase_dead_time | shorter dead time between phi1 and phi2, loaded by mac_core | at least 1.0 | 1.543 | ns | ff_hot | extracted phase generator, core load as devices |
 <!-- end of results -->
 
 Area

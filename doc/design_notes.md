@@ -322,3 +322,8 @@ Failures met while building the column, each with its symptom, cause and fix.
 - Symptom: the resized drawn comparator read +3.14 / +2.74 / +3.62 mV of offset at tt / ss_cold / ff_hot with plain inputs, against under 0.02 mV on the schematic.
 - Cause: wiring, not devices (with every coupling of a paired net averaged with its mirror the extracted netlist read +0.01 mV). The latchn stub ran beside the gated stub to its far track while latchp's stopped short (0.68 against 0.41 fF to gated, which rises as the decision starts), and the ABBA pair put both end units on inp, whose stubs faced the dummies and the open field (0.2 fF more to vss on inp and drainp).
 - Fix: only the latch stubs beside a gated stub run to the farther latch track, and the pair is ABBA BAAB in 3 um fingers, so each side has one end unit. Drawn it reads +0.18 mV at every corner and decides in 1.34 / 1.86 / 1.11 ns (signoff/comparator.toml, build/comparator3_signoff, 2026-12-21).
+
+## Planted buffer faults went uncaught once the buffer was drawn
+- Symptom: in `bash .ci/run` at bd2b265, signoff/luzsum.toml ended SIGNOFF FAIL on its faults: neither buffer_inputs_swapped nor buffer_mirror_standard_vt made its row fail.
+- Cause: both patches changed only spice/buffer.sp, while every column bench simulates the buffer as extracted from layout/buffer.py, so the faulted schematic was never simulated.
+- Fix: each patch makes the same slip in layout/buffer.py (inputs swapped on the pair's gates, the mirror drawn without lvtn) and in the schematic, and the faults rebuild with make. On patched copies at tt the swapped inputs read a phase margin of -761,143 deg (bench buffer) and the standard-threshold mirror a model code error of 6.94 LSB (bench model_fit).
