@@ -11,8 +11,8 @@ from . import markers
 BEGIN = "<!-- results: written by make summary from each configuration's spec/values.csv -->"
 END = "<!-- end of results -->"
 
-# What each bench simulates. signoff's own netlist column reads "schematic" for every
-# bench of the models configuration, although the drawn blocks are extracted in all of them.
+# What each bench simulates. signoff's own netlist column reads "configured" for the column
+# benches, which simulate every drawn block as extracted.
 SOURCES = {
     "column": "extracted core and readout",
     "offset": "extracted core and readout",
