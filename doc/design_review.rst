@@ -152,3 +152,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - serious
      - The column measurement fails with a plain message and exits non-zero when no frame after the discarded one sets every weight.
      - tests/test_column_measure.py (a vector set without such a frame fails, and the measurement exits non-zero).
+   * - D1
+     - The power, MAC error, supply wave and corner passages of the documents claimed more than their benches measured.
+     - minor
+     - Each passage states what its bench holds.
+     - README.md, doc/datasheet.md and signoff/pending.

@@ -54,6 +54,12 @@ The table is the worst value of each row in `make test`, run by `bash .ci/run` i
 | phase_dead_time | shorter dead time between phi1 and phi2, loaded by mac_core | at least 1.0 | 1.543 | ns | ff_hot | extracted phase generator, core load as devices |
 <!-- end of results -->
 
+Three caveats apply to the table:
+
+- power and power_low take the logic as the kit's schematic cell netlists (sky130_fd_sc_hd.spice, instantiated by build/sar_logic_cells.sp). Those carry no junction areas and no wiring, so the logic's share of the power is understated, and the total with it.
+- The MAC error rows are the worst over the frames that their bench runs, which are the 16 vectors of tests/cases/directed.csv in the column bench and the first ten of them in the core bench. They are not a bound over every input pattern.
+- The square wave of supply_ripple is 50 mV peak to peak. The ripple bench steps vdda from its nominal value to 50 mV above it, with 1 ns edges, once a frame. A wave of plus and minus 50 mV is outside the row and moves codes by more than 1 LSB.
+
 Stretch rows that miss are listed in signoff/pending, with the plan's own targets, and every part of the specification is built. logic_setup_slack was met on its fifth recorded attempt, once the comparator was clocked from the logic's own clock tree, and code_error_margin on its sixth, once the CDAC's gain unit returned to the buffer's mirror node (doc/attempts.md). The targets still missed in doc/attempts.md, each worked on three times, are the buffer's 46 dB, the parasitic ratio within 1% of 20 at the outer corners and the charge switch's 20 kOhm at ss_cold.
 
 Each drawn block also has its own configuration and row, which the table above lists. The block figures below are from the drawn and extracted blocks on 2026-12-21. The comparator's offset and decision through the CDAC are the column case of bench comparator with every block extracted, the switch resistances are `make blocks` of 2026-12-20 (the switches did not change), and the rest are the blocks' own configurations (`signoff run signoff/BLOCK.toml`) and bench phase_generator of signoff/phase_generator.toml (build/int_pg):

@@ -50,12 +50,12 @@ Operating conditions
 | clock | 160 MHz, 10 MS/s results |
 | input range | 0.5 to 1.5 V |
 
-Every row of the specification is held at three corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 100 C, resistors and capacitors low). The ideal result is the charge-conservation voltage of the drawn capacitors at the corner, `V = (Csum vcm + sum w_i Cu V_i) / (Csum + sum w_i Cu)`, and the ideal code counts from vrefn in steps of 7.8125 mV. Code error is measured from the bin centre, so a perfect converter reads 0.5 LSB.
+The rows set for every corner are held in CI at three corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 100 C, resistors and capacitors low). Power, model agreement, mac_error_fine and the two rows named _tt are typical-corner rows. The offset row is held at tt alone in CI, and its record at ss_cold and ff_hot (doc/mismatch.md) predates the drawn readout. The ideal result is the charge-conservation voltage of the drawn capacitors at the corner, `V = (Csum vcm + sum w_i Cu V_i) / (Csum + sum w_i Cu)`, and the ideal code counts from vrefn in steps of 7.8125 mV. Code error is measured from the bin centre, so a perfect converter reads 0.5 LSB.
 
 Specification
 -------------
 
-The table holds the worst value of each row over its corners, as `signoff run` measured it in `make test` (`bash .ci/run` in a clean clone on 2026-12-21, commit 017f321). Source says what each bench simulates: in every column bench each analog block is the netlist extracted by Magic from its drawn layout.
+The table holds the worst value of each row over its corners, as `signoff run` measured it in `make test` (`bash .ci/run` in a clean clone on 2026-12-21, commit bd2b265). Source says what each bench simulates: in every column bench each analog block is the netlist extracted by Magic from its drawn layout.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
@@ -85,6 +85,11 @@ The table holds the worst value of each row over its corners, as `signoff run` m
 | comparator_decision | decision valid after the clock edge for a 2 mV input with each input on 600 fF, the budget that the logic timing gives dec | at most 2.0 | 1.856 | ns | ss_cold | extracted comparator |
 | phase_dead_time | shorter dead time between phi1 and phi2, loaded by mac_core | at least 1.0 | 1.543 | ns | ff_hot | extracted phase generator, core load as devices |
 <!-- end of results -->
+
+Two caveats apply to the table:
+
+- power and power_low take the logic as the kit's schematic cell netlists (sky130_fd_sc_hd.spice). Those carry no junction areas and no wiring, so the logic's share of the power is understated, and the total with it.
+- The MAC error rows are the worst over the frames that their bench runs, which are the 16 vectors of tests/cases/directed.csv in the column bench and the first ten of them in the core bench. They are not a bound over every input pattern.
 
 Area
 ----
@@ -120,7 +125,7 @@ Mismatch at the outer corners (30 samples each, extracted core, 2026-12-21, gain
 
 At the crossed corners (`make crossed`) no block stopped working. The charge switch reads 28.0 kOhm at ss_rc_low against the plan's 20 kOhm, the buffer's loop gain misses the plan's 46 dB at every crossing (30.7 to 38.3 dB), and the comparator decides 2 mV in 1.99 ns at ss_hot_low against 2 ns.
 
-The supply square wave moves the code thresholds most when its rising edge falls on the opening of the transfer switches, 50 ns into the frame (`make ripple-edges`): 0.31, 0.56 and 0.38 LSB at tt, ss_cold and ff_hot, against 1 LSB.
+The supply square wave of the supply_ripple row is 50 mV peak to peak. The ripple bench steps vdda from its nominal value to 50 mV above it, with 1 ns edges, once a frame, and its rising edge falls on the opening of the transfer switches 50 ns into the frame. The supply_ripple figure in the table is that bench's, with every analog block drawn and extracted. A wave of plus and minus 50 mV is outside the row and moves codes by more than 1 LSB. The record of `make ripple-edges` (doc/ripple_phases/edges.txt), which found that edge the worst at every corner, predates the drawn readout.
 
 Linearity of the real-number model (`make linearity`, 100,000 random frames a corner, each corner's parameters from its own model_fit run on 2026-12-21, extracted core, gain unit returned to the buffer's mirror node): worst code error 0.65, 0.71 and 0.79 LSB, INL +0.01 to +0.08, +0.05 to +0.20 and -0.26 to -0.05 LSB, DNL within 0.03 LSB, and a compute SNDR of 35.0, 34.4 and 33.7 dB at tt, ss_cold and ff_hot, against 35.1 dB for an ideal 6-bit quantiser on the same frames. Before the gain unit the same record read 0.88, 1.54 and 1.36 LSB, with the INL a gain slope from the buffer's follower error. doc/model.md gives the model's equations and how each parameter is measured.
 
