@@ -50,7 +50,7 @@ Operating conditions
 | clock | 160 MHz, 10 MS/s results |
 | input range | 0.5 to 1.5 V |
 
-The rows set for every corner are held in CI at three corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 100 C, resistors and capacitors low). Power, model agreement, mac_error_fine and the two rows named _tt are typical-corner rows. The offset row is held at tt alone in CI, and its record at ss_cold and ff_hot (doc/mismatch.md) predates the drawn readout. The ideal result is the charge-conservation voltage of the drawn capacitors at the corner, `V = (Csum vcm + sum w_i Cu V_i) / (Csum + sum w_i Cu)`, and the ideal code counts from vrefn in steps of 7.8125 mV. Code error is measured from the bin centre, so a perfect converter reads 0.5 LSB.
+The rows set for every corner are held in CI at three corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 100 C, resistors and capacitors low). The typical-corner rows are power, power_low, model_agreement, mac_error_tt, code_error_tt and mac_error_fine. The offset row is held at tt alone in CI, and its record at ss_cold and ff_hot (doc/mismatch.md) predates the drawn readout. The ideal result is the charge-conservation voltage of the drawn capacitors at the corner, `V = (Csum vcm + sum w_i Cu V_i) / (Csum + sum w_i Cu)`, and the ideal code counts from vrefn in steps of 7.8125 mV. Code error is measured from the bin centre, so a perfect converter reads 0.5 LSB.
 
 Specification
 -------------
