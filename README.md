@@ -23,7 +23,7 @@ luzsum is a 16-row charge-domain multiply-accumulate column with a 6-bit SAR rea
 Results
 -------
 
-The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-21 at commit bd2b265. That run ended red: every row of the table was measured and signoff/buffer, cdac, comparator, mac_core and phase_generator .toml ended SIGNOFF PASS, but signoff/luzsum.toml ended SIGNOFF FAIL because two planted buffer faults were no longer caught (their patches changed only the buffer's schematic while the benches simulate its extraction; both now patch the drawing too, see signoff/pending). Every column bench simulates every analog block as extracted by Magic from its layout, and the block rows are each block alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer rows run at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
+The table is the worst value of each row in `make test`, run by `bash .ci/run` in a clean clone on 2026-12-21 at commit bd2b265. That run ended red: every row of the table was measured and signoff/buffer, cdac, comparator, mac_core and phase_generator .toml ended SIGNOFF PASS, but signoff/luzsum.toml ended SIGNOFF FAIL because two planted buffer faults were no longer caught (their patches changed only the buffer's schematic while the benches simulate its extraction). Both now patch the drawing too. The clean-clone run at commit 3e49017 caught every fault, ended SIGNOFF PASS on every configuration and wrote the same table. Every column bench simulates every analog block as extracted by Magic from its layout, and the block rows are each block alone. The model rows come from the real-number model with parameters measured at the corner, and the logic rows from the RTL and its routed layout. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 100 C, res and cap low). The buffer rows run at -20 C and 100 C of each corner, and the offset row is mean and three sigma over 30 fixed-seed mismatch samples at tt.
 
 <!-- results: written by make summary from each configuration's spec/values.csv -->
 | Row | About | Limit | Worst | Unit | Where | Source |
@@ -184,22 +184,22 @@ Use
 | `make picture` | doc/plots/BLOCK.png of every drawn block from its GDS |
 | `make summary` | the results table above and the datasheet's tables, from the last `make test` |
 
-`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-21, 8 cores, commit bd2b265, every analog block drawn) took 266.3 CPU-minutes (15,757 s user, 229 s system) and 2,534 s of wall time, with the core bench at 169.5 s at tt, so its scaled CPU was 150.8 CPU-minutes (266.3 x 1.6 / 2.83) against the 100 allowed with the readout drawn. The ripple bench's expected thresholds still held the schematic readout's, so it searched 33 to 36 steps a corner instead of about 12; they are refreshed since from this run's tables, which should bring make test near 116 scaled CPU-minutes, still over. The miss is listed in signoff/pending. The CPU of each bench in that run, from the bench's own log, and scaled by the same factor (1.6 / 2.83):
+`make test` in a clean clone with an empty HOME (`bash .ci/run` on 2026-12-21, 8 cores, commit 3e49017, every analog block drawn) took 206.1 CPU-minutes (12,196 s user, 173 s system) and 2,255 s of wall time, with the core bench at 207.3 s at tt, so its scaled CPU was 95.4 CPU-minutes (206.1 x 1.6 / 3.46) against the 100 allowed with the readout drawn. The run before it, a clean clone of c928bba with the same benches, took 193.8 CPU-minutes with the core bench at 170.7 s, which scales to 109.0. The core bench's CPU moved by a fifth between the two runs and make test's by 6%, so the budget is not held with margin and stays in signoff/pending. The ripple bench now searches 12 steps a corner, against 33 to 36 at bd2b265, since its expected thresholds come from the drawn readout. The CPU of each bench in the run at 3e49017, from the bench's own log, and scaled by the same factor (1.6 / 3.46):
 
 | Bench | In make test | CPU (CPU-min) | Scaled (CPU-min) |
 |---|---|---|---|
-| ripple | 3 corners, 33 to 36 steps each | 94.3 of ngspice (30.1 to 34.0 a corner) | 53.3 |
-| offset | 30 samples at tt, 75 steps | 54.5 of ngspice | 30.8 |
-| column | 3 corners | 49.9 of ngspice (16.4 to 16.9 a corner) | 28.2 |
-| model | tt, with the transistor column | 20.0 of ngspice, Icarus and vvp | 11.3 |
-| model_fit | 3 corners | 8.7 of ngspice, Icarus and vvp | 4.9 |
-| model_fit under the buffer mirror fault | 3 corners | 8.7 | 4.9 |
-| core | 3 corners | 8.5 of ngspice (2.83 at tt) | 4.8 |
-| power | tt | 6.2 of ngspice | 3.5 |
-| flow | no corners | 4.1 (332 s wall) | 2.3 |
-| the rest (build, pytest, the four block configurations, buffer, logic, DRC, LVS and extraction, the other faults) | | 11.4 | 6.4 |
+| offset | 30 samples at tt, 75 steps | 57.5 of ngspice | 26.6 |
+| column | 3 corners | 51.3 of ngspice (16.8 to 17.3 a corner) | 23.8 |
+| ripple | 3 corners, 12 steps each | 31.8 of ngspice (10.4 to 10.8 a corner) | 14.7 |
+| model | tt, with the transistor column | 18.0 of ngspice, Icarus and vvp | 8.3 |
+| core | 3 corners | 10.3 of ngspice (3.46 at tt) | 4.8 |
+| model_fit | 3 corners | 7.9 of ngspice, Icarus and vvp | 3.7 |
+| model_fit under the buffer mirror fault | 3 corners | 7.9 | 3.6 |
+| power | tt | 6.1 of ngspice | 2.8 |
+| flow | no corners | 3.6 (246 s wall) | 1.7 |
+| the rest (build, pytest, the four block configurations, buffer, logic, DRC, LVS and extraction, the other faults) | | 11.7 | 5.4 |
 
-The drawn CDAC is the largest part of that growth: the column bench at ff_hot took 1,021 s of ngspice CPU with every block drawn and 811 s with the CDAC as its schematic (build/int_column_final and build/int_col_nocdac, 2026-12-21, the same machine load). Magic extracts every finger and dummy as a device, and the extracted CDAC also carries 1,171 wiring capacitors and its 80 ring dummies.
+The drawn CDAC is the largest part of the growth over the schematic readout: the column bench at ff_hot took 1,021 s of ngspice CPU with every block drawn and 811 s with the CDAC as its schematic (build/int_column_final and build/int_col_nocdac, 2026-12-21, the same machine load). Magic extracts every finger and dummy as a device, and the extracted CDAC also carries 1,171 wiring capacitors and its 80 ring dummies.
 
 Before the searches started at the expected transitions and thresholds on their own grids (luzsum/offset.py, luzsum/ripple.py), the same benches took 121 offset steps and 33 or 34 ripple steps a corner, and make test 108 CPU-minutes at the usual speed (commit af19d03). The column bench now takes 0.5 ns as its largest time step, which left every code and phase width as it was. `option bypass=1` was tried and not kept, because it changed three codes of the column at tt (doc/design_notes.md).
 
